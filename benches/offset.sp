@@ -1,0 +1,30 @@
+* offset: TIA output, main minus dummy, settled transient, dark
+.include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/reference.inc
+.include $ROOT/cells/regainlift.spice
+.param cd=2p
+
+vdd vdd 0 {vdd}
+iset 0 nref dc 20u
+xref nref iref 0 bench_mirror
+
+xpd pd j 0 photodiode cd={cd}
+ipd j 0 dc 0
+xdut pd outp outn iref vdd 0 regainlift
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+save xdut.xopen.out_m xdut.xopen.out_d outp outn
+tran 10n 5u
+let tia_diff = v(xdut.xopen.out_m) - v(xdut.xopen.out_d)
+let out_diff = v(outp) - v(outn)
+meas tran vos avg tia_diff from=4u to=5u
+meas tran vout avg out_diff from=4u to=5u
+let vos_mv = vos * 1e3
+let vout_mv = vout * 1e3
+echo "vos_mv = $&vos_mv"
+echo "vout_mv = $&vout_mv"
+.endc
+.end

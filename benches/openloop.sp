@@ -1,0 +1,35 @@
+* openloop: open-loop gain A0 of the main TIA core at 100 kHz
+.include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/reference.inc
+.include $ROOT/cells/regainlift.spice
+.param cd=2p
+
+vdd vdd 0 {vdd}
+iset 0 nref dc 20u
+xref nref iref 0 bench_mirror
+
+* loop closed for DC through lbreak, open for ac; the drive comes in through cdrive
+xpd in_m j 0 photodiode cd={cd}
+ipd j 0 dc 0
+lbreak fb_m in_m 1k
+cdrive in_m drive 1
+vdrive drive 0 dc 0 ac 1
+xdut in_m fb_m in_d in_d outp outn iref vdd 0 regainlift_open
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set num_threads=1
+save in_m xdut.out_m
+ac dec 20 10k 1g
+let gain = -v(xdut.out_m) / v(in_m)
+let gre = real(gain)
+let gdb = db(gain)
+meas ac a0 find gre at=100k
+meas ac a0_db find gdb at=100k
+let lim = a0_db - 3
+meas ac pole when gdb=lim fall=1
+let pole_mhz = pole / 1e6
+echo "pole_mhz = $&pole_mhz"
+.endc
+.end

@@ -1,0 +1,65 @@
+"""Start-up settling time from the startup bench.
+
+Post script: reads startup.txt and startup_op.txt in $SIGNOFF_DIR and prints
+settle_us, the worst case, and each case's own time. A case whose outputs
+are still away from the operating point at the end of the run reports the
+whole record after its ramp plus one microsecond.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from meas.waveform import WaveformError, read_table
+
+TOLERANCE = 5e-3
+# ramp end of each case of benches/startup.sp, s
+RAMP_END = {"a": 1e-6, "b": 100e-6, "c": 1e-6, "d": 100e-6}
+
+
+def settle_time(time, outputs, finals, ramp_end, tolerance=TOLERANCE):
+    """Time after ramp_end from which every output stays within tolerance of its final value."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase, with at least two samples")
+    if ramp_end >= time[-1]:
+        raise ValueError("the record ends before the ramp does")
+    error = np.zeros_like(time)
+    for wave, final in zip(outputs, finals):
+        wave = np.asarray(wave, dtype=float)
+        if wave.size != time.size:
+            raise ValueError("an output and time differ in length")
+        error = np.maximum(error, np.abs(wave - final))
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        return time[-1] - ramp_end + 1e-6
+    return max(0.0, time[last + 1] - ramp_end)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    names = [f"out{side}_{case}" for case in RAMP_END for side in "pn"]
+    try:
+        finals = read_table(os.path.join(folder, "startup_op.txt"), ["final_p", "final_n"], min_rows=1)
+        table = read_table(os.path.join(folder, "startup.txt"), ["time"] + names)
+        final_p, final_n = finals["final_p"][0], finals["final_n"][0]
+        times = {}
+        for case, ramp_end in RAMP_END.items():
+            times[case] = settle_time(table["time"],
+                                      [table[f"outp_{case}"], table[f"outn_{case}"]],
+                                      [final_p, final_n], ramp_end)
+    except (WaveformError, ValueError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    for case, value in times.items():
+        print(f"settle_{case}_us = {value * 1e6:.4g}")
+    print(f"settle_us = {max(times.values()) * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

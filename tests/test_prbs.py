@@ -1,0 +1,42 @@
+import numpy as np
+import pytest
+
+from meas import prbs
+
+
+def test_period_and_balance():
+    bits = prbs.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+
+
+def test_longest_runs():
+    bits = prbs.prbs7(127 * 2)
+    runs = {0: 0, 1: 0}
+    length, previous = 0, None
+    for bit in bits:
+        length = length + 1 if bit == previous else 1
+        previous = bit
+        runs[bit] = max(runs[bit], length)
+    assert runs[1] == 7 and runs[0] == 6
+
+
+def test_zero_seed_refused():
+    with pytest.raises(ValueError):
+        prbs.prbs7(10, seed=0)
+
+
+def test_edges_centred_on_bit_boundaries():
+    points = prbs.pwl_points([0, 1, 1, 0], bit_ns=20, edge_ns=2, lead_ns=100, i_on=10e-6)
+    # rise of bit 1 straddles 120 ns, fall of bit 3 straddles 160 ns
+    assert (119e-9, 0.0) == pytest.approx(points[1])
+    assert (121e-9, 10e-6) == pytest.approx(points[2])
+    assert (159e-9, 10e-6) == pytest.approx(points[3])
+    assert (161e-9, 0.0) == pytest.approx(points[4])
+
+
+def test_include_matches_generator(tmp_path):
+    target = tmp_path / "prbs7.inc"
+    prbs.write_include(target)
+    committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / "prbs7.inc").read_text()
+    assert target.read_text() == committed

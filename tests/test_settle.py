@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from meas import settle
+
+TIME = np.arange(0, 130e-6, 10e-9)
+
+
+def exponential(final, start, tau, ramp_end):
+    wave = np.full(TIME.size, start, dtype=float)
+    after = TIME >= ramp_end
+    wave[after] = final + (start - final) * np.exp(-(TIME[after] - ramp_end) / tau)
+    return wave
+
+
+def test_known_settling():
+    wave = exponential(0.8, 0.0, 1e-6, 1e-6)
+    # 0.8 * exp(-t/tau) = 5 mV at t = tau * ln(160)
+    value = settle.settle_time(TIME, [wave], [0.8], 1e-6)
+    assert value == pytest.approx(1e-6 * np.log(160), abs=20e-9)
+
+
+def test_slower_output_decides():
+    fast = exponential(0.8, 0.0, 1e-6, 1e-6)
+    slow = exponential(0.6, 0.0, 3e-6, 1e-6)
+    one = settle.settle_time(TIME, [fast, slow], [0.8, 0.6], 1e-6)
+    other = settle.settle_time(TIME, [slow, fast], [0.6, 0.8], 1e-6)
+    assert one == other == pytest.approx(3e-6 * np.log(120), abs=20e-9)
+
+
+def test_stuck_output_reports_past_the_run():
+    stuck = np.full(TIME.size, 1.8)
+    value = settle.settle_time(TIME, [stuck], [0.8], 1e-6)
+    assert value > TIME[-1] - 1e-6
+
+
+def test_settled_before_ramp_end_is_zero():
+    flat = np.full(TIME.size, 0.8)
+    assert settle.settle_time(TIME, [flat], [0.8], 1e-6) == 0.0
+
+
+def test_ramp_past_record_refused():
+    with pytest.raises(ValueError):
+        settle.settle_time(TIME[:10], [np.zeros(10)], [0.0], 1e-6)
+
+
+def write_case_files(folder, waves):
+    names = [f"out{side}_{case}" for case in settle.RAMP_END for side in "pn"]
+    columns = [TIME] + [waves[name] for name in names]
+    rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(*columns))
+    (folder / "startup.txt").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+    (folder / "startup_op.txt").write_text(" final_p final_n\n0.8 0.7\n")
+
+
+@pytest.mark.parametrize("slow_case", ["a", "d"])
+def test_worst_case_reported(tmp_path, monkeypatch, capsys, slow_case):
+    waves = {}
+    for case, ramp_end in settle.RAMP_END.items():
+        tau = 2e-6 if case == slow_case else 0.2e-6
+        waves[f"outp_{case}"] = exponential(0.8, 0.0, tau, ramp_end)
+        waves[f"outn_{case}"] = exponential(0.7, 0.0, tau, ramp_end)
+    write_case_files(tmp_path, waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["settle_us"]) == pytest.approx(2 * np.log(160), abs=0.03)
+    assert float(figures["settle_us"]) == float(figures[f"settle_{slow_case}_us"])
+
+
+def test_main_fails_without_operating_point(tmp_path, monkeypatch):
+    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.RAMP_END for side in "pn"}
+    write_case_files(tmp_path, waves)
+    (tmp_path / "startup_op.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main() == 1

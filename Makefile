@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs startup
 
-.PHONY: all build test pytest signoff tt clean
+.PHONY: all build test pytest signoff tt char clean
 
 all: build
 
@@ -26,6 +26,19 @@ test: pytest signoff
 # every bench once at the typical corner, schematic transistors
 tt: build
 	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt; done
+
+# device characterisation behind the TIA sizing, at the corners it names
+char:
+	@mkdir -p build/char
+	@for corner in "ss -40 1.62" "ss 85 1.62" "tt 27 1.8" "ff 85 1.98"; do \
+	  set -- $$corner; \
+	  for deck in nfet_sweep pfet_vth tia_noise; do \
+	    sed -e "s#PDK_ROOT#$$PDK_ROOT#" -e "s#ROOT#$(CURDIR)#" -e "s/PROCESS/$$1/" \
+	        -e "s/TEMP/$$2/" -e "s/VDD/$$3/" char/$$deck.sp > build/char/$$deck.$$1.$$2.sp; \
+	    echo "== $$deck $$1 $$2 C"; \
+	    ngspice -b build/char/$$deck.$$1.$$2.sp 2>&1 | grep -E '^(row|cap)'; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -27,9 +27,5 @@ let gre = real(gain)
 let gdb = db(gain)
 meas ac a0 find gre at=100k
 meas ac a0_db find gdb at=100k
-let lim = a0_db - 3
-meas ac pole when gdb=lim fall=1
-let pole_mhz = pole / 1e6
-echo "pole_mhz = $&pole_mhz"
 .endc
 .end

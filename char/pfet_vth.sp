@@ -1,7 +1,7 @@
 * pfet_01v8 and pfet_01v8_lvt thresholds, 20 uA diodes
 .lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice PROCESS
 .temp TEMP
-vdd vdd 0 1.62
+vdd vdd 0 VDD
 x1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 i1 d1 0 20u
 x2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

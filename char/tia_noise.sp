@@ -21,8 +21,17 @@ cl out 0 250f
 set num_threads=1
 noise v(out) ipd dec 20 100k 35meg 1
 setplot noise2
-let in_na = inoise_total * 1e9
-echo "row total input noise $&in_na nA rms"
-print all
+* each part's share of the output power, scaled onto the input total
+let scale = inoise_total * 1e9 / onoise_total
+let m1 = onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8 * scale
+let m1_flicker = onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8.1overf * scale
+let m1_thermal = onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8.id * scale
+let rf = sqrt(onoise_total_r.x1.xrf.rbody^2 + onoise_total_r.x1.xrf.rhead^2) * scale
+let rd = sqrt(onoise_total_r.x1.xrd.rbody^2 + onoise_total_r.x1.xrd.rhead^2) * scale
+let ib = onoise_total.m.x1.xm3.msky130_fd_pr__pfet_01v8_lvt * scale
+let ibc = onoise_total.m.x1.xm4.msky130_fd_pr__pfet_01v8_lvt * scale
+let total = inoise_total * 1e9
+echo "row total $&total nA rms; M1 $&m1 (flicker $&m1_flicker, thermal $&m1_thermal)"
+echo "row R_F $&rf, R_D $&rd, I_b device $&ib, I_b cascode $&ibc nA rms"
 .endc
 .end

@@ -1,0 +1,115 @@
+# RegainLift
+
+RegainLift is the 50 Mb/s receiver front end for the infrared data port of a
+SKY130 microcontroller. It turns a photodiode current into a differential
+voltage with at least 82 dBohm and 35 MHz at every corner, from one 1.62 to
+1.98 V supply over -40 to 85 C.
+
+Its TIA is the level-shifting shunt-feedback stage: a cascoded PMOS source
+injects a constant I_b into the input end of R_F, so the output sits
+I_b * R_F (about 245 mV) below the gate of M1. R_D can then take a larger drop,
+which raises the open-loop gain A0 at 1.62 V, slow, cold, and it leaves the
+PMOS post-amplifier's pair and tail room to stay saturated there. A second,
+identical TIA loaded by a MIM replica of the diode capacitance gives the
+reference for the single-to-differential conversion.
+
+```
+            photodiode (bench model)                       0.5 pF     0.5 pF
+            Cd 1..3 pF, 50 ohm                                |          |
+   pd -----------+                +-----------+          +--------+
+                 |  in_m    out_m |inp    outn|--------->| buffer |---> outn
+         +-------+--------+------>|  postamp  |          +--------+
+         | tia_pair       |       |           |          +--------+
+         |  main TIA      | out_d |inn    outp|--------->| buffer |---> outp
+         |  dummy TIA     +------>+-----------+          +--------+
+         |  + MIM Cd      |              ^ vb_pa            ^ vb_pa
+         +-------+--------+              |                  |
+   vb_ib vc_ib vcn ^           +---------+------------------+
+                   +-----------|  bias  <---- iref (bench reference, 20 uA)
+                               +---------+
+```
+
+Light draws current out of `pd`, raises the main TIA's output and raises
+outp - outn.
+
+## Results
+
+Figures from `signoff run signoff/regainlift.toml` on 2026-12-23, on schematic
+transistors (no block is drawn yet), at the four corners of the
+specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and
+capacitors high), slow_hot (the same at 85 C) and fast (ff, 1.98 V, 85 C, low).
+Each figure is the worst over the corners where the row applies.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| differential transimpedance, 1 MHz, 2 pF | >= 82 dBohm | 88.2 dBohm | fast | schematic |
+| -3 dB bandwidth, 2 pF | >= 35 MHz | 88.0 MHz | slow_hot | schematic |
+| input noise, 100 kHz to 35 MHz, by .noise | <= 30 nA rms | 17.6 nA | fast | schematic |
+| TIA offset, main - dummy, mean +- 3 sigma of 30 samples | within +-15 mV | -7.5 mV | fast | schematic |
+| open-loop gain A0 | >= 10 | 17.0 | slow | schematic |
+| phase margin, 1 and 3 pF, main loop | >= 50 deg | 67.2 deg | slow, 1 pF | schematic |
+| phase margin, dummy loop | >= 50 deg | 77.4 deg | tt | schematic |
+| supply current | <= 5 mA | 2.10 mA | tt | schematic |
+| post-amplifier pair and tail headroom | >= 0 mV | 166 mV | slow | schematic |
+| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 241 mV | fast | schematic |
+| start-up settling | <= 10 us | 5.4 us | slow_hot | schematic |
+| model bandwidth against transistors | within +-10 % | not built | | model |
+| A0 with I_b off (record) | >= 10 | 13.8 | slow | schematic |
+| bandwidth at tt (stretch) | >= 45 MHz | 105 MHz | tt | schematic |
+| noise at tt (stretch) | <= 24 nA rms | 16.1 nA | tt | schematic |
+
+The specification asks for the binding rows after extraction. Until the TIA
+pair is drawn they are judged on the schematic, and `signoff/pending` says so.
+Everything not yet met or not yet built stands there, with its reason.
+
+## Use
+
+The kit (sky130A) must lie under `PDK_ROOT`. Simulate the front end at the
+typical corner and print every bench's figures:
+
+    make tt
+
+Run the tests, then the sign-off on every configuration:
+
+    make test
+
+The sign-off is `signoff`, a tool that the project needs and does not ship
+(`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
+
+Other targets: `make build` regenerates the PRBS stimulus from its generator,
+and `make char` runs the device characterisation decks of `char/`.
+
+Tools: ngspice 45, Python 3 with numpy, scipy and pytest (`requirements.txt`),
+GNU make and patch, and `signoff`. `.ci/run` installs the Python packages and
+runs `make test`.
+
+## Blocks
+
+One block a file in `cells/`, hand-written SPICE.
+
+| cell | ports | contents |
+|---|---|---|
+| tia_pair | in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd vss | two `tia` subcircuits (M1 with its cascode, R_D, R_F, cascoded I_b source) and the dummy's 2 pF MIM replica |
+| bias | iref vb_ib vc_ib vcn vb_pa vdd vss | I_b reference diode, wide-swing cascode gate, M1 replica for vcn fed through six R_D units, vb_pa diode |
+| postamp | inp inn outp outn vb_pa vdd vss | pfet_01v8_lvt pair, PMOS tail on vb_pa, res_high_po loads |
+| buffer | in out vb_pa vdd vss | pfet_01v8_lvt source follower, body on its source, PMOS source on vb_pa |
+| regainlift_open | in_m fb_m in_d fb_d outp outn iref vdd vss | the blocks wired, both loops open at the R_F input ends, wire loads |
+| regainlift | pd outp outn iref vdd vss | the product |
+
+In and fb of each TIA are tied in the product; they are separate ports only
+so that the loop benches can open the loop.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | the circuit |
+| benches/ | ngspice decks, one a bench, the photodiode model, the reference mirror, the PRBS stimulus |
+| meas/ | measurements that run after a deck: eye, loop gain, start-up settling |
+| tests/ | pytest cases for meas/, and the planted faults in tests/faults/ |
+| char/ | device characterisation decks behind the sizing (docs/design.md) |
+| crossings/ | the configuration for the crossing runs, outside CI |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| docs/, doc/ | design notes, failures, the design review |

@@ -1,0 +1,16 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. Figures are from
+schematic runs at the corner named.
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| tia_pair | A plain common-source M1 at L = 0.15 um gives A0 near 7 at slow (nfet sweep) | nfet_01v8 has V_A of only about 1 V at L = 0.15 um, so r_o is comparable to R_D | nfet_01v8 cascode on vcn; A0 = 17.0 at slow |
+| tia_pair | A pfet_01v8 I_b device leaves vb_ib and the iref pin 0.26 V above vss at slow | pfet_01v8 has \|V_th\| of 1.12 V at ss, -40 C | I_b device pfet_01v8_lvt 30/6 (180 um^2); iref at 0.61 V at slow |
+| tia_pair | An lvt I_b device of L = 24 um stopped ngspice ("could not find a valid modelname") | the kit's lvt bins end at L = 20 um | L = 6 um with W = 30 um for the same area |
+| postamp | First cut gain x1.6 instead of x3 | pair 40/0.35 at 160 uA sat in strong inversion (g_m/I_D about 8) | pair 240/0.5, loads for the gain |
+| postamp | Pair in triode at fast (1 mV) once the loads were raised | pair body on the common source: \|V_GS\| only 0.22 V at ff, 85 C, so the sources sat too low | body on vdd and L = 0.5 um raise \|V_GS\|; 399 mV at fast |
+| bias | vc_ib at slow only 0.26 V below vb_ib, under the 0.30 V aimed at | one weak lvt diode cannot hold the same gap over ss cold and ff hot | accepted: xm3 keeps 142 mV and xm4 133 mV or more above saturation at every corner |
+| bias | vcn spreads by 17.7 mV (one sigma, 40 seeds at tt) | the M1 replica is small (0.75/0.15) | open: common to both TIAs, so it moves no offset; margins hold at 3 sigma, but only just at the ff, 1.62 V, res high crossing |
+| benches | ac and tran measures on `v(a,b)` and a `meas noise` stopped the decks | ngspice measures only tran, dc, sp and ac plots, and needs a plain vector | differences taken with `let` first; noise densities left out |
+| benches | The openloop bench failed as a whole under the planted I_b fault | an extra pole measure found nothing, which voids the run | the pole measure is gone; a0 alone is printed |

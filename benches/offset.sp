@@ -1,18 +1,7 @@
 * offset: TIA output, main minus dummy, settled transient, dark
-.include $ROOT/benches/photodiode.inc
-.include $ROOT/benches/reference.inc
-.include $ROOT/cells/regainlift.spice
 .param cd=2p
-
-vdd vdd 0 {vdd}
-iset 0 nref dc 20u
-xref nref iref 0 bench_mirror
-
-xpd pd j 0 photodiode cd={cd}
+.include $ROOT/benches/frontend.inc
 ipd j 0 dc 0
-xdut pd outp outn iref vdd 0 regainlift
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
 
 .control
 set num_threads=1

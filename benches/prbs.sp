@@ -1,18 +1,7 @@
 * prbs: 2^7-1 PRBS at 50 Mb/s through the photodiode, differential output record
-.include $ROOT/benches/photodiode.inc
-.include $ROOT/benches/reference.inc
-.include $ROOT/cells/regainlift.spice
 .param cd=2p
-
-vdd vdd 0 {vdd}
-iset 0 nref dc 20u
-xref nref iref 0 bench_mirror
-
-xpd pd j 0 photodiode cd={cd}
+.include $ROOT/benches/frontend.inc
 .include $ROOT/benches/prbs7.inc
-xdut pd outp outn iref vdd 0 regainlift
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
 
 .control
 set num_threads=1

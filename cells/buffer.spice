@@ -1,5 +1,4 @@
-* buffer: PMOS source follower driving 0.5 pF, level shift up by |VGS|
-* gain ~0.89, pole > 400 MHz at 0.5 pF
+* buffer: PMOS source follower into 0.5 pF, gain ~0.89, pole above 400 MHz
 .subckt buffer in out vb_pa vdd vss
 * source: 8 fingers of the 10/0.5 bias unit -> 8 x 20 uA nominal (186 uA tt)
 xs out vb_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8

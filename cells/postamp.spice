@@ -1,6 +1,4 @@
-* postamp: PMOS-input differential post-amplifier, resistor loads to vss
-* gain ~x3.2 tt (2.9..3.3 over corners), pole > 900 MHz with two buffers
-* polarity: v(inp)-v(inn) > 0 gives v(outp)-v(outn) > 0 (outp = drain of inn device)
+* postamp: PMOS-input differential post-amplifier, gain ~3.2, resistor loads
 .subckt postamp inp inn outp outn vb_pa vdd vss
 * tail: 16 fingers of the 10/0.5 bias unit -> 16 x 20 uA nominal (343 uA tt with CLM)
 xt cs vb_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16
@@ -8,6 +6,7 @@ xt cs vb_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16
 * pair: wide for gm/Id ~14 at 170 uA, keeping drains low (0.27 V tt);
 * L=0.5 (above lvt min 0.35) raises |Vth| so the pair stays saturated at fast,
 * body at vdd for the same reason; 24 fingers of 10 um
+* outp is the drain of the inn device, so outp - outn follows inp - inn
 x1 outn inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24
 + ad=34.8 as=37.7 pd=246.96 ps=267.54
 x2 outp inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24

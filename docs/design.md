@@ -55,7 +55,9 @@ has |V_th| = 1.12 V, pfet_01v8_lvt 0.67 V. Everything PMOS in the signal path
 is therefore lvt. The I_b device is lvt too. A pfet_01v8 I_b device at
 V_ov ~0.25 V would put vb_ib, and with it the iref pin, only 0.26 V above vss
 at slow. The lvt device of 180 um^2 puts it at 0.61 V and matches better than
-the budget asks (sigma of dI/I of a pair 0.49 % at tt, 30 seeds).
+the budget asks: sigma of dI/I between two of them was 0.49 % at tt in an
+ad-hoc 30-seed mismatch run of the pair alone, a deck not kept in the
+project. The offset bench holds the whole pair to the limit.
 
 ### Noise of one TIA
 

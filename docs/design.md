@@ -99,6 +99,12 @@ it follows I_D1 over supply, process, temperature and resistor corner. vb_pa
 is the gate of a 10/0.5 lvt diode at 20 uA, the unit of the post-amplifier's
 tail and the buffers' sources. The bank draws 121 uA at tt.
 
+Note that vcn is shared, so the main TIA's output reaches the dummy's through
+the two cascodes' C_gd. The bias bank's own bench (run while the bank was
+designed, not kept) saw about 0.36 % of the main output at the dummy output at
+25 MHz. A MIM capacitor of 1 to 2 pF on vcn would cut it; it is not fitted
+yet.
+
 ## Post-amplifier and buffers
 
 The pair is pfet_01v8_lvt, 240 um by 0.5 um each, body on vdd, on a 160 um

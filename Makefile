@@ -36,7 +36,10 @@ char:
 	    sed -e "s#PDK_ROOT#$$PDK_ROOT#" -e "s#ROOT#$(CURDIR)#" -e "s/PROCESS/$$1/" \
 	        -e "s/TEMP/$$2/" -e "s/VDD/$$3/" char/$$deck.sp > build/char/$$deck.$$1.$$2.sp; \
 	    echo "== $$deck $$1 $$2 C"; \
-	    ngspice -b build/char/$$deck.$$1.$$2.sp 2>&1 | grep -E '^(row|cap)'; \
+	    (cd build/char && ngspice -b $$deck.$$1.$$2.sp > $$deck.$$1.$$2.log 2>&1) \
+	      || { echo "char: ngspice failed, see build/char/$$deck.$$1.$$2.log" >&2; exit 1; }; \
+	    grep -E '^(row|cap)' build/char/$$deck.$$1.$$2.log \
+	      || { echo "char: no figures in build/char/$$deck.$$1.$$2.log" >&2; exit 1; }; \
 	  done; \
 	done
 

@@ -51,6 +51,7 @@ Each figure is the worst over the corners where the row applies.
 | phase margin, dummy loop | >= 50 deg | 77.4 deg | tt | schematic |
 | supply current | <= 5 mA | 2.10 mA | tt | schematic |
 | post-amplifier pair and tail headroom | >= 0 mV | 166 mV | slow | schematic |
+| core headroom: M1, cascode, I_b stacks, follower sources, reference mirror (project row) | >= 50 mV | 126 mV | slow | schematic |
 | eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 241 mV | fast | schematic |
 | start-up settling | <= 10 us | 5.4 us | slow_hot | schematic |
 | model bandwidth against transistors | within +-10 % | not built | | model |

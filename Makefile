@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs startup
 
-.PHONY: all build test pytest signoff tt char clean
+.PHONY: all build test pytest signoff tt char crossings mismatch clean
 
 all: build
 
@@ -42,6 +42,31 @@ char:
 	      || { echo "char: no figures in build/char/$$deck.$$1.$$2.log" >&2; exit 1; }; \
 	  done; \
 	done
+
+# crossing runs outside CI, one signoff run a crossing so that each gets its own
+# verdict; the table is written even when a run fails or a row is missed
+CROSSINGS := ff_lowv ff_lowv_res_high ss_cold_res_low ff_hot_res_high tt_cold tt_hot
+CROSSING_BENCHES := ac loop openloop headroom prbs
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim crossings/regainlift.toml $(CROSSING_BENCHES) --corner $$corner -j 3 \
+	    --out build/crossings/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m meas.crossings build/crossings $(CROSSINGS) > build/crossings/table.md || status=1; \
+	cat build/crossings/table.md; exit $$status
+
+# offset with 300 mismatch samples beside CI's 30; the TIA pair stays on its
+# schematic, where the specification sets the offset row
+mismatch: build
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@status=0; for samples in 30 300; do \
+	  signoff sim signoff/regainlift.toml offset --corner slow,fast --samples $$samples -j 3 \
+	    --schematic --out build/mismatch/$$samples || status=1; \
+	done; \
+	$(PYTHON) -m meas.mismatch build/mismatch/30 build/mismatch/300 > build/mismatch/table.md || status=1; \
+	cat build/mismatch/table.md; exit $$status
 
 clean:
 	rm -rf build

@@ -81,6 +81,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 
 Other targets: `make build` regenerates the PRBS stimulus from its generator,
 and `make char` runs the device characterisation decks of `char/`.
+`make crossings` runs the crossing corners outside CI (figures in Crossing runs).
+`make mismatch` runs the offset with 300 mismatch samples at slow and fast
+(figures in Long mismatch run).
 
 Tools: ngspice 45, Python 3 with numpy, scipy and pytest (`requirements.txt`),
 GNU make and patch, and `signoff`. `.ci/run` installs the Python packages and

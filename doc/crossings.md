@@ -86,5 +86,5 @@ on 2026-12-23, outside the target, by
 on schematic transistors. Every row was met: the input noise is at most
 17.7 nA rms (ff_lowv), the outputs settle within 5.4 us of the supply ramp
 (ff_lowv_res_high), and the offset's mean and three sigma of 30 samples lie
-within -7.7 and 6.8 mV (ff_hot_res_high). The supply and openloop_noib benches
+between -7.7 mV (ff_hot_res_high) and 6.8 mV. The supply and openloop_noib benches
 were not run at the crossings.

@@ -20,8 +20,8 @@ are fixed, and the 300 samples begin with CI's 30 (samples 1 to 30 give the
 same offsets in both runs).
 
 These are schematic transistors with the kit's mismatch models, every block
-included. signoff reports the offset row as mean - 3 sigma and mean + 3 sigma; the mean and sigma are taken from
-those two bounds.
+included. signoff reports the offset row as mean - 3 sigma and mean + 3
+sigma, and the mean and sigma are taken from those two bounds.
 
 | corner | samples | mean, mV | sigma, mV | \|mean\| + 3 sigma, mV |
 |---|---|---|---|---|

@@ -15,17 +15,21 @@ benches/prbs7.inc: meas/prbs.py
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the sign-off, whole, on every configuration; the pending list is printed last
+# the sign-off, whole, on every configuration; regainlift.toml twice, with the
+# TIA core extracted and on its schematic
 signoff: build
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@status=0; for config in $(filter-out %.limits.toml signoff/core-%.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
+	  if [ $$config = signoff/regainlift.toml ]; then \
+	    signoff run $$config -D core=schematic || status=1; \
+	  fi; \
 	done; exit $$status
 
 test: pytest signoff
 
 # every bench once at the typical corner, schematic transistors
 tt: build
-	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt; done
+	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt -D core=schematic; done
 
 # device characterisation behind the TIA sizing, at the corners it names
 char:

@@ -1,7 +1,7 @@
 # RegainLift: build, test and the longer runs
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs startup
+BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs startup
 
 .PHONY: all build test pytest signoff tt char clean
 

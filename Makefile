@@ -1,16 +1,19 @@
 # RegainLift: build, test and the longer runs
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs startup
+BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs overload startup
 
 .PHONY: all build test pytest signoff tt char clean
 
 all: build
 
-build: benches/prbs7.inc
+build: benches/prbs7.inc benches/overload.inc
 
 benches/prbs7.inc: meas/prbs.py
 	$(PYTHON) -m meas.prbs $@
+
+benches/overload.inc: meas/prbs.py
+	$(PYTHON) -m meas.prbs --overload $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -54,18 +54,23 @@ def inner_eye(time, volts, bits, t0, ui, skip_bits=SKIP_BITS,
     return best
 
 
-def main():
+def report(record, bits, t0, skip_bits, script):
+    """Print eye_mv and eye_delay_ns of a record in $SIGNOFF_DIR; 1 if it can't be read."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        table = read_table(os.path.join(folder, "prbs.txt"), ["time", "vdiff"])
-        eye, delay = inner_eye(table["time"], table["vdiff"], prbs.sequence(),
-                               prbs.LEAD_NS * 1e-9, prbs.BIT_NS * 1e-9)
+        table = read_table(os.path.join(folder, record), ["time", "vdiff"])
+        eye, delay = inner_eye(table["time"], table["vdiff"], bits, t0,
+                               prbs.BIT_NS * 1e-9, skip_bits=skip_bits)
     except (WaveformError, ValueError) as error:
-        print(f"eye: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     print(f"eye_mv = {eye * 1e3:.4g}")
     print(f"eye_delay_ns = {delay * 1e9:.4g}")
     return 0
+
+
+def main():
+    return report("prbs.txt", prbs.sequence(), prbs.LEAD_NS * 1e-9, SKIP_BITS, "eye")
 
 
 if __name__ == "__main__":

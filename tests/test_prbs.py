@@ -35,8 +35,9 @@ def test_edges_centred_on_bit_boundaries():
     assert (161e-9, 0.0) == pytest.approx(points[4])
 
 
-def test_include_matches_generator(tmp_path):
-    target = tmp_path / "prbs7.inc"
-    prbs.write_include(target)
-    committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / "prbs7.inc").read_text()
+@pytest.mark.parametrize("name, overload", [("prbs7.inc", False), ("overload.inc", True)])
+def test_include_matches_generator(tmp_path, name, overload):
+    target = tmp_path / name
+    prbs.write_include(target, overload)
+    committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / name).read_text()
     assert target.read_text() == committed

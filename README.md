@@ -109,7 +109,8 @@ so that the loop benches can open the loop.
 | cells/ | the circuit |
 | benches/ | ngspice decks, one a bench, the photodiode model, the reference mirror, the PRBS stimulus |
 | meas/ | measurements that run after a deck: eye, loop gain, start-up settling |
-| tests/ | pytest cases for meas/, and the planted faults in tests/faults/ |
+| tests/ | pytest cases for meas/ |
+| tests/cases/ | test inputs that the project writes itself: the planted faults in tests/cases/faults/ |
 | char/ | device characterisation decks behind the sizing (docs/design.md) |
 | crossings/ | the configuration for the crossing runs, outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -3,19 +3,24 @@ Design review
 
 The plan was reviewed against the specification before any design work, by
 working concrete cases through it. The table keeps each finding, its
-severity, the fix taken into the design and the test or run that covers it.
-Where each stands is in docs/review.md. Findings S1
-onward come from a second reading of the plan.
+severity, the fix taken into the design, the test or run that covers it and
+where it stands. Findings S1 onward come from a second reading of the plan,
+and C1 onward from a review of the first circuit.
+
+Figures in the state column are from
+``signoff run signoff/regainlift.toml -D core=schematic`` on 2026-12-23, on
+schematic transistors, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 4 26 7 24 19 20
 
    * - id
      - failing case
      - severity
-     - fix
-     - test or run, state
+     - fix, or reason for none
+     - test or run
+     - state
    * - R1
      - An ideal -A0/(1+s/w_A) core in the model ignores R_D in the loop,
        Miller C_gd and the buffer pole, so the model's bandwidth sits about
@@ -24,6 +29,7 @@ onward come from a second reading of the plan.
      - model core as g_m into R_out, C_out; C_F across R_F; buffer pole;
        parameters from two-port block runs
      - model_bw row
+     - open: the model is not built (pending: model)
    * - R2
      - A post-amplifier load at half length moves the model eye only from
        285 to 215 mV, so the planted fault fails nothing
@@ -31,29 +37,37 @@ onward come from a second reading of the plan.
      - planted fault swaps the post-amplifier outputs inside its cell, which
        the model carries into a negative eye
      - faults check with the model_eye row
+     - open: comes with the model
    * - R3
      - Once tia_pair is drawn, offset, a0 and idd, set on schematic
        transistors, would only be judged extracted
      - major
-     - a second models run with the core on its schematic
-     - the schematic-core run in CI
+     - a second models run with the core on its schematic, through the
+       [vars] switch core (signoff/core-schematic.toml)
+     - ``make signoff`` runs signoff/regainlift.toml with the core extracted
+       and with ``-D core=schematic``
+     - schematic-core run built and open on model_bw alone; the extracted
+       run waits for the layout (pending: tia_pair_layout)
    * - R4
      - The worst bandwidth is at ss, 1.62 V, 85 C, resistors high, which no
        corner ran
      - major
      - corner slow_hot
      - every row at slow_hot
+     - met: bw 88.0 MHz there
    * - R5
      - The crossings ran only the shortest bench, whose row is at slow only;
        ff, 85 C, res high puts out_m near 0.22 V
      - major
      - crossings run ac, loop, headroom and prbs; vcn tracks V_GS1
      - crossing runs of crossings/regainlift.toml, outside CI
+     - partly: ff 1.62 V 85 C res high run, the rest pending (crossings)
    * - R6
      - The supply bench printed a negative current
      - minor
      - print -mean(I(VDD))
      - idd row
+     - met: idd 2.10 mA at tt
    * - R7
      - The start-up row passed a circuit stuck at a rail: settling measured
        against the run's own end, and an ideal reference sink pulls iref
@@ -62,35 +76,43 @@ onward come from a second reading of the plan.
      - final values from .op; ramps of 1 and 100 us; reference with the
        supply and 5 us late; reference through an nfet mirror
      - startup row; tests/test_settle.py
+     - met: 5.4 us worst; a stuck output reports a time past the run (test)
    * - R8
      - Post-amplifier pair and tail saturation at slow was claimed but
        measured by nothing
      - major
      - headroom bench, dark and at 10 uA
-     - headroom row; core_headroom project row
+     - headroom row; core_headroom and source_headroom project rows
+     - met: 166 mV at slow; core_headroom 126 mV and source_headroom
+       460 mV worst, both at slow
    * - R9
      - A0 is r_o-limited in this kit: a plain stage gives about 6 to 10 at
        slow
      - major
      - nfet_01v8 cascode on M1, after a sweep
      - char/nfet_sweep.sp; a0 and a0_without_ib rows
+     - met: a0 17.0 at slow; 13.8 with I_b off
    * - R10
      - pfet_01v8 has \|V_th\| about 1.16 V at ss, -40 C, so a pfet_01v8
        pair, follower or cascode cannot run at 1.62 V there
      - critical
      - pfet_01v8_lvt for the pair, the followers and the I_b stack
      - char/pfet_vth.sp; headroom rows
+     - met: \|V_th\| 1.12 V (pfet_01v8), 0.67 V (lvt); every margin
+       positive
    * - R11
      - C_T left out M1's capacitance, and R_D adds to R_F in the input pole
      - major
      - the cascode keeps L short and removes most of the Miller term
      - bw row at every corner, extracted
+     - met on the schematic: 88.0 MHz worst; extracted run pending
    * - R12
      - M1's flicker noise through C_T does not die out by 35 MHz; its share
        was unknown
      - minor
      - .noise of one TIA alone before the sizing froze
      - char/tia_noise.sp; noise row
+     - run: 4.4 to 4.6 nA rms of about 10 nA per TIA; noise 17.6 nA worst
    * - S1
      - At ff, 85 C, 1.62 V with resistors high, out_m was estimated at
        0.20 V; a vcn replica fed from I_ref would miss the fall in I_D1 and
@@ -98,7 +120,29 @@ onward come from a second reading of the plan.
      - major
      - the vcn replica is fed through six R_D units, so it follows I_D1;
        the crossing is in crossings/regainlift.toml
-     - headroom, ac, loop, openloop and prbs at that crossing. On the
-       schematic out_m sits at 0.41 V, M1 103 mV and its cascode 124 mV
-       above saturation, A0 11.7, 68 MHz, 74 deg, eye 354 mV. The case does
-       not hold for this sizing, because V_GS1 sits near 0.70 V, not 0.48 V
+     - headroom, ac, loop, openloop and prbs at that crossing
+     - does not hold for this sizing: in the crossing run, on the
+       schematic, out_m sits at 0.41 V, M1 103 mV and its cascode 124 mV
+       above saturation, A0 11.7, 68 MHz, 74 deg, eye 354 mV, because V_GS1
+       sits near 0.70 V, not 0.48 V
+   * - C1
+     - The headroom bench read M1, its cascode and the I_b stack by device
+       probes, which extraction renumbers, so on the drawn core the
+       core_headroom row could no longer be measured
+     - major
+     - the TIA core's probes moved to benches/headroom_tia.sp, run with the
+       core on its schematic only; the rest stays in benches/headroom.sp
+     - core_headroom (schematic-core run), headroom and source_headroom
+       (both runs)
+     - met: 126 mV, 166 mV and 460 mV worst, at slow
+   * - C2
+     - The bench photodiode had no junction. A 1 mA burst drove pd to about
+       -12 V at tt, and outp - outn read -570 mV (overload bench without
+       the junction, schematic), a strong input read as a zero
+     - major
+     - junction diode in the photodiode model, clamping near -0.6 V, with
+       no capacitance of its own
+     - overload bench and its eye_overload row; ac, noise and prbs
+       unchanged at tt
+     - met: eye_overload 241 mV worst (fast); ac, noise and prbs at tt
+       (``signoff sim``) read the same with the junction as without it

@@ -111,7 +111,7 @@ so that the loop benches can open the loop.
 | meas/ | measurements that run after a deck: eye, loop gain, start-up settling |
 | tests/ | pytest cases for meas/ |
 | tests/cases/ | test inputs that the project writes itself: the planted faults in tests/cases/faults/ |
-| char/ | device characterisation decks behind the sizing (docs/design.md) |
+| char/ | device characterisation decks behind the sizing (doc/design.md) |
 | crossings/ | the configuration for the crossing runs, outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/, doc/ | design notes, failures, the design review |
+| doc/ | design notes, design failures, the design review with its state |

@@ -14,3 +14,5 @@ schematic runs at the corner named.
 | bias | vcn spreads by 17.7 mV (one sigma, 40 seeds at tt) | the M1 replica is small (0.75/0.15) | open: common to both TIAs, so it moves no offset; margins hold at 3 sigma, but only just at the ff, 1.62 V, res high crossing |
 | benches | ac and tran measures on `v(a,b)` and a `meas noise` stopped the decks | ngspice measures only tran, dc, sp and ac plots, and needs a plain vector | differences taken with `let` first; noise densities left out |
 | benches | The openloop bench failed as a whole under the planted I_b fault | an extra pole measure found nothing, which voids the run | the pole measure is gone; a0 alone is printed |
+| benches | A 1 mA burst of 1 us drove pd to about -12 V at tt, and outp - outn read -570 mV, a strong input read as a zero (overload bench) | the photodiode model had no junction, so its current source could pull j anywhere once the TIA ran out of range | junction diode from j to vss in the model, is = 1e-13 A and no capacitance of its own; j clamps near -0.6 V, and the overload eye reads 241 mV worst (fast) |
+| benches | Once tia_pair is extracted, the headroom bench could no longer read M1, its cascode and the I_b stack | extraction renumbers the devices of a drawn block, so its @m probes find nothing | the core's probes moved to benches/headroom_tia.sp, run with the core on its schematic only; the post-amplifier, follower and reference margins stay in benches/headroom.sp for both runs |

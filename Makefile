@@ -1,31 +1,38 @@
 # RegainLift: build, test and the longer runs
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs startup
+BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs overload startup
 
 .PHONY: all build test pytest signoff tt char crossings mismatch clean
 
 all: build
 
-build: benches/prbs7.inc
+build: benches/prbs7.inc benches/overload.inc
 
 benches/prbs7.inc: meas/prbs.py
 	$(PYTHON) -m meas.prbs $@
 
+benches/overload.inc: meas/prbs.py
+	$(PYTHON) -m meas.prbs --overload $@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the sign-off, whole, on every configuration; the pending list is printed last
+# the sign-off, whole, on every configuration; regainlift.toml twice, with the
+# TIA core extracted and on its schematic
 signoff: build
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@status=0; for config in $(filter-out %.limits.toml signoff/core-%.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
+	  if [ $$config = signoff/regainlift.toml ]; then \
+	    signoff run $$config -D core=schematic || status=1; \
+	  fi; \
 	done; exit $$status
 
 test: pytest signoff
 
 # every bench once at the typical corner, schematic transistors
 tt: build
-	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt; done
+	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt -D core=schematic; done
 
 # device characterisation behind the TIA sizing, at the corners it names
 char:
@@ -49,13 +56,16 @@ CROSSINGS := ff_lowv ff_lowv_res_high ss_cold_res_low ff_hot_res_high tt_cold tt
 CROSSING_BENCHES := ac loop openloop headroom prbs
 
 crossings: build
-	@rm -rf build/crossings && mkdir -p build/crossings
+	@rm -rf build/crossings && mkdir -p build/crossings/core
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim crossings/regainlift.toml $(CROSSING_BENCHES) --corner $$corner -j 3 \
 	    --out build/crossings/$$corner || status=1; \
+	  signoff sim crossings/regainlift.toml headroom_tia --corner $$corner -j 3 \
+	    -D core=schematic --out build/crossings/core/$$corner || status=1; \
 	done; \
 	$(PYTHON) -m meas.crossings build/crossings $(CROSSINGS) > build/crossings/table.md || status=1; \
-	cat build/crossings/table.md; exit $$status
+	$(PYTHON) -m meas.crossings build/crossings/core $(CROSSINGS) > build/crossings/core.md || status=1; \
+	cat build/crossings/table.md build/crossings/core.md; exit $$status
 
 # offset with 300 mismatch samples beside CI's 30; the TIA pair stays on its
 # schematic, where the specification sets the offset row

@@ -3,11 +3,26 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs overload startup
 
-.PHONY: all build test pytest signoff tt char crossings mismatch clean
+.PHONY: all build layout layout-png test pytest signoff tt char crossings mismatch clean
 
 all: build
 
-build: benches/prbs7.inc benches/overload.inc
+build: benches/prbs7.inc benches/overload.inc layout
+
+# the TIA pair drawn from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/tia_pair.gds
+
+build/layout/tia_pair.gds: layout/tia_pair.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_pair.tcl > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+# the layout picture in doc/, drawn by KLayout's viewer
+PYTHON_EXE ?= python3
+layout-png: build/layout/tia_pair.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/tia_pair.gds doc/tia_pair_layout.png
 
 benches/prbs7.inc: meas/prbs.py
 	$(PYTHON) -m meas.prbs $@

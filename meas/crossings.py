@@ -2,7 +2,10 @@
 
 Reads the spec/table.md and values.csv that `signoff sim` leaves in
 FOLDER/CORNER for each crossing, and prints each row's worst figure there with
-signoff's verdict on it.
+signoff's verdict on it. The source line is signoff's netlist column; the
+netlists line names, from the run's netlists folder, which cells were
+simulated extracted and which on their schematic (signoff calls a run with
+any schematic cell in it a schematic one).
 
     python3 -m meas.crossings build/crossings ff_lowv tt_hot ...
 """
@@ -50,6 +53,30 @@ def read_sources(path):
         return sorted({row["netlist"] for row in reader})
 
 
+EXTRACTED_HEADER = "extracted by"
+
+
+def read_netlists(path):
+    """'CELL extracted' or 'CELL schematic' for each netlist that signoff
+    wrote into a run's netlists folder, sorted by cell."""
+    path = Path(path)
+    if not path.is_dir():
+        raise TableError(f"{path}: no such folder")
+    kinds = {}
+    for netlist in sorted(path.glob("*.spice")):
+        name = netlist.name[: -len(".spice")]
+        if name.endswith(".schematic"):
+            kinds[name[: -len(".schematic")]] = "schematic"
+            continue
+        first = netlist.read_text().split("\n", 1)[0]
+        if EXTRACTED_HEADER not in first:
+            raise TableError(f"{netlist}: neither a schematic copy nor an extracted netlist")
+        kinds[name] = "extracted"
+    if not kinds:
+        raise TableError(f"{path}: no netlists")
+    return [f"{cell} {kind}" for cell, kind in sorted(kinds.items())]
+
+
 def verdict(status, path):
     """(kind, stretch) of a status cell: kind is met, missed or not measured."""
     stretch = status.endswith(STRETCH)
@@ -77,10 +104,12 @@ def crossing_table(folder, corners):
     folder = Path(folder)
     tables = {}
     sources = {}
+    netlists = {}
     for corner in corners:
         spec = folder / corner / "spec"
         tables[corner] = read_spec_table(spec / "table.md")
         sources[corner] = read_sources(spec / "values.csv")
+        netlists[corner] = read_netlists(folder / corner / "netlists")
 
     first = tables[corners[0]]
     for corner in corners[1:]:
@@ -105,6 +134,7 @@ def crossing_table(folder, corners):
         previous = line
     lines.append("| source | | | " + " | ".join(
         ", ".join(sources[c]) or "none" for c in corners) + " |")
+    lines.append("| netlists | | | " + " | ".join(", ".join(netlists[c]) for c in corners) + " |")
     return lines
 
 

@@ -21,12 +21,14 @@ def test_known_table():
     assert table["bw_stretch (stretch)"] == ["at least 45", "MHz", "**41.2** missed", "96.1"]
     assert table["core headroom"] == ["at least 50", "mV", "144.8", "not measured"]
     assert table["source"] == ["", "", "schematic", "extracted"]
+    assert table["netlists"] == ["", "", "bias schematic, tia_pair schematic",
+                                 "bias schematic, tia_pair extracted"]
 
 
 def test_repeated_row_printed_once():
     lines = crossings.crossing_table(CASES, ["cold", "hot"])
     assert sum(cells(line)[0] == "inner eye" for line in lines) == 1
-    assert len(lines) == 2 + 4 + 1
+    assert len(lines) == 2 + 4 + 2
 
 
 def test_columns_follow_the_order_given():
@@ -87,3 +89,18 @@ def test_missing_values_fail(tmp_path):
     (tmp_path / "cold" / "spec" / "values.csv").unlink()
     with pytest.raises(crossings.TableError, match="values.csv"):
         crossings.crossing_table(tmp_path, ["cold"])
+
+
+def test_missing_netlists_fail(tmp_path):
+    copy_case(tmp_path, "hot")
+    shutil.rmtree(tmp_path / "hot" / "netlists")
+    with pytest.raises(crossings.TableError, match="netlists"):
+        crossings.crossing_table(tmp_path, ["hot"])
+
+
+def test_unknown_netlist_fails(tmp_path):
+    copy_case(tmp_path, "hot")
+    netlist = tmp_path / "hot" / "netlists" / "tia_pair.spice"
+    netlist.write_text("* tia_pair\n.subckt tia_pair a b\n.ends tia_pair\n")
+    with pytest.raises(crossings.TableError, match="neither"):
+        crossings.crossing_table(tmp_path, ["hot"])

@@ -1,0 +1,3 @@
+* bias: schematic copy
+.subckt bias a b
+.ends bias

@@ -7,9 +7,13 @@ severity, the fix taken into the design, the test or run that covers it and
 where it stands. Findings S1 onward come from a second reading of the plan,
 and C1 onward from a review of the first circuit.
 
-Figures in the state column are from
-``signoff run signoff/regainlift.toml -D core=schematic`` on 2026-12-23, on
-schematic transistors, unless the row says otherwise.
+Figures in the state column are from the runs of 2026-12-23 that the
+README names: run E (``signoff run signoff/regainlift.toml``, the TIA pair
+extracted from its layout, the other blocks on their schematics) for the
+rows that the specification judges after extraction, run S (``-D
+core=schematic``) for offset, A0, supply current and the core headroom, and
+run L (``signoff run signoff/tia_pair.toml``) for the layout itself.
+Findings L1 onward come from drawing the TIA pair.
 
 .. list-table::
    :header-rows: 1
@@ -46,28 +50,30 @@ schematic transistors, unless the row says otherwise.
        [vars] switch core (signoff/core-schematic.toml)
      - ``make signoff`` runs signoff/regainlift.toml with the core extracted
        and with ``-D core=schematic``
-     - schematic-core run built and open on model_bw alone; the extracted
-       run waits for the layout (pending: tia_pair_layout)
+     - both runs built; each is open on model_bw alone (pending: model);
+       run S: offset -9.3 mV, a0 16.9, idd 2.13 mA
    * - R4
      - The worst bandwidth is at ss, 1.62 V, 85 C, resistors high, which no
        corner ran
      - major
      - corner slow_hot
      - every row at slow_hot
-     - met: bw 88.0 MHz there
+     - met: bw 94.4 MHz there (run E)
    * - R5
      - The crossings ran only the shortest bench, whose row is at slow only;
        ff, 85 C, res high puts out_m near 0.22 V
      - major
      - crossings run ac, loop, headroom and prbs; vcn tracks V_GS1
      - crossing runs of crossings/regainlift.toml, outside CI
-     - partly: ff 1.62 V 85 C res high run, the rest pending (crossings)
+     - met: ``make crossings``, all six crossings with the TIA pair
+       extracted, every row met; least bw 72.5 MHz, least A0 10.9, least
+       core headroom 83 mV (doc/crossings.md)
    * - R6
      - The supply bench printed a negative current
      - minor
      - print -mean(I(VDD))
      - idd row
-     - met: idd 2.10 mA at tt
+     - met: idd 2.13 mA at tt (run S)
    * - R7
      - The start-up row passed a circuit stuck at a rail: settling measured
        against the run's own end, and an ideal reference sink pulls iref
@@ -76,22 +82,24 @@ schematic transistors, unless the row says otherwise.
      - final values from .op; ramps of 1 and 100 us; reference with the
        supply and 5 us late; reference through an nfet mirror
      - startup row; tests/test_settle.py
-     - met: 5.4 us worst; a stuck output reports a time past the run (test)
+     - met: 5.4 us worst (run E); a stuck output reports a time past the
+       run (test)
    * - R8
      - Post-amplifier pair and tail saturation at slow was claimed but
        measured by nothing
      - major
      - headroom bench, dark and at 10 uA
      - headroom row; core_headroom and source_headroom project rows
-     - met: 166 mV at slow; core_headroom 126 mV and source_headroom
-       460 mV worst, both at slow
+     - met: 166 mV at slow (run E); core_headroom 125 mV at slow_hot
+       (run S) and source_headroom 453 mV at slow (run E)
    * - R9
      - A0 is r_o-limited in this kit: a plain stage gives about 6 to 10 at
        slow
      - major
      - nfet_01v8 cascode on M1, after a sweep
      - char/nfet_sweep.sp; a0 and a0_without_ib rows
-     - met: a0 17.0 at slow; 13.8 with I_b off
+     - met: a0 16.9 at slow; 13.7 with I_b off (run S); 16.9 on the drawn
+       pair alone (run L)
    * - R10
      - pfet_01v8 has \|V_th\| about 1.16 V at ss, -40 C, so a pfet_01v8
        pair, follower or cascode cannot run at 1.62 V there
@@ -105,7 +113,7 @@ schematic transistors, unless the row says otherwise.
      - major
      - the cascode keeps L short and removes most of the Miller term
      - bw row at every corner, extracted
-     - met on the schematic: 88.0 MHz worst; extracted run pending
+     - met: 94.4 MHz worst, at slow_hot, with the pair extracted (run E)
    * - R12
      - M1's flicker noise through C_T does not die out by 35 MHz; its share
        was unknown
@@ -113,6 +121,7 @@ schematic transistors, unless the row says otherwise.
      - .noise of one TIA alone before the sizing froze
      - char/tia_noise.sp; noise row
      - run: 4.4 to 4.6 nA rms of about 10 nA per TIA; noise 17.6 nA worst
+       (run E)
    * - S1
      - At ff, 85 C, 1.62 V with resistors high, out_m was estimated at
        0.20 V; a vcn replica fed from I_ref would miss the fall in I_D1 and
@@ -134,7 +143,7 @@ schematic transistors, unless the row says otherwise.
        core on its schematic only; the rest stays in benches/headroom.sp
      - core_headroom (schematic-core run), headroom and source_headroom
        (both runs)
-     - met: 126 mV, 166 mV and 460 mV worst, at slow
+     - met: 125 mV (run S), 166 mV and 453 mV (run E) worst
    * - C2
      - The bench photodiode had no junction. A 1 mA burst drove pd to about
        -12 V at tt, and outp - outn read -570 mV (overload bench without
@@ -144,5 +153,25 @@ schematic transistors, unless the row says otherwise.
        no capacitance of its own
      - overload bench and its eye_overload row; ac, noise and prbs
        unchanged at tt
-     - met: eye_overload 241 mV worst (fast); ac, noise and prbs at tt
-       (``signoff sim``) read the same with the junction as without it
+     - met: eye_overload 244 mV worst (fast, run E); ac, noise and prbs at
+       tt (``signoff sim``) read the same with the junction as without it
+   * - L1
+     - The interleaved resistor units couple: 18.8 fF between the inner
+       nodes of the R_D and R_F chains lifts the bandwidth at tt from 105.7
+       to 113.8 MHz, a high-frequency path that no schematic shows
+     - minor
+     - none: it adds bandwidth, not peaking; kept as drawn, and the
+       extracted runs judge it
+     - bw, pm and eye rows in run E and at the crossings; the capacitor
+       groups taken out one at a time in a copy of the tt ac deck
+       (doc/layout.md)
+     - met: peaking under 0.001 dB at tt, main loop phase margin 62.3 deg
+       worst (run E)
+   * - L2
+     - A layout whose dummy cascode gate is strapped to vb_ib would bias the
+       dummy's I_b stack wrongly and still simulate with a plausible offset
+     - major
+     - LVS against cells/tia_pair.spice on every run
+     - planted fault tests/cases/faults/lvs_cascode_gate.patch, caught by
+       lvs in run L
+     - met: caught (run L)

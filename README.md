@@ -34,7 +34,10 @@ outp - outn.
 
 ![tia_pair layout](doc/tia_pair_layout.png)
 
-The TIA pair as drawn in Magic, the one block that is laid out and extracted.
+The TIA pair as drawn in Magic (`make layout`), the one block that is laid
+out and extracted: the NMOS row of M1 and cascode fingers, the resistor row
+of R_D and R_F units and the PMOS I_b rows, each in common centroid, with the
+MIM replica beside them (doc/layout.md).
 
 ## Results
 
@@ -46,38 +49,45 @@ at 85 C) and fast (ff, 1.98 V, 85 C, low).
 
 | run | command | date | TIA pair |
 |---|---|---|---|
-| S | `signoff run signoff/regainlift.toml -D core=schematic -j 3` | 2026-12-23 | schematic |
-| E | `signoff run signoff/regainlift.toml` | not run yet | extracted |
+| E | `signoff run signoff/regainlift.toml` | 2026-12-23 | extracted from its layout, capacitance only |
+| S | `signoff run signoff/regainlift.toml -D core=schematic` | 2026-12-23 | schematic |
+| L | `signoff run signoff/tia_pair.toml` | 2026-12-23 | drawn: DRC, LVS, extraction, A0 of the pair alone |
 
 The specification judges offset, A0 and supply current on schematic
-transistors, so run S holds them. It judges the other binding rows after
-extraction, and run E will hold them once the layout of the TIA pair is in
-the tree. Until then those figures come from run S.
+transistors, so run S holds them; it judges the other binding rows after
+extraction, and run E holds those. In both runs the bias bank,
+post-amplifier and buffers are on their schematics: only the TIA pair is
+drawn. signoff's own tables call a run with any schematic cell in it "met on
+the schematic"; the source column below says what each run simulated.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| differential transimpedance, 1 MHz, 2 pF | >= 82 dBohm | 88.2 dBohm | fast | schematic, run S (extracted run E pending) |
-| -3 dB bandwidth, 2 pF | >= 35 MHz | 88.0 MHz | slow_hot | schematic, run S (extracted run E pending) |
-| input noise, 100 kHz to 35 MHz, by .noise | <= 30 nA rms | 17.6 nA | fast | schematic, run S (extracted run E pending) |
-| TIA offset, main - dummy, mean +- 3 sigma of 30 samples | within +-15 mV | -7.5 mV | fast | schematic, run S |
-| open-loop gain A0 | >= 10 | 17.0 | slow | schematic, run S |
-| phase margin, 1 and 3 pF, main loop | >= 50 deg | 67.2 deg | slow, 1 pF | schematic, run S (extracted run E pending) |
-| phase margin, dummy loop | >= 50 deg | 77.4 deg | tt | schematic, run S (extracted run E pending) |
-| supply current | <= 5 mA | 2.10 mA | tt | schematic, run S |
-| post-amplifier pair and tail headroom | >= 0 mV | 166 mV | slow | schematic, run S (extracted run E pending) |
-| TIA core headroom: M1, cascode, I_b stacks (project row) | >= 50 mV | 126 mV | slow | schematic, run S only |
-| follower sources and reference mirror headroom (project row) | >= 50 mV | 460 mV | slow | schematic, run S (extracted run E pending) |
-| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 241 mV | fast | schematic, run S (extracted run E pending) |
-| eye after a 1 mA, 1 us burst, from its second bit (project row) | >= 80 mV | 241 mV | fast | schematic, run S (extracted run E pending) |
-| start-up settling | <= 10 us | 5.4 us | slow_hot | schematic, run S (extracted run E pending) |
+| differential transimpedance, 1 MHz, 2 pF | >= 82 dBohm | 88.3 dBohm | fast | TIA pair extracted, run E |
+| -3 dB bandwidth, 2 pF | >= 35 MHz | 94.4 MHz | slow_hot | TIA pair extracted, run E |
+| input noise, 100 kHz to 35 MHz, by .noise | <= 30 nA rms | 17.6 nA | fast | TIA pair extracted, run E |
+| TIA offset, main - dummy, mean +- 3 sigma of 30 samples | within +-15 mV | -9.3 mV | slow | schematic, run S |
+| open-loop gain A0 | >= 10 | 16.9 | slow | schematic, run S |
+| phase margin, 1 and 3 pF, main loop | >= 50 deg | 62.3 deg | slow, 1 pF | TIA pair extracted, run E |
+| phase margin, dummy loop | >= 50 deg | 75.6 deg | tt, 1 pF | TIA pair extracted, run E |
+| supply current | <= 5 mA | 2.13 mA | tt | schematic, run S |
+| post-amplifier pair and tail headroom | >= 0 mV | 166 mV | slow | TIA pair extracted, run E |
+| TIA core headroom: M1, cascode, I_b stacks (project row) | >= 50 mV | 125 mV | slow_hot | schematic, run S only |
+| follower sources and reference mirror headroom (project row) | >= 50 mV | 453 mV | slow | TIA pair extracted, run E |
+| eye, PRBS7 at 50 Mb/s, 10 uA, tt | >= 80 mV | 292 mV | tt | TIA pair extracted, run E |
+| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 244 mV | fast | TIA pair extracted, run E |
+| eye after a 1 mA, 1 us burst, from its second bit (project row) | >= 80 mV | 244 mV | fast | TIA pair extracted, run E |
+| start-up settling | <= 10 us | 5.4 us | slow_hot | TIA pair extracted, run E |
+| A0 of the pair alone, kit-device bias and loads (project row) | >= 10 | 16.9 | slow | extracted, run L |
 | model bandwidth against transistors | within +-10 % | not built | | model |
-| A0 with I_b off (record) | >= 10 | 13.8 | slow | schematic, run S |
-| bandwidth at tt (stretch) | >= 45 MHz | 105 MHz | tt | schematic, run S (extracted run E pending) |
-| noise at tt (stretch) | <= 24 nA rms | 16.1 nA | tt | schematic, run S (extracted run E pending) |
+| A0 with I_b off (record) | >= 10 | 13.7 | slow | schematic, run S |
+| bandwidth at tt (stretch) | >= 45 MHz | 114 MHz | tt | TIA pair extracted, run E |
+| noise at tt (stretch) | <= 24 nA rms | 16.1 nA | tt | TIA pair extracted, run E |
 
-The TIA core headroom reads the core's own devices, which extraction
-renumbers, so only run S measures it. Everything not yet met or not yet
-built stands in `signoff/pending`, with its reason.
+Run L also finds the layout clean in DRC (the kit's KLayout deck and
+Magic's full rules) and in LVS, and catches its planted LVS fault
+(doc/layout.md). The TIA core headroom reads the core's own devices, which
+extraction renumbers, so only run S measures it. Everything not yet met or
+not yet built stands in `signoff/pending`, with its reason.
 
 ## Use
 
@@ -92,12 +102,14 @@ Run the tests, then the sign-off on every configuration:
     make test
 
 `make test` runs the pytest cases, then `signoff run` on each configuration
-in `signoff/`, and signoff/regainlift.toml twice. The first run simulates the
-TIA pair extracted from build/layout/tia_pair.gds, and fails until that
-layout exists. The second, `signoff run signoff/regainlift.toml -D
-core=schematic`, puts the pair back on its schematic for the rows that the
-specification sets there, the core headroom row and the planted I_b width
-fault. `make test` fails if either run fails.
+in `signoff/`: signoff/tia_pair.toml judges the drawn pair (DRC, LVS,
+extraction, its A0 row and its planted LVS fault), and
+signoff/regainlift.toml runs twice. The first run simulates the TIA pair
+extracted from build/layout/tia_pair.gds, which `make build` draws. The
+second, `signoff run signoff/regainlift.toml -D core=schematic`, puts the
+pair back on its schematic for the rows that the specification sets there,
+the core headroom row and the planted I_b width fault. `make test` fails if
+any run fails.
 
 The sign-off is `signoff`, a tool that the project needs and does not ship
 (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -105,14 +117,17 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
 Other targets: `make build` regenerates the PRBS and overload stimuli from
-their generator, and `make char` runs the device characterisation decks of
+their generator and draws the layout (`make layout`, Magic);
+`make layout-png PYTHON_EXE=$PYTHON_EXE` redraws doc/tia_pair_layout.png
+with KLayout's Python module; `make char` runs the device characterisation decks of
 `char/`. `make crossings` runs the crossing corners outside CI (figures in
 doc/crossings.md). `make mismatch` runs the offset with 300 mismatch samples
 at slow and fast (figures in doc/mismatch.md).
 
-Tools: ngspice 45, Python 3 with numpy, scipy and pytest (`requirements.txt`),
-GNU make and patch, and `signoff`. `.ci/run` installs the Python packages and
-runs `make test`.
+Tools: ngspice 45, Magic, Netgen and KLayout (for the layout, its DRC and
+LVS), Python 3 with numpy, scipy and pytest (`requirements.txt`), GNU make
+and patch, and `signoff`. `.ci/run` checks that the tools are there,
+installs the Python packages and runs `make test`.
 
 ## Blocks
 
@@ -121,7 +136,7 @@ One block a file in `cells/`, hand-written SPICE.
 | cell | ports | contents |
 |---|---|---|
 | tia_pair | in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd vss | two `tia` subcircuits (M1 with its cascode, R_D, R_F, cascoded I_b source) and the dummy's 2 pF MIM replica |
-| bias | iref vb_ib vc_ib vcn vb_pa vdd vss | I_b reference diode, wide-swing cascode gate, M1 replica for vcn fed through six R_D units, vb_pa diode |
+| bias | iref vb_ib vc_ib vcn vb_pa vdd vss | I_b reference diode, wide-swing cascode gate, M1 replica for vcn fed through six R_D (twelve resistor units), vb_pa diode |
 | postamp | inp inn outp outn vb_pa vdd vss | pfet_01v8_lvt pair, PMOS tail on vb_pa, res_high_po loads |
 | buffer | in out vb_pa vdd vss | pfet_01v8_lvt source follower, body on its source, PMOS source on vb_pa |
 | regainlift_open | in_m fb_m in_d fb_d outp outn iref vdd vss | the blocks wired, both loops open at the R_F input ends, wire loads |
@@ -135,12 +150,12 @@ so that the loop benches can open the loop.
 | folder | contents |
 |---|---|
 | cells/ | the circuit |
-| layout/ | the Magic script that draws tia_pair |
+| layout/ | the Magic script that draws tia_pair, and the script that draws its picture |
 | benches/ | ngspice decks, one a bench, the photodiode model, the reference mirror, the PRBS and overload stimuli |
 | meas/ | measurements that run after a deck (eye, overload eye, loop gain, start-up settling) and the stimulus generator |
 | tests/ | pytest cases for meas/ |
-| tests/cases/ | test inputs that the project writes itself: the planted faults in tests/cases/faults/ |
+| tests/cases/ | test inputs that the project writes itself: the planted faults (circuit and layout) in tests/cases/faults/ |
 | char/ | device characterisation decks behind the sizing (doc/design.md) |
 | crossings/ | the configuration for the crossing runs, outside CI |
-| signoff/ | the sign-off configuration with its two TIA core variants (core-extracted.toml, core-schematic.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configuration with its two TIA core variants (core-extracted.toml, core-schematic.toml), the drawn pair's configuration (tia_pair.toml), the locked limits and the pending list |
 | doc/ | design notes, design failures, the design review |

@@ -16,3 +16,7 @@ schematic runs at the corner named.
 | benches | The openloop bench failed as a whole under the planted I_b fault | an extra pole measure found nothing, which voids the run | the pole measure is gone; a0 alone is printed |
 | benches | A 1 mA burst of 1 us drove pd to about -12 V at tt, and outp - outn read -570 mV, a strong input read as a zero (overload bench) | the photodiode model had no junction, so its current source could pull j anywhere once the TIA ran out of range | junction diode from j to vss in the model, is = 1e-13 A and no capacitance of its own; j clamps near -0.6 V, and the overload eye reads 241 mV worst (fast) |
 | benches | Once tia_pair is extracted, the headroom bench could no longer read M1, its cascode and the I_b stack | extraction renumbers the devices of a drawn block, so its @m probes find nothing | the core's probes moved to benches/headroom_tia.sp, run with the core on its schematic only; the post-amplifier, follower and reference margins stay in benches/headroom.sp for both runs |
+| layout | First draw of tia_pair: 66 poly spacing faults (poly.2) in the NMOS row (signoff run signoff/tia_pair.toml, KLayout and Magic decks) | at a 0.44 um gate pitch the generator's gate contact pad, 0.33 um wide across the finger, sat 0.20 um from the next gate | gate pitch 0.46 um; the diffusion columns grow from 0.29 to 0.31 um, and the schematic's ad, as, pd and ps with them |
+| layout | Then four met2 spacing faults at both ends of the NMOS row | the wider row brought the row buses' last vias within 0.12 um of the gate-bus joins | joins and vcn ends moved out by 0.3 um |
+| layout | 78 met1 spacing faults (m1.2) on the I_b source drains and the NMOS columns | each column took two via1 pads 0.26 um wide on the generator's 0.23 um strip, leaving a 0.015 um notch between them | the two pads joined by one met1 rectangle (via1_pair) |
+| layout | MIM spacing faults (capm.2b_a, capm.11) beside the replica | in_d's met2-met4 via stack put met3 1.1 um from the MIM, under the 1.2 and 1.34 um rules | both input stacks moved 1 um inwards, in_m's with in_d's so the two runs stay alike; DRC and LVS clean |

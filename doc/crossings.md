@@ -99,12 +99,16 @@ coupling between the interleaved resistor units.
 
 ## Not in the target
 
-The noise, start-up and offset benches were run once at the same six crossings
-on 2026-12-23, outside the target, by
-`signoff sim crossings/regainlift.toml noise startup offset --corner ff_lowv,ff_lowv_res_high,ss_cold_res_low,ff_hot_res_high,tt_cold,tt_hot -j 3`,
-on schematic transistors. Every row was met: the input noise is at most
-17.7 nA rms (ff_lowv), the outputs settle within 5.4 us of the end of the
-supply ramp with the reference 5 us late included (ff_lowv_res_high), and the
-offset's mean and three sigma of 30 samples lie between -7.7 mV
-(ff_hot_res_high) and 6.8 mV. The supply and openloop_noib benches were not
+The noise, start-up and offset benches were run once at the same six
+crossings on 2026-12-23, outside the target, after the pair was drawn:
+
+    signoff sim crossings/regainlift.toml noise startup --corner ff_lowv,ff_lowv_res_high,ss_cold_res_low,ff_hot_res_high,tt_cold,tt_hot -j 3
+    signoff sim crossings/regainlift.toml offset --corner ff_lowv,ff_lowv_res_high,ss_cold_res_low,ff_hot_res_high,tt_cold,tt_hot -j 3 -D core=schematic
+
+the first with the TIA pair extracted, the second with it on its schematic,
+where the specification sets the offset. Every row was met: the input noise
+is at most 17.7 nA rms (ff_lowv), the outputs settle within 5.4 us of the end
+of the supply ramp with the reference 5 us late included (ff_lowv_res_high),
+and the offset's mean and three sigma of 30 samples lie between -9.3 mV
+(ff_hot_res_high) and 7.9 mV. The supply and openloop_noib benches were not
 run at the crossings.

@@ -30,7 +30,14 @@ or more above saturation at every corner and at the crossing.
 M1 is an nfet_01v8 of 80 um (8 fingers) at L = 0.15 um, with an equal
 cascode. R_D is 1.9 kohm and R_F 12.2 kohm, both res_high_po 1.41 um wide. The
 I_b device is a pfet_01v8_lvt of 30 um by 6 um, cascoded by a pfet_01v8_lvt of
-10 um by 0.5 um.
+10 um by 0.5 um. The layout (doc/layout.md) builds R_D from two and R_F from
+twelve equal units of 1.41 x 3.3 um (about 2.0 and 12.2 kohm at tt), the I_b
+device from four fingers of 7.5 um and its cascode from two of 5 um, and the
+schematic holds the same segments. The figures of this section and the
+operating point table are from the design runs before that split, with R_D
+one 1.41 x 8 um resistor; at tt the split moved A0 from 15.5 to 15.4 and the
+core headroom from 151 to 149 mV (`signoff sim ... --corner tt -D
+core=schematic`).
 
 We kept the cascode after sweeping nfet_01v8 at M1's current density
 (7.5 uA/um, `char/nfet_sweep.sp`, `make char`):
@@ -94,7 +101,8 @@ The iref pin is the gate-drain of a copy of the I_b device, so I_b follows
 I_ref (-1.6 % at slow, from the reference diode's larger V_SD). A 10 kohm
 poly resistor between iref and vb_ib filters the reference's noise with the
 two I_b gates. vc_ib comes from a weak lvt diode, 0.26 to 0.34 V below vb_ib.
-vcn comes from a narrow replica of M1 fed through six R_D units in series, so
+vcn comes from a narrow replica of M1 fed through six R_D (twelve resistor
+units) in series, so
 it follows I_D1 over supply, process, temperature and resistor corner. vb_pa
 is the gate of a 10/0.5 lvt diode at 20 uA, the unit of the post-amplifier's
 tail and the buffers' sources. The bank draws 121 uA at tt.

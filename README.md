@@ -58,7 +58,10 @@ transistors, so run S holds them; it judges the other binding rows after
 extraction, and run E holds those. In both runs the bias bank,
 post-amplifier and buffers are on their schematics: only the TIA pair is
 drawn. signoff's own tables call a run with any schematic cell in it "met on
-the schematic"; the source column below says what each run simulated.
+the schematic"; the source column below says what each run simulated. With a layout to extract, the pair's
+schematic carries no estimated wire loads of its own (the extraction gives
+in_m 6 fF and in_d 105 fF to vss); the wires between blocks keep their
+estimates in cells/regainlift.spice in both runs.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|

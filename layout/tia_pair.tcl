@@ -17,12 +17,14 @@ array set G {
 }
 set G(n_order) {A B B A A B B A}
 
-# resistor row: 30 res_high_po units at 1.89 um, a dummy at each end
+# resistor row: 30 res_high_po units at 1.89 um, a dummy at each end. The
+# order, unit 0 to 29 (A main, B dummy), is set by the links that
+# resistor_row draws: d A B B A A B B A A B B A B A A B A B B A A B B A A B B A d
+# (R_D: units 14-15 main, 13 and 16 dummy; the rest R_F)
 array set G {
     r_pitch 1.89  y_r 15.2
-    r_head_in 1.595  r_head_out 3.70  r_head_x 0.655
+    r_head_in 1.595  r_head_out 3.70
 }
-set G(r_order) {d A B B A A B B A A B B A B A A B A B B A A B B A A B B A d}
 
 # PMOS rows in the n-well: I_b sources (ABBA with end dummies) over the
 # cascode islands

@@ -69,12 +69,14 @@ cascode gates strapped to vb_ib) caught by LVS. Its figures, extracted:
 |---|---|
 | cell area (bounding box) | 5254.7 um^2 (105.6 x 49.8 um) |
 | extracted wiring capacitance | 470 fF |
-| A0 of the main TIA at slow, the pair alone biased and loaded by kit devices (project row a0_pair, >= 10) | 16.93 |
+| A0 of the main TIA at slow, the pair alone biased and loaded by kit devices (project row a0_pair, >= 10) | 16.88 |
 
-The a0_pair row's bench, `benches/openloop_pair.sp`, biases the pair as the
-bias bank does (diode copies of the I_b device and its cascode bias, the
-M1 replica through twelve resistor units) and loads it with a copy of the
-post-amplifier's input stage.
+The a0_pair row's bench, `benches/openloop_pair.sp`, biases the pair with
+the project's bias bank (cells/bias.spice) from the bench reference mirror
+and loads it with the post-amplifier cell, both on their schematics; only
+the 20 uA reference is an ideal source. (A first version of the bench held
+its own copies of those devices and read 16.93; it was replaced so that the
+bench cannot drift from the cells.)
 
 ## What the extraction changed
 

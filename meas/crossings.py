@@ -10,16 +10,16 @@ any schematic cell in it a schematic one).
     python3 -m meas.crossings build/crossings ff_lowv tt_hot ...
 """
 
-import csv
 import sys
 from pathlib import Path
+
+from meas.signoff_values import SignoffTableError, read_values
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STRETCH = " (stretch)"
 
 
-class TableError(RuntimeError):
-    pass
+TableError = SignoffTableError
 
 
 def read_spec_table(path):
@@ -43,14 +43,7 @@ def read_spec_table(path):
 
 def read_sources(path):
     """The netlists named in a signoff spec/values.csv, sorted."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or "netlist" not in reader.fieldnames:
-            raise TableError(f"{path}: no netlist column")
-        return sorted({row["netlist"] for row in reader})
+    return sorted({row["netlist"] for row in read_values(path, ["netlist"])})
 
 
 EXTRACTED_HEADER = "extracted by"

@@ -6,41 +6,34 @@ which holds mean - 3 sigma and mean + 3 sigma at each corner.
     python3 -m meas.mismatch build/mismatch/30 build/mismatch/300
 """
 
-import csv
 import re
 import sys
 from pathlib import Path
+
+from meas.signoff_values import SignoffTableError, read_values
 
 ROW = "offset"
 WHERE = re.compile(r"^(?P<corner>\w+), 3sigma of (?P<samples>\d+) samples$")
 
 
-class MismatchError(RuntimeError):
-    pass
+MismatchError = SignoffTableError
 
 
 def read_offsets(path):
     """{(corner, samples): (low, high)} of the offset row of a values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"{path}: no such file")
     bounds = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MismatchError(f"{path}: not a values table")
-        for row in reader:
-            if row["row"] != ROW:
-                continue
-            match = WHERE.match(row["where"])
-            if not match:
-                raise MismatchError(f"{path}: '{row['where']}' is not a 3 sigma figure")
-            try:
-                value = float(row["value"])
-            except ValueError:
-                raise MismatchError(f"{path}: '{row['value']}' is not a number") from None
-            key = (match["corner"], int(match["samples"]))
-            bounds.setdefault(key, []).append(value)
+    for row in read_values(path, ["row", "where", "value"]):
+        if row["row"] != ROW:
+            continue
+        match = WHERE.match(row["where"])
+        if not match:
+            raise MismatchError(f"{path}: '{row['where']}' is not a 3 sigma figure")
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise MismatchError(f"{path}: '{row['value']}' is not a number") from None
+        key = (match["corner"], int(match["samples"]))
+        bounds.setdefault(key, []).append(value)
     if not bounds:
         raise MismatchError(f"{path}: no {ROW} figures")
     result = {}

@@ -3,11 +3,19 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs overload startup
 
-.PHONY: all build layout layout-png test pytest signoff tt char crossings mismatch clean
+.PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch clean
 
 all: build
 
-build: benches/prbs7.inc benches/overload.inc layout
+build: benches/prbs7.inc benches/overload.inc layout model
+
+# the Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/regainlift.osdi
+
+build/model/regainlift.osdi: model/regainlift.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
+	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
 
 # the TIA pair drawn from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -20,3 +20,6 @@ schematic runs at the corner named.
 | layout | Then four met2 spacing faults at both ends of the NMOS row | the wider row brought the row buses' last vias within 0.12 um of the gate-bus joins | joins and vcn ends moved out by 0.3 um |
 | layout | 78 met1 spacing faults (m1.2) on the I_b source drains and the NMOS columns | each column took two via1 pads 0.26 um wide on the generator's 0.23 um strip, leaving a 0.015 um notch between them | the two pads joined by one met1 rectangle (via1_pair) |
 | layout | MIM spacing faults (capm.2b_a, capm.11) beside the replica | in_d's met2-met4 via stack put met3 1.1 um from the MIM, under the 1.2 and 1.34 um rules | both input stacks moved 1 um inwards, in_m's with in_d's so the two runs stay alike; DRC and LVS clean |
+| model | First model bench: bandwidth 8.8 % below the transistors at tt (signoff sim ... model --corner tt, extracted pair) | the core was read as a two-port of pd and out_m alone, with the dummy output held still, and the single-pole fits took their gains from the whole sweep, 3 % off at 100 kHz | four-port read of both cores, gains from 100 kHz |
+| model | A capacitor between out_m and out_d, from the two-port's row sums, made it 9.4 % low | the largest coupling is not a capacitor: the shared cascode gate line vcn carries each M1's drain swing into the other core's output current (70 fF-like at tt, on the schematic core too), and the row sums took the coupling to in_d out of C_out | four transcapacitances between the cores from the four-port Y; 3.3 % low |
+| model | Still 3.3 % low at tt | g_m lags by about 1 degree at 100 MHz (the cascode), which the model's flat g_m left out | one pole on g_m, fitted to its phase (6.2 GHz at tt); 1.5 to 2.1 % low at the four corners |

@@ -31,9 +31,10 @@ Findings L1 onward come from drawing the TIA pair.
        11 % high at tt, 2 pF
      - major
      - model core as g_m into R_out, C_out; C_F across R_F; buffer pole;
-       parameters from two-port block runs
+       parameters from four-port block runs, with the coupling between the
+       two cores (doc/model.md)
      - model_bw row
-     - open: the model is not built (pending: model)
+     - met: bw_err_pct -1.5 to -2.1 % over the four corners, run E
    * - R2
      - A post-amplifier load at half length moves the model eye only from
        285 to 215 mV, so the planted fault fails nothing
@@ -41,7 +42,8 @@ Findings L1 onward come from drawing the TIA pair.
      - planted fault swaps the post-amplifier outputs inside its cell, which
        the model carries into a negative eye
      - faults check with the model_eye row
-     - open: comes with the model
+     - met: the faults check of run E finds model_eye failing, the model
+       eye at -286 mV (tt)
    * - R3
      - Once tia_pair is drawn, offset, a0 and idd, set on schematic
        transistors, would only be judged extracted
@@ -50,8 +52,7 @@ Findings L1 onward come from drawing the TIA pair.
        [vars] switch core (signoff/core-schematic.toml)
      - ``make signoff`` runs signoff/regainlift.toml with the core extracted
        and with ``-D core=schematic``
-     - both runs built; each is open on model_bw alone (pending: model);
-       run S: offset -9.3 mV, a0 16.9, idd 2.13 mA
+     - both runs built; run S: offset -9.3 mV, a0 16.9, idd 2.13 mA
    * - R4
      - The worst bandwidth is at ss, 1.62 V, 85 C, resistors high, which no
        corner ran

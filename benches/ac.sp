@@ -16,5 +16,9 @@ let bw_mhz = bw / 1e6
 let peaking_db = peak_db - zt_dbohm
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+* Z_T curve for the datasheet, dBohm
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt zt
 .endc
 .end

@@ -12,5 +12,10 @@ let in_rms_na = inoise_total * 1e9
 let out_rms_uv = onoise_total * 1e6
 echo "in_rms_na = $&in_rms_na"
 echo "out_rms_uv = $&out_rms_uv"
+* input-referred density for the datasheet, A/sqrt(Hz)
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs overload startup
 
-.PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch clean
+.PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch curves curves-model clean
 
 all: build
 
@@ -100,6 +100,18 @@ mismatch: build
 	done; \
 	$(PYTHON) -m meas.mismatch build/mismatch/30 build/mismatch/300 > build/mismatch/table.md || status=1; \
 	cat build/mismatch/table.md; exit $$status
+
+# the datasheet's curves in doc/, from runs with the TIA pair extracted
+curves: build
+	signoff sim signoff/regainlift.toml ac --corner tt,slow,slow_hot,fast --at cd=1p,2p,3p --out build/curves/ac -j 2
+	signoff sim signoff/regainlift.toml noise --corner tt,slow,slow_hot,fast --out build/curves/noise -j 2
+	signoff sim signoff/regainlift.toml prbs --corner tt --out build/curves/prbs -j 2
+	$(PYTHON) doc/curves.py transistors build/curves doc
+
+# the Verilog-A model's Z_T against the transistors', 2 pF
+curves-model: build
+	signoff sim signoff/regainlift.toml model --corner tt,slow,slow_hot,fast --out build/curves/model -j 2
+	$(PYTHON) doc/curves.py model build/curves/model doc
 
 clean:
 	rm -rf build

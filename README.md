@@ -81,10 +81,16 @@ estimates in cells/regainlift.spice in both runs.
 | eye after a 1 mA, 1 us burst, from its second bit (project row) | >= 80 mV | 244 mV | fast | TIA pair extracted, run E |
 | start-up settling | <= 10 us | 5.4 us | slow_hot | TIA pair extracted, run E |
 | A0 of the pair alone, kit-device bias and loads (project row) | >= 10 | 16.9 | slow | extracted, run L |
-| model bandwidth against transistors | within +-10 % | not built | | model |
+| model bandwidth less the transistors' | within +-10 % | -2.1 % | slow_hot | model against TIA pair extracted, run E |
+| model eye, PRBS7 at 50 Mb/s, 10 uA, noiseless (project row) | >= 80 mV | 240 mV | fast | model, run E |
 | A0 with I_b off (record) | >= 10 | 13.7 | slow | schematic, run S |
 | bandwidth at tt (stretch) | >= 45 MHz | 114 MHz | tt | TIA pair extracted, run E |
 | noise at tt (stretch) | <= 24 nA rms | 16.1 nA | tt | TIA pair extracted, run E |
+
+Every figure at each of the four corners, with the pins, the curves and the
+integration notes, is in the [datasheet](doc/datasheet.md). The Verilog-A
+model, its fit to the blocks and its comparison with the transistors are in
+doc/model.md.
 
 Run L also finds the layout clean in DRC (the kit's KLayout deck and
 Magic's full rules) and in LVS, and catches its planted LVS fault
@@ -111,8 +117,9 @@ signoff/regainlift.toml runs twice. The first run simulates the TIA pair
 extracted from build/layout/tia_pair.gds, which `make build` draws. The
 second, `signoff run signoff/regainlift.toml -D core=schematic`, puts the
 pair back on its schematic for the rows that the specification sets there,
-the core headroom row and the planted I_b width fault. `make test` fails if
-any run fails.
+the core headroom row and the planted I_b width fault. The first run also
+holds the model bench and the planted post-amplifier swap fault, which the
+model's eye catches. `make test` fails if any run fails.
 
 The sign-off is `signoff`, a tool that the project needs and does not ship
 (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -120,15 +127,19 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
 Other targets: `make build` regenerates the PRBS and overload stimuli from
-their generator and draws the layout (`make layout`, Magic);
+their generator, draws the layout (`make layout`, Magic) and compiles the
+Verilog-A model (`make model`, OpenVAF, into build/model/);
+`make curves` and `make curves-model` run the benches behind the datasheet's
+curves and redraw its PNGs with doc/curves.py;
 `make layout-png PYTHON_EXE=$PYTHON_EXE` redraws doc/tia_pair_layout.png
 with KLayout's Python module; `make char` runs the device characterisation decks of
 `char/`. `make crossings` runs the crossing corners outside CI (figures in
 doc/crossings.md). `make mismatch` runs the offset with 300 mismatch samples
 at slow and fast (figures in doc/mismatch.md).
 
-Tools: ngspice 45, Magic, Netgen and KLayout (for the layout, its DRC and
-LVS), Python 3 with numpy, scipy and pytest (`requirements.txt`), GNU make
+Tools: ngspice 45, OpenVAF (for the model), Magic, Netgen and KLayout (for
+the layout, its DRC and LVS), Python 3 with numpy, scipy, pytest and
+matplotlib (`requirements.txt`), GNU make
 and patch, and `signoff`. `.ci/run` checks that the tools are there,
 installs the Python packages and runs `make test`. On a clean clone with an
 empty HOME it took 1 min 42 s on this project's 8-core machine (2026-12-23):
@@ -145,7 +156,8 @@ One block a file in `cells/`, hand-written SPICE.
 | bias | iref vb_ib vc_ib vcn vb_pa vdd vss | I_b reference diode, wide-swing cascode gate, M1 replica for vcn fed through six R_D (twelve resistor units), vb_pa diode |
 | postamp | inp inn outp outn vb_pa vdd vss | pfet_01v8_lvt pair, PMOS tail on vb_pa, res_high_po loads |
 | buffer | in out vb_pa vdd vss | pfet_01v8_lvt source follower, body on its source, PMOS source on vb_pa |
-| regainlift_open | in_m fb_m in_d fb_d outp outn iref vdd vss | the blocks wired, both loops open at the R_F input ends, wire loads |
+| regainlift_nodes | in_m fb_m out_m in_d fb_d out_d pa_p pa_n outp outn iref vdd vss | the blocks wired, both loops open at the R_F input ends, wire loads, the nets between blocks brought out for the model bench |
+| regainlift_open | in_m fb_m in_d fb_d outp outn iref vdd vss | regainlift_nodes with the nets between blocks inside |
 | regainlift | pd outp outn iref vdd vss | the product |
 
 In and fb of each TIA are tied in the product; they are separate ports only
@@ -158,10 +170,11 @@ so that the loop benches can open the loop.
 | cells/ | the circuit |
 | layout/ | the Magic script that draws tia_pair, and the script that draws its picture |
 | benches/ | ngspice decks, one a bench, the photodiode model, the reference mirror, the PRBS and overload stimuli |
-| meas/ | measurements that run after a deck (eye, overload eye, loop gain, start-up settling) and the stimulus generator |
-| tests/ | pytest cases for meas/ |
+| model/ | the Verilog-A model and its bench, which fits it to the blocks at each corner |
+| meas/ | measurements that run after a deck (eye, overload eye, loop gain, start-up settling), the model's parameter fit and the stimulus generator |
+| tests/ | pytest cases for meas/, model/bench.py and doc/curves.py |
 | tests/cases/ | test inputs that the project writes itself: the planted faults (circuit and layout) in tests/cases/faults/ |
 | char/ | device characterisation decks behind the sizing (doc/design.md) |
 | crossings/ | the configuration for the crossing runs, outside CI |
 | signoff/ | the sign-off configuration with its two TIA core variants (core-extracted.toml, core-schematic.toml), the drawn pair's configuration (tia_pair.toml), the locked limits and the pending list |
-| doc/ | design notes, design failures, the design review |
+| doc/ | the datasheet and its curves (generated by doc/curves.py), design notes, the model, design failures, the design review |

@@ -107,6 +107,7 @@ source column says what was simulated:
 |---|---|---|
 | E | `signoff sim signoff/regainlift.toml ac noise loop prbs overload startup headroom --corner tt,slow,slow_hot,fast -j 2 --out build/datasheet/extracted` | extracted |
 | S | `signoff sim signoff/regainlift.toml offset openloop openloop_noib supply headroom_tia --corner tt,slow,slow_hot,fast -j 2 -D core=schematic --out build/datasheet/schematic` | schematic |
+| M | `signoff sim signoff/regainlift.toml model --corner tt,slow,slow_hot,fast -j 3` (also run by `make curves-model`) | model, fitted to the extracted blocks, against extracted |
 | C | `make curves`; its ac run is `signoff sim signoff/regainlift.toml ac --corner tt,slow,slow_hot,fast --at cd=1p,2p,3p --out build/curves/ac -j 2` | extracted |
 
 The specification judges offset, A0 and supply current on schematic
@@ -137,8 +138,8 @@ all four; the limit column names the corner where the limit applies.
 | post-amplifier pair and tail, least V_DS - V_DSsat, dark and at 10 uA | >= 0 at slow | 454 | 166 | 328 | 434 | mV | extracted, run E |
 | TIA core, least V_DS - V_DSsat of M1, cascode and I_b stacks | >= 50 | 151 | 126 | 125 | 129 | mV | schematic, run S |
 | follower sources and bench reference mirror, least V_DS - V_DSsat | >= 50 | 704 | 453 | 457 | 989 | mV | extracted, run E |
-| model bandwidth against transistors (model_bw) | within +-10 % | model, to be filled from the model bench | | | | % | model |
-| model eye (model_eye) | | model, to be filled from the model bench | | | | mV | model |
+| model bandwidth less the transistors' (model_bw) | within +-10 | -1.70 | -1.80 | -2.06 | -1.48 | % | model against extracted, run M |
+| inner eye of the model, noiseless, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF (model_eye) | >= 80 | 286.0 | 294.0 | 326.6 | 239.9 | mV | model, run M |
 
 The inner eye is the lowest sample of a sent one less the highest sample of
 a sent zero, at the best sampling delay, from the 17th bit of two periods of
@@ -182,9 +183,13 @@ first 16 bits left out; the red bars are the inner eye, 292 mV (run C:
 `signoff sim signoff/regainlift.toml prbs --corner tt --out
 build/curves/prbs -j 2`).
 
-The comparison of the Verilog-A model's Z_T with the transistors' at each
-corner (doc/model_vs_transistors.png) is drawn by `make curves-model` once
-the model bench exists; it is not drawn yet.
+![Model against transistors](model_vs_transistors.png)
+
+The Verilog-A model's Z_T against the transistors' at each corner, 2 pF,
+both from the model bench's own ac runs, with the model's parameters fitted
+to the extracted blocks at the same corner (run M, by `make curves-model`,
+which then runs `python3 doc/curves.py model build/curves/model doc`). The
+model's bandwidth is 1.5 to 2.1 % below the transistors'.
 
 ## Layout
 
@@ -253,6 +258,10 @@ post-amplifier and buffers are not yet laid out.
 
 **Model.** A Verilog-A model of the front end (model/regainlift.va, pins
 pd, outp, outn; `make model` compiles it with OpenVAF) is for system
-simulation. Its agreement with the transistors, the model_bw and model_eye
-rows above, is still to be measured; until then it is not a substitute for
-the transistor netlists.
+simulation. It has no supply or reference pins: its parameters hold one
+corner's operating point, and the model bench leaves the fitted card as
+model_params.inc in its run folder (doc/model.md). Its bandwidth is within
+2.1 % of the extracted transistors' and its input noise within 2 %; its
+large-signal limits (M1 turning off, the post-amplifier's tail) are
+estimates. It has no mismatch, so its offset is that of the symmetric
+drawn pair, below 1 nV.

@@ -23,7 +23,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from meas import prbs  # noqa: E402
+from meas import model_fit, prbs  # noqa: E402
 from meas.crossings import TableError, read_netlists  # noqa: E402
 from meas.eye import SKIP_BITS, inner_eye  # noqa: E402
 from meas.waveform import WaveformError, read_table  # noqa: E402
@@ -56,19 +56,13 @@ def read_curve(path, x, y):
     return table[x], table[y]
 
 
-def corner_3db(freq, zt_db, f_ref=F_REF):
-    """(f, level): the first fall of Z_T to 3 dB below its value at f_ref."""
-    if not freq[0] <= f_ref <= freq[-1]:
-        raise CurveError(f"the curve does not span {f_ref:g} Hz")
-    level = np.interp(f_ref, freq, zt_db) - 3.0
-    below = np.nonzero((freq > f_ref) & (zt_db < level))[0]
-    if below.size == 0:
-        raise CurveError("Z_T does not fall 3 dB within the curve")
-    k = below[0]
-    # interpolate in log frequency between the points either side
-    part = (zt_db[k - 1] - level) / (zt_db[k - 1] - zt_db[k])
-    f = 10 ** (np.log10(freq[k - 1]) + part * np.log10(freq[k] / freq[k - 1]))
-    return f, level
+def corner_3db(freq, zt_db):
+    """(f, level): the -3 dB point, as the model bench takes it."""
+    try:
+        at_reference, f3 = model_fit.bandwidth(freq, zt_db, F_REF)
+    except model_fit.FitError as error:
+        raise CurveError(str(error)) from None
+    return f3, at_reference - 3.0
 
 
 def source(out):

@@ -34,6 +34,19 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def prbs15(count, seed=0x7FFF):
+    """Bits of the x^15 + x^14 + 1 sequence, seeded with all ones."""
+    if not 0 < seed < 32768:
+        raise ValueError("seed must be a non-zero 15-bit value")
+    state = seed
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        bits[index] = state & 1
+        state = ((state << 1) | new) & 0x7FFF
+    return bits
+
+
 def sequence():
     return prbs7(127 * PERIODS)
 

@@ -41,3 +41,42 @@ def test_include_matches_generator(tmp_path, name, overload):
     prbs.write_include(target, overload)
     committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / name).read_text()
     assert target.read_text() == committed
+
+
+def longest_runs(bits):
+    runs = {0: 0, 1: 0}
+    length, previous = 0, None
+    for bit in bits:
+        length = length + 1 if bit == previous else 1
+        previous = bit
+        runs[bit] = max(runs[bit], length)
+    return runs
+
+
+def test_prbs15_period_and_balance():
+    period = 2**15 - 1
+    bits = prbs.prbs15(2 * period)
+    assert np.array_equal(bits[:period], bits[period:])
+    assert bits[:period].sum() == 2**14
+    # no shorter period: 32767 = 7 * 31 * 151
+    for divisor in (7, 31, 151):
+        shift = period // divisor
+        assert not np.array_equal(bits[:period - shift], bits[shift:period])
+
+
+def test_prbs15_recurrence_and_runs():
+    bits = prbs.prbs15(2**15 - 1 + 15)
+    # all-ones seed: its newest bit, then fourteen new zeros
+    assert list(bits[:16]) == [1] + [0] * 14 + [1]
+    # each bit after the seed is bit[k-15] xor bit[k-14]
+    assert np.array_equal(bits[15:], bits[:-15] ^ bits[1:-14])
+    # the run of fifteen ones wraps round the period's end
+    runs = longest_runs(prbs.prbs15(2 * (2**15 - 1)))
+    assert runs[1] == 15 and runs[0] == 14
+
+
+def test_prbs15_zero_seed_refused():
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, seed=0)
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, seed=1 << 15)

@@ -3,7 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs overload startup
 
-.PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch clean
+.PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch clean \
+  records records-sensitivity records-ambient records-prbs15
 
 all: build
 
@@ -100,6 +101,42 @@ mismatch: build
 	done; \
 	$(PYTHON) -m meas.mismatch build/mismatch/30 build/mismatch/300 > build/mismatch/table.md || status=1; \
 	cat build/mismatch/table.md; exit $$status
+
+# long records on the Verilog-A model, outside CI (doc/records.md). Each runs
+# the model bench at the four corners for its cards, unless CARDS names them
+# (CARDS="tt=FILE slow=FILE ...").
+CARDS ?=
+record_model = $(if $(CARDS),,signoff sim signoff/regainlift.toml model \
+  --corner tt,slow,slow_hot,fast -j 2 --out $(1)/cards)
+record_cards = $(or $(CARDS),$(foreach corner,tt slow slow_hot fast,\
+  $(corner)=$(1)/cards/spec/model/$(corner)_cd_2p/model_params.inc))
+
+records: records-sensitivity records-ambient records-prbs15
+
+# sensitivity against the noise bench's input noise, extracted core
+records-sensitivity: build
+	@rm -rf build/records/sensitivity
+	$(call record_model,build/records/sensitivity)
+	signoff sim signoff/regainlift.toml noise --corner tt,slow,slow_hot,fast -j 2 \
+	  --out build/records/sensitivity/noise
+	$(PYTHON) -m model.records sensitivity --out build/records/sensitivity \
+	  --noise build/records/sensitivity/noise/spec/values.csv --png doc/records_sensitivity.png \
+	  $(call record_cards,build/records/sensitivity)
+
+# the DC points on the transistors at tt are CHECK_UA of model/records.py
+records-ambient: build
+	@rm -rf build/records/ambient
+	$(call record_model,build/records/ambient)
+	signoff sim records/regainlift.toml ambient --corner tt --at idc=0,10u,25u,50u -j 2 \
+	  --out build/records/ambient/transistors
+	$(PYTHON) -m model.records ambient --out build/records/ambient \
+	  --transistors build/records/ambient/transistors/spec/ambient --png doc/records_ambient.png \
+	  $(call record_cards,build/records/ambient)
+
+records-prbs15: build
+	@rm -rf build/records/prbs15
+	$(call record_model,build/records/prbs15)
+	$(PYTHON) -m model.records prbs15 --out build/records/prbs15 $(call record_cards,build/records/prbs15)
 
 clean:
 	rm -rf build

@@ -31,6 +31,8 @@ def inner_eye(time, volts, bits, t0, ui, skip_bits=SKIP_BITS,
         raise ValueError("time and voltage must have the same length, at least 2")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must increase")
+    if time[-1] < t0 + bits.size * ui:
+        raise ValueError("the record ends before the last bit does")
     if max_delay is None:
         max_delay = MAX_DELAY_BITS * ui
     if step is None:

@@ -47,6 +47,14 @@ def test_time_must_increase():
         eye.inner_eye([0, 1, 1], [0, 0, 0], [0, 1], 0, 1)
 
 
+def test_record_cut_short_fails():
+    bits = prbs.prbs7(127)
+    time, volts = nrz(bits, 3e-9, 0.1, -0.1)
+    short = time < T0 + 100 * UI
+    with pytest.raises(ValueError):
+        eye.inner_eye(time[short], volts[short], bits, T0, UI)
+
+
 def test_main_reads_record(tmp_path, monkeypatch, capsys):
     bits = prbs.sequence()
     time, volts = nrz(bits, 5e-9, 0.05, -0.05, step=0.1e-9)

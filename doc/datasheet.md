@@ -229,6 +229,20 @@ photocurrent burst of 1 mA for 1 us, the eye from the second bit on is
 junction clamps its node during the burst, and the first bit after it may
 be lost.
 
+**Ambient light.** The front end is DC coupled, so a DC photocurrent from
+ambient light offsets the main TIA against the dummy and compresses the
+post-amplifier. On the model fitted at each corner (doc/records.md, run R2
+of `make records`, 2026-12-23), the 0/10 uA eye stays above 80 mV up to
+10.6 uA of DC at slow and 15.2 uA at tt; the transistors at tt give 148 mV
+at 10 uA and 10.7 mV at 25 uA. Keep the DC photocurrent below about 10 uA
+with an optical filter, or remove it before the pin, until the
+offset-cancellation loop is added.
+
+**Sensitivity.** With the input noise of the noise bench (14.5 to
+17.6 nA rms over the corners, extracted), an error rate of 1e-12 needs a
+one level of 204 to 246 nA on the model (doc/records.md, run R2); the
+model's eye grows up to a one level of 50 uA and stays open to 100 uA.
+
 **Loads.** Each output is a PMOS source follower on about 190 uA at tt and
 is specified into 0.5 pF to vss. The outputs are DC coupled, with a common
 mode of about 0.64 to 0.89 V dark; a resistive load has not been simulated.

@@ -71,125 +71,131 @@ and make stops there.
 
 ## Results
 
-Run R1: `make records CARDS=tt=tests/cases/records/model_params_tt.inc`,
-2026-12-23, 3 min 3 s. The model bench is not built yet, so the records ran on
-a stand-in tt card whose values were typed in from the design figures, not
-fitted (R_F 12.2 kohm, g_m R_out 17 with R_out 2 kohm, C_in 0.3 pF, C_F 20 fF,
-post-amplifier gain 3.2 with its pole at 600 MHz and its limit at 0.54 V,
-buffer gain 0.89 at 500 MHz). Its dark Z_T is 90.2 dBohm and its bandwidth
-77 MHz. The transistors have 90.3 dBohm and 114 MHz at tt. The other three
-corners have no card and were not run. The input noise and the ambient
-cross-check are from the transistors, with the TIA pair extracted and the
-other blocks on their schematics.
+Run R2: `make records`, 2026-12-23, 9 min 48 s. Each record fitted the model
+at the four corners with the model bench (TIA pair extracted, other blocks on
+their schematics), so the model here is the one whose bandwidth the model
+bench holds within 2.1 % of the transistors' (doc/model.md). The input noise
+and the ambient cross-check are from the transistors, with the same netlists.
 
 ### Sensitivity and overload
 
-Source: model, stand-in tt card. Input noise: transistors, extracted core
-(noise bench).
+Source: model, fitted at each corner. Input noise: transistors, extracted
+core (noise bench).
 
-| one level, uA | tt eye, mV |
-|---|---|
-| 0.5 | 16.24 |
-| 1 | 32.44 |
-| 2 | 64.58 |
-| 3 | 96.15 |
-| 5 | 156.5 |
-| 7 | 211.8 |
-| 10 | 283 |
-| 15 | 368.8 |
-| 20 | 420.2 |
-| 30 | 464.1 |
-| 50 | 479.3 |
-| 70 | 480.2 |
-| 100 | 479.9 |
+| one level, uA | tt eye, mV | slow eye, mV | slow_hot eye, mV | fast eye, mV |
+|---|---|---|---|---|
+| 0.5 | 16.38 | 18.83 | 18.92 | 12.99 |
+| 1 | 32.73 | 37.58 | 37.8 | 25.97 |
+| 2 | 65.17 | 74.5 | 75.23 | 51.81 |
+| 3 | 97.03 | 110.1 | 111.9 | 77.39 |
+| 5 | 158 | 175.6 | 181.9 | 127.3 |
+| 7 | 213.9 | 231 | 245.6 | 174.8 |
+| 10 | 286 | 294 | 326.6 | 239.9 |
+| 15 | 373.1 | 354.2 | 422 | 329.3 |
+| 20 | 425.5 | 380.5 | 477.5 | 394.4 |
+| 30 | 470.6 | 395.4 | 522.9 | 467.7 |
+| 50 | 486.4 | 398.1 | 537.7 | 508.8 |
+| 70 | 487.6 | 398.1 | 538.6 | 514.6 |
+| 100 | 487.6 | 398.1 | 538.7 | 515.5 |
 
 | corner | Z_T dark, dBohm | input noise, nA rms | 14 x noise, nA | eye over swing, low end | sensitivity, nA | eye per uA halved at, uA | greatest eye, mV | at, uA | closes at, uA |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 90.2 | 16.1 | 225 | 1.000 | 225 | 28.6 | 480 | 70 | open to 100 |
+| tt | 90.3 | 16.1 | 225 | 1.000 | 225 | 28.8 | 488 | 100 | open to 100 |
+| slow | 91.5 | 14.5 | 204 | 0.999 | 204 | 20.3 | 398 | 100 | open to 100 |
+| slow_hot | 91.6 | 16.8 | 235 | 1.000 | 235 | 27.7 | 539 | 100 | open to 100 |
+| fast | 88.3 | 17.6 | 246 | 1.000 | 246 | 39.6 | 516 | 100 | open to 100 |
 
 ![eye against one level](records_sensitivity.png)
 
 At the low end the eye is the whole settled swing (eye over Z_T times the
 level is 1.000), because the model settles well within a 20 ns bit. The
-sensitivity is therefore set by the noise alone: 225 nA of one level at tt,
-44 times below the 10 uA of the PRBS benches. At fast the noise bench gives
-17.6 nA rms, which would ask for 246 nA with the same eye.
+sensitivity is therefore set by the noise alone: 204 to 246 nA of one level
+over the corners, 41 to 49 times below the 10 uA of the PRBS benches.
 
-At the high end the eye stops growing near 480 mV. That is the model's
-post-amplifier limit times the buffer gain (0.54 V times 0.89). The eye per
-microampere has halved by 29 uA, and the eye stays open up to 100 uA. This
-high end comes from the model's two limiters alone (the post-amplifier's tanh
-and the core's current limit). No transistor run checks it yet, so "open to
-100 uA" is a model figure only. On the transistors, the overload bench's
-1 mA burst is the check.
+At the high end the eye stops growing at the model's post-amplifier limit
+times the buffer gain (0.55 V times 0.89 at tt). Slow limits first, at
+398 mV, because its post-amplifier has the smallest tail current times load.
+The eye per microampere has halved by 20 to 40 uA, and the eye stays open up
+to 100 uA at every corner. This high end comes from the model's two limiters
+alone (the post-amplifier's tanh and the core's current limit). No
+transistor run checks it, so "open to 100 uA" is a model figure only. On the
+transistors, the overload bench's 1 mA burst is the check.
 
 ### Ambient light
 
-Source: model, stand-in tt card. The last table's transistor columns:
+Source: model, fitted at each corner. The last table's transistor columns:
 transistors at tt, extracted core.
 
-| DC, uA | tt Z_T, dBohm | tt eye, mV |
-|---|---|---|
-| 0 | 90.2 | 283 |
-| 2.5 | 90.0 | 250.4 |
-| 5 | 89.3 | 212.2 |
-| 7.5 | 88.1 | 173.3 |
-| 10 | 86.5 | 137.2 |
-| 12.5 | 84.7 | 105.8 |
-| 15 | 82.5 | 80.03 |
-| 17.5 | 80.2 | 59.6 |
-| 20 | 77.7 | 43.88 |
-| 22.5 | 75.0 | 32.02 |
-| 25 | 72.3 | 23.23 |
-| 27.5 | 69.6 | 16.77 |
-| 30 | 66.7 | 12.07 |
-| 32.5 | 63.9 | 8.671 |
-| 35 | 61.0 | 6.219 |
-| 37.5 | 58.1 | 4.455 |
-| 40 | 55.2 | 3.191 |
-| 42.5 | 52.3 | 2.284 |
-| 45 | 49.4 | 1.635 |
-| 47.5 | 46.5 | 1.171 |
-| 50 | 43.6 | 0.8384 |
+| DC, uA | tt Z_T, dBohm | slow Z_T, dBohm | slow_hot Z_T, dBohm | fast Z_T, dBohm | tt eye, mV | slow eye, mV | slow_hot eye, mV | fast eye, mV |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 90.3 | 91.5 | 91.6 | 88.3 | 286 | 294 | 326.6 | 239.9 |
+| 2.5 | 90.1 | 91.0 | 91.3 | 88.2 | 253.3 | 237.4 | 286.5 | 223.1 |
+| 5 | 89.3 | 89.6 | 90.5 | 87.8 | 215.1 | 178.6 | 240.1 | 202.1 |
+| 7.5 | 88.2 | 87.5 | 89.3 | 87.1 | 176 | 127 | 193.5 | 178.6 |
+| 10 | 86.7 | 84.7 | 87.6 | 86.2 | 139.6 | 86.5 | 150.9 | 154.4 |
+| 12.5 | 84.8 | 81.4 | 85.6 | 85.1 | 107.9 | 57.14 | 114.7 | 131 |
+| 15 | 82.7 | 77.9 | 83.3 | 83.7 | 81.8 | 36.98 | 85.39 | 109.4 |
+| 17.5 | 80.3 | 74.2 | 80.8 | 82.3 | 61.06 | 23.61 | 62.61 | 90.06 |
+| 20 | 77.8 | 70.3 | 78.2 | 80.6 | 45.05 | 14.94 | 45.39 | 73.31 |
+| 22.5 | 75.2 | 66.3 | 75.4 | 78.9 | 32.96 | 9.408 | 32.64 | 59.11 |
+| 25 | 72.6 | 62.3 | 72.6 | 77.1 | 23.96 | 5.905 | 23.34 | 47.31 |
+| 27.5 | 69.8 | 58.3 | 69.7 | 75.2 | 17.34 | 3.7 | 16.62 | 37.63 |
+| 30 | 67.0 | 54.2 | 66.7 | 73.2 | 12.51 | 2.317 | 11.8 | 29.79 |
+| 32.5 | 64.2 | 50.1 | 63.8 | 71.2 | 9.008 | 1.451 | 8.368 | 23.49 |
+| 35 | 61.3 | 46.1 | 60.8 | 69.2 | 6.475 | 0.9085 | 5.926 | 18.47 |
+| 37.5 | 58.5 | 42.0 | 57.8 | 67.1 | 4.65 | 0.5694 | 4.196 | 14.49 |
+| 40 | 55.6 | 37.9 | 54.8 | 65.0 | 3.338 | 0.3572 | 2.97 | 11.35 |
+| 42.5 | 52.7 | 33.9 | 51.8 | 62.9 | 2.396 | 0.2244 | 2.103 | 8.879 |
+| 45 | 49.8 | 29.8 | 48.8 | 60.8 | 1.72 | 0.1411 | 1.489 | 6.939 |
+| 47.5 | 47.0 | 25.8 | 45.8 | 58.6 | 1.234 | 0.08891 | 1.055 | 5.418 |
+| 50 | 44.1 | 21.8 | 42.8 | 56.5 | 0.8866 | 0.05609 | 0.7477 | 4.229 |
 
 | corner | Z_T dark, dBohm | Z_T 3 dB down at, uA | eye dark, mV | eye below 80 mV from, uA | eye at 50 uA, mV |
 |---|---|---|---|---|---|
-| tt | 90.2 | 8.88 | 283 | 15 | 0.838 |
+| tt | 90.3 | 8.93 | 286 | 15.2 | 0.887 |
+| slow | 91.5 | 6.29 | 294 | 10.6 | 0.0561 |
+| slow_hot | 91.6 | 8.54 | 327 | 15.6 | 0.748 |
+| fast | 88.3 | 12 | 240 | 19 | 4.23 |
 
 | DC, uA | model Z_T, dBohm | transistors Z_T, dBohm | model eye, mV | transistors eye, mV |
 |---|---|---|---|---|
-| 0 | 90.2 | 90.3 | 283 | 292.4 |
-| 10 | 86.5 | 87.3 | 137.2 | 148.3 |
-| 25 | 72.3 | 69.1 | 23.23 | 10.67 |
-| 50 | 43.6 | 5.5 | 0.8384 | 0.005935 |
+| 0 | 90.3 | 90.3 | 286 | 292.4 |
+| 10 | 86.7 | 87.3 | 139.6 | 148.3 |
+| 25 | 72.6 | 69.1 | 23.96 | 10.67 |
+| 50 | 44.1 | 5.5 | 0.8866 | 0.005935 |
 
 ![transimpedance and eye against DC](records_ambient.png)
 
-Ambient light is a weakness of the front end as it stands. It is DC coupled
-and nothing takes the DC away, so a DC photocurrent lifts the main TIA's
-output I_DC * R_F above the dummy's (122 mV at 10 uA). The post-amplifier's
-pair sees that as a differential input and compresses. Z_T is 3 dB down at
-8.9 uA of DC. The 0/10 uA eye falls below 80 mV, the project's eye row, at
-15 uA of DC, and below 1 mV at 50 uA. On the transistors the eye is
-148 mV at 10 uA and 10.7 mV at 25 uA. The offset-cancellation loop that the
-specification names as later work would take this DC away.
+Ambient light is the front end's main weakness as it stands. It is DC
+coupled and nothing takes the DC away, so a DC photocurrent lifts the main
+TIA's output I_DC * R_F above the dummy's (125 mV at 10 uA, tt). The
+post-amplifier's pair sees that as a differential input and compresses.
+Z_T is 3 dB down at 6.3 uA of DC at slow and at 8.9 uA at tt. The 0/10 uA
+eye falls below 80 mV, the value of the project's eye rows, from 10.6 uA of
+DC at slow and 15.2 uA at tt, and is below 1 mV at 50 uA except at fast. On
+the transistors at tt the eye is 148 mV at 10 uA and 10.7 mV at 25 uA. The
+specification sets no ambient-light row. The offset-cancellation loop that
+it names as later work would take this DC away, and until then the
+datasheet limits the DC photocurrent.
 
-The model follows the transistors within 1 dB and 11 mV up to 10 uA. Beyond
-that the transistors compress harder: at 25 uA they have 69.1 against
-72.3 dBohm and under half the model's eye, and at 50 uA 5.5 against 43.6 dBohm. In
-the model the loss comes from the post-amplifier's tanh. A pair steered
-fully, as at 0.61 V of input difference, probably loses its gain faster than
-a tanh does, so the model overstates what is left of the eye above about
-15 uA of DC. The stand-in card was not fitted, so the fitted cards may
-differ.
+The model follows the transistors within 0.6 dB and 9 mV up to 10 uA.
+Beyond that the transistors compress harder: at 25 uA they have 69.1 against
+72.6 dBohm and under half the model's eye, and at 50 uA 5.5 against
+44.1 dBohm. In the model the loss comes from the post-amplifier's tanh. A
+pair steered fully, as at 0.6 V of input difference, loses its gain faster
+than a tanh does, so the model overstates what is left of the eye above
+about 15 uA of DC.
 
 ### 2^15-1 PRBS
 
-Source: model, stand-in tt card.
+Source: model, fitted at each corner.
 
 | corner | PRBS7 eye, mV | PRBS15 eye, mV | PRBS15 - PRBS7, mV | PRBS15 delay, ns |
 |---|---|---|---|---|
-| tt | 283 | 283 | -3.5e-06 | 19 |
+| tt | 286 | 286 | -2.4e-06 | 12.2 |
+| slow | 294 | 294 | -2.6e-06 | 6.1 |
+| slow_hot | 326.6 | 326.6 | -2.1e-06 | 9.1 |
+| fast | 239.9 | 239.9 | -1.8e-06 | 11.3 |
 
 The record is one period and 32 bits more, so the bits that are judged hold
 a whole period and the run of fifteen ones that wraps round its end. The
@@ -199,11 +205,9 @@ ideal bias), so a run of fifteen ones settles as one of seven does. This
 record cannot show a slow effect that the model leaves out. That would need
 the transistors, with about 656 us of transient for each corner.
 
-## Not run yet
+## Not run
 
-- The records at slow, slow_hot and fast, and all of them on fitted cards.
-  They need the model bench (model/bench.py). Until it exists, `make records`
-  without CARDS stops at its first step with signoff's "there is no bench
-  model" and a non-zero exit.
 - A transistor check of the high end of the sensitivity record (one level
-  near 100 uA).
+  near 100 uA). The overload bench's 1 mA burst on the transistors is the
+  nearest run.
+- The 2^15-1 PRBS on the transistors (656 us of transient a corner).

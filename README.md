@@ -87,6 +87,12 @@ estimates in cells/regainlift.spice in both runs.
 | bandwidth at tt (stretch) | >= 45 MHz | 114 MHz | tt | TIA pair extracted, run E |
 | noise at tt (stretch) | <= 24 nA rms | 16.1 nA | tt | TIA pair extracted, run E |
 
+With the release bars (`--release`, nothing may be open), each of the three
+runs ended in `SIGNOFF PASS` on 2026-12-23: `signoff run
+signoff/tia_pair.toml --release`, `signoff run signoff/regainlift.toml
+--release` and `signoff run signoff/regainlift.toml -D core=schematic
+--release`. signoff/pending is empty.
+
 Every figure at each of the four corners, with the pins, the curves and the
 integration notes, is in the [datasheet](doc/datasheet.md). The Verilog-A
 model, its fit to the blocks and its comparison with the transistors are in
@@ -96,7 +102,7 @@ Run L also finds the layout clean in DRC (the kit's KLayout deck and
 Magic's full rules) and in LVS, and catches its planted LVS fault
 (doc/layout.md). The TIA core headroom reads the core's own devices, which
 extraction renumbers, so only run S measures it. Everything not yet met or
-not yet built stands in `signoff/pending`, with its reason.
+not yet built would stand in `signoff/pending`, with its reason.
 
 ## Use
 

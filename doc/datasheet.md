@@ -64,9 +64,10 @@ Top level: `regainlift pd outp outn iref vdd vss`.
 | vdd | supply | power | 1.62 to 1.98 V |
 | vss | supply | ground | 0 V; photodiode anode and substrate |
 
-The output levels and the pin voltages are from the operating point table
-of the design notes (section Operating point: `.op` on schematic
-transistors, 2026-12-23).
+The pd and output levels are the operating points that the model bench
+prints with the TIA pair extracted (run M below: pd 0.729 to 0.819 V,
+outputs 0.636 to 0.892 V). The iref levels are from the operating point
+table of the design notes (`.op` on schematic transistors, 2026-12-23).
 
 ## Operating conditions
 

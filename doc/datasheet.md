@@ -64,8 +64,8 @@ Top level: `regainlift pd outp outn iref vdd vss`.
 | vdd | supply | power | 1.62 to 1.98 V |
 | vss | supply | ground | 0 V; photodiode anode and substrate |
 
-The pd and output levels are the operating points that the model bench
-prints with the TIA pair extracted (run M below: pd 0.729 to 0.819 V,
+The pd and output levels are the operating points in the model bench's
+blocks.log, with the TIA pair extracted (run M below: pd 0.729 to 0.819 V,
 outputs 0.636 to 0.892 V). The iref levels are from the operating point
 table of the design notes (`.op` on schematic transistors, 2026-12-23).
 

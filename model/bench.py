@@ -7,7 +7,6 @@ corner's header and cells. Prints bw_err_pct and model_eye_mv among others.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from meas import model_fit, prbs  # noqa: E402
 from meas.eye import inner_eye  # noqa: E402
 from meas.waveform import WaveformError, read_table  # noqa: E402
+from model import card, ngspice  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -26,17 +26,13 @@ class BenchError(RuntimeError):
 
 
 NODES = ["pd", "out_m", "in_d", "out_d", "pa_p", "pa_n", "outp", "outn"]
+# the four-port: each TIA's input and output
+PORTS = ["pd", "out_m", "in_d", "out_d"]
 AC_SWEEP = "dec 20 100k 2g"
 NOISE_SWEEP = "dec 20 10k 300meg"
 NOISE_BAND = (100e3, 35e6)
 LOAD_F = 0.5e-12
 POLE_BAND = 500e6
-
-# the parameters of model/regainlift.va, in the order of its card
-CARD = ["c_in", "gm", "f_gm", "r_out", "c_out", "r_f", "c_f", "v_in0", "v_out0", "vdd",
-        "c_replica", "c_ii", "c_io", "c_oi", "c_oo", "a_pa", "f_pa", "v_pa_max", "a_buf", "f_buf", "v_cm", "v_os",
-        "in_white", "in_flicker", "af", "en_white"]
-
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CD"]
@@ -46,30 +42,10 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise BenchError(f"not a number: {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def run(folder, name, text):
     """Write and run one deck; its log must show no error."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
-    for line in output.splitlines():
-        if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I):
-            raise BenchError(f"{deck.name}: {line.strip()}")
-    return output
+    (folder / f"{name}.sp").write_text(text)
+    return ngspice.run(folder, f"{name}.sp")
 
 
 def frontend(env):
@@ -102,15 +78,14 @@ def blocks(folder, env):
                      for node in NODES)
     columns = " ".join(f"re_{node} im_{node}" for node in NODES)
     sweeps = []
-    ports = ["pd", "out_m", "in_d", "out_d"]
-    for index, port in enumerate(ports):
+    for port in PORTS:
         switch = "\n".join(f"alter iport_{other} acmag={1 if other == port else 0}"
-                           for other in ports)
+                           for other in PORTS)
         sweeps.append(f"{switch}\nac {AC_SWEEP}\n{lets}\nwrdata blocks_{port}.txt {columns}")
     probes = [(node, f"v({node})") for node in NODES] + [("os", "v(outp) - v(outn)")]
     op_lines = "\n".join(f"let op_{name} = {probe}\necho \"op_{name} = $&op_{name}\""
                          for name, probe in probes)
-    sources = "\n".join(f"iport_{port} 0 {port} dc 0 ac 0" for port in ports)
+    sources = "\n".join(f"iport_{port} 0 {port} dc 0 ac 0" for port in PORTS)
     output = run(folder, "blocks", f"""\
 * model bench: the blocks, both loops closed, ports driven in turn
 .include {env['SIGNOFF_HEADER']}
@@ -141,7 +116,7 @@ op
         op[name] = float(match.group(1))
     wanted = [f"{part}_{node}" for node in NODES for part in ("re", "im")]
     responses = {}
-    for port in ports:
+    for port in PORTS:
         table = read_table(folder / f"blocks_{port}.txt", ["frequency"] + wanted, min_rows=20)
         responses[port] = complex_columns(table, NODES)
         freq = table["frequency"]
@@ -149,9 +124,8 @@ op
 
 
 def parameters(freq, op, responses, vdd):
-    ports = ["pd", "out_m", "in_d", "out_d"]
-    impedance = np.stack([np.stack([responses[column][row] for column in ports], axis=1)
-                          for row in ports], axis=1)
+    impedance = np.stack([np.stack([responses[column][row] for column in PORTS], axis=1)
+                          for row in PORTS], axis=1)
     y = model_fit.admittance(impedance)
     main = model_fit.core(freq, y)
     dummy = model_fit.core(freq, y[:, [2, 3, 0, 1]][:, :, [2, 3, 0, 1]])
@@ -161,15 +135,18 @@ def parameters(freq, op, responses, vdd):
     output = drive["outp"] - drive["outn"]
     a_pa, f_pa = model_fit.single_pole(freq, postamp / tia, POLE_BAND)
     a_buf, f_buf = model_fit.single_pole(freq, output / postamp, POLE_BAND)
-    card = dict(main)
-    card.update({
+    c_replica = dummy["c_in"] - main["c_in"]
+    if c_replica <= 0:
+        raise BenchError(f"the dummy's input has {-c_replica * 1e15:.1f} fF less than the main's")
+    fit = dict(main)
+    fit.update({
         "v_in0": op["pd"], "v_out0": op["out_m"], "vdd": vdd,
-        "c_replica": max(dummy["c_in"] - main["c_in"], 0.0),
+        "c_replica": c_replica,
         "a_pa": a_pa, "f_pa": f_pa, "v_pa_max": op["pa_p"] + op["pa_n"],
         "a_buf": a_buf, "f_buf": f_buf,
         "v_cm": 0.5 * (op["outp"] + op["outn"]), "v_os": op["os"],
     })
-    return card, dummy
+    return fit, dummy
 
 
 # input-referred noise of the transistors
@@ -191,14 +168,6 @@ wrdata noise_transistors.txt density
 """)
     table = read_table(folder / "noise_transistors.txt", ["frequency", "density"], min_rows=20)
     return table["frequency"], table["density"]
-
-
-def write_card(path, card):
-    lines = [f"* Verilog-A model parameters fitted by model/bench.py; generated, do not edit",
-             ".model regainlift_fit regainlift ("]
-    lines += [f"+ {name}={card[name]:.6e}" for name in CARD]
-    lines.append("+ )")
-    path.write_text("\n".join(lines) + "\n")
 
 
 # transistors and model side by side
@@ -271,41 +240,42 @@ def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        vdd = spice_number(env["SIGNOFF_VDD"])
-        c_diode = spice_number(env["SIGNOFF_CD"])
+        vdd = card.spice_number(env["SIGNOFF_VDD"])
+        c_diode = card.spice_number(env["SIGNOFF_CD"])
 
         freq, op, responses = blocks(folder, env)
-        card, dummy = parameters(freq, op, responses, vdd)
+        fit, dummy = parameters(freq, op, responses, vdd)
         noise_freq, density = transistor_noise(folder, env)
-        card.update(model_fit.noise(noise_freq, density, card["c_in"] + c_diode))
+        fit.update(model_fit.noise(noise_freq, density, fit["c_in"] + c_diode))
         card_path = folder / "model_params.inc"
-        write_card(card_path, card)
+        card.write(card_path, fit, card.parameters())
 
         bands = ac_records(folder, env, card_path)
         noise_na = model_noise(folder, env, card_path)
         eye = model_eye(folder, env, card_path)
-    except (BenchError, WaveformError, model_fit.FitError, ValueError, OSError) as error:
+    except (BenchError, WaveformError, model_fit.FitError, card.CardError,
+            ngspice.NgspiceError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     zt_t, bw_t = bands["transistors"]
     zt_m, bw_m = bands["model"]
     figures = {
-        "a0": card["gm"] * card["r_out"],
-        "f_a_mhz": 1e-6 / (2 * np.pi * card["r_out"] * card["c_out"]),
-        "f_gm_ghz": card["f_gm"] * 1e-9,
-        "r_f_kohm": card["r_f"] * 1e-3,
-        "c_f_ff": card["c_f"] * 1e15,
-        "c_in_ff": card["c_in"] * 1e15,
-        "c_replica_pf": card["c_replica"] * 1e12,
-        "c_oi_ff": card["c_oi"] * 1e15,
-        "c_oo_ff": card["c_oo"] * 1e15,
+        "a0": fit["gm"] * fit["r_out"],
+        "f_a_mhz": 1e-6 / (2 * np.pi * fit["r_out"] * fit["c_out"]),
+        "f_gm_ghz": fit["f_gm"] * 1e-9,
+        "r_f_kohm": fit["r_f"] * 1e-3,
+        "c_f_ff": fit["c_f"] * 1e15,
+        "c_in_ff": fit["c_in"] * 1e15,
+        "c_replica_pf": fit["c_replica"] * 1e12,
+        "c_oi_ff": fit["c_oi"] * 1e15,
+        "c_oo_ff": fit["c_oo"] * 1e15,
         "dummy_a0": dummy["gm"] * dummy["r_out"],
-        "a_pa": card["a_pa"],
-        "f_pa_mhz": card["f_pa"] * 1e-6,
-        "a_buf": card["a_buf"],
-        "f_buf_mhz": card["f_buf"] * 1e-6,
-        "v_os_mv": card["v_os"] * 1e3,
+        "a_pa": fit["a_pa"],
+        "f_pa_mhz": fit["f_pa"] * 1e-6,
+        "a_buf": fit["a_buf"],
+        "f_buf_mhz": fit["f_buf"] * 1e-6,
+        "v_os_mv": fit["v_os"] * 1e3,
         "zt_transistors_dbohm": zt_t,
         "zt_model_dbohm": zt_m,
         "bw_transistors_mhz": bw_t * 1e-6,

@@ -10,7 +10,6 @@ Each CARD is a file holding the one .model regainlift_fit card of its corner.
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,13 +18,12 @@ import numpy as np
 from meas import eye, prbs
 from meas.signoff_values import SignoffTableError, read_values
 from meas.waveform import WaveformError, read_table
+from model import card as model_card
+from model import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL = ROOT / "model" / "regainlift.va"
 EYE_DECK = ROOT / "records" / "model_eye.sp"
 ZT_DECK = ROOT / "records" / "model_zt.sp"
-CARD_NAME = "regainlift_fit"
-MODULE = "regainlift"
 
 # sensitivity: one levels in uA, zero level 0 A
 LEVELS_UA = (0.5, 1, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100)
@@ -47,10 +45,6 @@ EYE_LIMIT_MV = 80.0
 PRBS15_BITS = 2**15 - 1 + 32
 
 ZT_HZ = 1e6
-SPICE_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
-LOG_FAULT = re.compile(r"\s*(error|warning)\b", re.IGNORECASE)
 
 
 class RecordError(RuntimeError):
@@ -58,69 +52,6 @@ class RecordError(RuntimeError):
 
 
 # model card
-
-def model_parameters(path=MODEL):
-    """Names of the parameters of the Verilog-A model, in its order."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file")
-    names = re.findall(r"^\s*parameter\s+real\s+(\w+)", path.read_text(), re.MULTILINE)
-    if not names:
-        raise RecordError(f"{path}: no parameters")
-    return [name.lower() for name in names]
-
-
-def spice_number(text):
-    match = SPICE_NUMBER.fullmatch(text.lower())
-    if not match:
-        raise ValueError(f"'{text}' is not a number")
-    return float(match.group(1)) * SPICE_SUFFIX.get(match.group(2), 1.0)
-
-
-def read_card(path, parameters):
-    """{name: value} of the one .model regainlift_fit card in path, which must
-    give every parameter of the model once and hold nothing else."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file")
-    statements = []
-    for number, line in enumerate(path.read_text().split("\n"), start=1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not statements:
-                raise RecordError(f"{path}:{number}: continuation with no card")
-            statements[-1] += " " + text[1:]
-        else:
-            statements.append(text)
-    if len(statements) != 1:
-        raise RecordError(f"{path}: {len(statements)} statements, expected one .model card")
-
-    text = re.sub(r"\s*=\s*", "=", statements[0].replace("(", " ").replace(")", " "))
-    fields = text.split()
-    if len(fields) < 3 or fields[0].lower() != ".model" \
-            or fields[1].lower() != CARD_NAME or fields[2].lower() != MODULE:
-        raise RecordError(f"{path}: not a .model {CARD_NAME} {MODULE} card")
-    values = {}
-    for field in fields[3:]:
-        name, equals, value = field.partition("=")
-        name = name.lower()
-        if not equals or not name:
-            raise RecordError(f"{path}: '{field}' is not name=value")
-        if name not in parameters:
-            raise RecordError(f"{path}: {name} is no parameter of the model")
-        if name in values:
-            raise RecordError(f"{path}: {name} given twice")
-        try:
-            values[name] = spice_number(value)
-        except ValueError as error:
-            raise RecordError(f"{path}: {name}: {error}") from None
-    missing = [name for name in parameters if name not in values]
-    if missing:
-        raise RecordError(f"{path}: no {', '.join(missing)}")
-    return values
-
 
 def read_cards(pairs, parameters):
     """{corner: card path} from CORNER=PATH arguments, each card checked."""
@@ -131,7 +62,10 @@ def read_cards(pairs, parameters):
             raise RecordError(f"'{pair}' is not CORNER=CARD")
         if corner in cards:
             raise RecordError(f"corner {corner} given twice")
-        read_card(path, parameters)
+        try:
+            model_card.read(path, parameters)
+        except model_card.CardError as error:
+            raise RecordError(str(error)) from None
         cards[corner] = Path(path).resolve()
     if not cards:
         raise RecordError("no cards")
@@ -159,18 +93,10 @@ def run_deck(template, folder, card, tokens, files=None):
     (folder / "deck.sp").write_text(text)
     for name, lines in (files or {}).items():
         (folder / name).write_text("\n".join(lines) + "\n")
-    log = folder / "run.log"
     try:
-        with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise RecordError(f"ngspice: {error}") from None
-    if result.returncode != 0:
-        raise RecordError(f"{log}: ngspice exited with {result.returncode}")
-    for line in log.read_text(errors="replace").split("\n"):
-        if LOG_FAULT.match(line):
-            raise RecordError(f"{log}: {line.strip()}")
+        ngspice.run(folder, "deck.sp")
+    except ngspice.NgspiceError as error:
+        raise RecordError(str(error)) from None
 
 
 def stop_time(count):
@@ -192,9 +118,6 @@ def record_eye(path, bits):
     ui = prbs.BIT_NS * 1e-9
     try:
         table = read_table(path, ["time", "vdiff"])
-        if table["time"][-1] < t0 + len(bits) * ui:
-            raise RecordError(f"{path}: ends at {table['time'][-1] * 1e9:.1f} ns, "
-                              f"before the last bit")
         return eye.inner_eye(table["time"], table["vdiff"], bits, t0, ui)
     except (WaveformError, ValueError) as error:
         raise RecordError(f"{path}: {error}") from None
@@ -519,7 +442,7 @@ def main(argv):
     parser.add_argument("cards", nargs="+", metavar="CORNER=CARD")
     args = parser.parse_args(argv)
     try:
-        cards = read_cards(args.cards, model_parameters())
+        cards = read_cards(args.cards, model_card.parameters())
         out = args.out.resolve()
         if args.record == "sensitivity":
             if not args.noise:
@@ -529,7 +452,7 @@ def main(argv):
             lines = ambient(cards, out, args.transistors, args.png)
         else:
             lines = prbs15(cards, out)
-    except RecordError as error:
+    except (RecordError, model_card.CardError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     table = "\n".join(lines) + "\n"

@@ -157,36 +157,6 @@ def load_bench():
     return module
 
 
-def test_bench_reads_spice_numbers():
-    bench = load_bench()
-    assert bench.spice_number("2p") == pytest.approx(2e-12)
-    assert bench.spice_number("1.8") == pytest.approx(1.8)
-    assert bench.spice_number("3meg") == pytest.approx(3e6)
-    with pytest.raises(bench.BenchError):
-        bench.spice_number("2 pF")
-
-
-def test_bench_card_holds_every_parameter(tmp_path):
-    bench = load_bench()
-    card = {name: float(index + 1) for index, name in enumerate(bench.CARD)}
-    path = tmp_path / "model_params.inc"
-    bench.write_card(path, card)
-    text = path.read_text()
-    assert ".model regainlift_fit regainlift (" in text
-    for name in bench.CARD:
-        assert f"+ {name}=" in text
-    del card["a_pa"]
-    with pytest.raises(KeyError):
-        bench.write_card(path, card)
-
-
-def test_bench_card_names_the_model_parameters():
-    bench = load_bench()
-    source = (Path(__file__).resolve().parent.parent / "model" / "regainlift.va").read_text()
-    declared = set(__import__("re").findall(r"parameter real (\w+)", source))
-    assert declared == set(bench.CARD)
-
-
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
     bench = load_bench()
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CD"):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas import prbs
-from model import records
+from model import card, records
 
 CARD = Path(__file__).resolve().parent / "cases" / "records" / "model_params_tt.inc"
 UI = prbs.BIT_NS * 1e-9
@@ -27,56 +27,10 @@ def zt_record(path, zt_ohm, idc, frequency=1e6):
 
 @pytest.fixture
 def parameters():
-    return records.model_parameters()
+    return card.parameters()
 
 
-# model card
-
-def test_standin_card_reads(parameters):
-    values = records.read_card(CARD, parameters)
-    assert set(values) == set(parameters)
-    assert values["r_f"] == pytest.approx(12.2e3)
-    assert values["gm"] * values["r_out"] == pytest.approx(17)
-    assert values["f_pa"] == pytest.approx(600e6)
-    assert values["c_in"] == pytest.approx(0.3e-12)
-    assert values["v_os"] == pytest.approx(-9e-3)
-
-
-@pytest.mark.parametrize("text, value", [
-    ("12.2k", 12.2e3), ("600meg", 600e6), ("0.3p", 0.3e-12), ("2pF", 2e-12),
-    ("-9m", -9e-3), ("4e-24", 4e-24), ("1.8", 1.8), ("20F", 20e-15)])
-def test_spice_numbers(text, value):
-    assert records.spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["k12", "", "1.2.3", "abc"])
-def test_spice_number_refused(text):
-    with pytest.raises(ValueError):
-        records.spice_number(text)
-
-
-@pytest.mark.parametrize("change", [
-    lambda card: card.replace("r_f=12.2k", "r_fx=12.2k"),
-    lambda card: card.replace(" r_f=12.2k", ""),
-    lambda card: card.replace("c_f=20f", "c_f=20f r_f=12.2k"),
-    lambda card: card.replace("gm=8.5m", "gm=eight"),
-    lambda card: card.replace("gm=8.5m", "gm"),
-    lambda card: card.replace("regainlift_fit", "regainlift_tt"),
-    lambda card: card + ".model other regainlift (gm=1m)\n",
-    lambda card: "+ gm=1m\n" + card,
-    lambda card: "",
-])
-def test_garbled_card_refused(tmp_path, parameters, change):
-    path = tmp_path / "model_params.inc"
-    path.write_text(change(CARD.read_text()))
-    with pytest.raises(records.RecordError):
-        records.read_card(path, parameters)
-
-
-def test_missing_card_refused(tmp_path, parameters):
-    with pytest.raises(records.RecordError):
-        records.read_card(tmp_path / "model_params.inc", parameters)
-
+# model card arguments
 
 @pytest.mark.parametrize("pairs", [[str(CARD)], [f"tt={CARD}", f"tt={CARD}"], [], ["tt="]])
 def test_card_arguments_refused(parameters, pairs):

@@ -21,30 +21,29 @@ BURST_NS = 1000.0
 I_BURST = 1e-3
 
 
-def prbs7(count, seed=0x7F):
-    """Bits of the x^7 + x^6 + 1 sequence, seeded with all ones."""
-    if not 0 < seed < 128:
-        raise ValueError("seed must be a non-zero 7-bit value")
+def maximal_length(count, order, seed):
+    """Bits of the x^order + x^(order-1) + 1 sequence from a Fibonacci
+    register of order bits; the output is the register's lowest bit."""
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"seed must be a non-zero {order}-bit value")
     state = seed
     bits = np.empty(count, dtype=np.int8)
     for index in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
         bits[index] = state & 1
-        state = ((state << 1) | new) & 0x7F
+        state = ((state << 1) | new) & mask
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    """Bits of the x^7 + x^6 + 1 sequence, seeded with all ones."""
+    return maximal_length(count, 7, seed)
 
 
 def prbs15(count, seed=0x7FFF):
     """Bits of the x^15 + x^14 + 1 sequence, seeded with all ones."""
-    if not 0 < seed < 32768:
-        raise ValueError("seed must be a non-zero 15-bit value")
-    state = seed
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        bits[index] = state & 1
-        state = ((state << 1) | new) & 0x7FFF
-    return bits
+    return maximal_length(count, 15, seed)
 
 
 def sequence():

@@ -11,13 +11,7 @@ def test_period_and_balance():
 
 
 def test_longest_runs():
-    bits = prbs.prbs7(127 * 2)
-    runs = {0: 0, 1: 0}
-    length, previous = 0, None
-    for bit in bits:
-        length = length + 1 if bit == previous else 1
-        previous = bit
-        runs[bit] = max(runs[bit], length)
+    runs = longest_runs(prbs.prbs7(127 * 2))
     assert runs[1] == 7 and runs[0] == 6
 
 

@@ -23,3 +23,5 @@ schematic runs at the corner named.
 | model | First model bench: bandwidth 8.8 % below the transistors at tt (signoff sim ... model --corner tt, extracted pair) | the core was read as a two-port of pd and out_m alone, with the dummy output held still, and the single-pole fits took their gains from the whole sweep, 3 % off at 100 kHz | four-port read of both cores, gains from 100 kHz |
 | model | A capacitor between out_m and out_d, from the two-port's row sums, made it 9.4 % low | the largest coupling is not a capacitor: the shared cascode gate line vcn carries each M1's drain swing into the other core's output current (70 fF-like at tt, on the schematic core too), and the row sums took the coupling to in_d out of C_out | four transcapacitances between the cores from the four-port Y; 3.3 % low |
 | model | Still 3.3 % low at tt | g_m lags by about 1 degree at 100 MHz (the cascode), which the model's flat g_m left out | one pole on g_m, fitted to its phase (6.2 GHz at tt); 1.5 to 2.1 % low at the four corners |
+| records | The 2^15-1 PRBS record on the model took about 7 min a corner | an ngspice PWL source of 32,800 bits scans its whole table at every time step | the photocurrent is read from a file by an XSPICE filesource; about 1 min a corner |
+| benches | The eye measurement judged a record cut short on the bits it held, and passed | inner_eye dropped the sampling times past the end of the record without a word | a record that ends before the last bit is an error (tests/test_eye.py) |

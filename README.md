@@ -151,7 +151,7 @@ the layout, its DRC and LVS), Python 3 with numpy, scipy, pytest and
 matplotlib (`requirements.txt`), GNU make
 and patch, and `signoff`. `.ci/run` checks that the tools are there,
 installs the Python packages and runs `make test`. On a clean clone with an
-empty HOME it took 1 min 55 s on this project's 8-core machine (2026-12-23):
+empty HOME it took 1 min 51 s on this project's 8-core machine (2026-12-23):
 the pytest cases, the drawn pair's sign-off with its LVS fault, and the two
 runs of signoff/regainlift.toml with the model bench, the I_b width fault and
 the post-amplifier swap fault.

@@ -8,7 +8,10 @@ BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_
 
 all: build
 
-build: benches/prbs7.inc benches/overload.inc layout model
+STIMULI := data
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) build/kit/sc_hd_buf_1.spice layout model
 
 # the Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/regainlift.osdi
@@ -38,6 +41,15 @@ benches/prbs7.inc: meas/prbs.py
 
 benches/overload.inc: meas/prbs.py
 	$(PYTHON) -m meas.prbs --overload $@
+
+$(STIMULI:%=benches/%.inc): benches/%.inc: meas/prbs.py
+	$(PYTHON) -m meas.prbs --stimulus $* $@
+
+# rxd's load: the kit's buffer, copied out of the kit at build time
+build/kit/sc_hd_buf_1.spice: $(KIT_CELLS)
+	@mkdir -p build/kit
+	awk '/^\.subckt sky130_fd_sc_hd__buf_1 /,/^\.ends/' $< > $@
+	@grep -q '^\.ends' $@ || { echo "kit: no sky130_fd_sc_hd__buf_1 in $<" >&2; rm -f $@; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests

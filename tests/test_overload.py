@@ -33,8 +33,9 @@ def test_burst_then_bits():
     bits = [0, 1]
     points = prbs.overload_points(bits, burst_ns=40, i_burst=1e-3, bit_ns=20, edge_ns=2,
                                   lead_ns=100, i_on=10e-6)
-    # burst rises across 100 ns, falls across 140 ns to bit 0, bit 1 rises across 160 ns
-    expected = [(0, 0), (99e-9, 0), (101e-9, 1e-3), (139e-9, 1e-3), (141e-9, 0),
+    # the lead holds the bits' mean (5 uA); burst rises across 100 ns, falls
+    # across 140 ns to bit 0, bit 1 rises across 160 ns
+    expected = [(0, 5e-6), (99e-9, 5e-6), (101e-9, 1e-3), (139e-9, 1e-3), (141e-9, 0),
                 (159e-9, 0), (161e-9, 10e-6), (180e-9, 10e-6)]
     assert len(points) == len(expected)
     for point, want in zip(points, expected):

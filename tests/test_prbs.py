@@ -74,3 +74,25 @@ def test_prbs15_zero_seed_refused():
         prbs.prbs15(10, seed=0)
     with pytest.raises(ValueError):
         prbs.prbs15(10, seed=1 << 15)
+
+
+@pytest.mark.parametrize("name", sorted(prbs.STIMULI))
+def test_stimulus_include_matches_generator(tmp_path, name):
+    target = tmp_path / f"{name}.inc"
+    prbs.write_stimulus(target, name)
+    committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / f"{name}.inc").read_text()
+    assert target.read_text() == committed
+
+
+def test_lead_holds_the_mean():
+    bits = prbs.prbs7(127)
+    points = prbs.pwl_points(bits, start=prbs.mean_level(bits))
+    assert points[0][1] == pytest.approx(64 / 127 * prbs.I_ON)
+    stimulus = prbs.stimulus("data")
+    first = stimulus.lines()[3].split()
+    assert float(first[2]) == pytest.approx(192 / 381)
+
+
+def test_unknown_stimulus_refused():
+    with pytest.raises(KeyError):
+        prbs.stimulus("nostimulus")

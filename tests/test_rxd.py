@@ -1,0 +1,171 @@
+import numpy as np
+import pytest
+
+from meas import prbs, rxd
+
+UI = 20e-9
+T0 = 100e-9
+VDD = 1.8
+THRESHOLD = 0.9
+
+
+def logic(bits, delay, rise_shift=0.0, fall_shift=0.0, step=0.05e-9, extra_bits=4):
+    """rxd from bits, each edge at t0 + k*ui + delay, rising edges moved by
+    rise_shift and falling ones by fall_shift; 0.2 ns edges."""
+    bits = np.asarray(bits)
+    time = np.arange(0, T0 + (len(bits) + extra_bits) * UI, step)
+    volts = np.zeros_like(time)
+    level = 0
+    for k, bit in enumerate(bits):
+        if bit == level:
+            continue
+        edge = T0 + k * UI + delay + (rise_shift if bit else fall_shift)
+        ramp = np.clip((time - edge) / 0.2e-9 + 0.5, 0, 1)
+        volts = volts + (ramp if bit else -ramp) * VDD
+        level = bit
+    return time, volts
+
+
+def test_clean_record_has_no_error_and_an_eye_centred_delay():
+    bits = prbs.prbs7(127)
+    time, volts = logic(bits, 7e-9)
+    errors, delay = rxd.bit_errors(time, volts, bits, T0, UI, THRESHOLD)
+    assert errors == 0
+    # open from 7 to 27 ns after each bit's start
+    assert delay == pytest.approx(17e-9, abs=0.3e-9)
+
+
+def test_flipped_bits_are_counted():
+    bits = prbs.prbs7(127)
+    sent = bits.copy()
+    received = bits.copy()
+    received[[40, 90]] ^= 1
+    time, volts = logic(received, 5e-9)
+    errors, _ = rxd.bit_errors(time, volts, sent, T0, UI, THRESHOLD)
+    assert errors == 2
+
+
+def test_inverted_output_is_all_errors():
+    bits = prbs.prbs7(127)
+    time, volts = logic(1 - bits, 5e-9)
+    errors, _ = rxd.bit_errors(time, volts, bits, T0, UI, THRESHOLD)
+    # the best delay still finds about half the bits wrong
+    assert errors > 40
+
+
+def test_judging_starts_at_first_bit():
+    bits = prbs.prbs7(254)
+    received = bits.copy()
+    received[:127] = 0
+    time, volts = logic(received, 5e-9)
+    assert rxd.bit_errors(time, volts, bits, T0, UI, THRESHOLD, first_bit=127)[0] == 0
+    assert rxd.bit_errors(time, volts, bits, T0, UI, THRESHOLD)[0] == 64
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-9, -1e-9), (-1e-9, 2e-9)])
+def test_edge_error_is_the_spread_of_rises_and_falls(rise, fall):
+    bits = prbs.prbs7(127)
+    time, volts = logic(bits, 6e-9, rise, fall)
+    spread = rxd.edge_error(time, volts, T0, UI, THRESHOLD, T0, T0 + 127 * UI + 10e-9)
+    assert spread == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_edge_error_across_the_bit_boundary():
+    # edges at 19 and 21 ns past a bit start straddle the grid's wrap
+    bits = prbs.prbs7(127)
+    time, volts = logic(bits, 20e-9, 1e-9, -1e-9)
+    spread = rxd.edge_error(time, volts, T0, UI, THRESHOLD, T0, T0 + 128 * UI)
+    assert spread == pytest.approx(2e-9, abs=0.05e-9)
+
+
+def test_a_glitch_widens_the_edge_error():
+    bits = prbs.prbs7(127)
+    time, volts = logic(bits, 6e-9)
+    # a pulse from 0.8 to 0.85 UI into bit 50, where the edges sit at 0.3 UI
+    glitch = (time > T0 + 50.8 * UI) & (time < T0 + 50.85 * UI)
+    volts[glitch] = VDD - volts[glitch][0]
+    spread = rxd.edge_error(time, volts, T0, UI, THRESHOLD, T0, T0 + 127 * UI)
+    assert spread > 0.4 * UI
+
+
+def test_edge_times_and_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    crossing, sense = rxd.edge_times(time, volts, 0.9)
+    assert crossing == pytest.approx([0.5, 2.5])
+    assert list(sense) == [1, -1]
+
+
+def test_recovery_time_after_an_event():
+    bits = prbs.prbs7(600)
+    received = bits.copy()
+    # wrong (held low) from bit 100 to bit 349
+    received[100:350] = 0
+    time, volts = logic(received, 5e-9)
+    event = T0 + 100 * UI
+    took = rxd.recovery(time, volts, bits, T0, UI, THRESHOLD, event, settled_bits=127)
+    last_wrong = 100 + np.nonzero(bits[100:350])[0][-1]
+    assert took == pytest.approx((last_wrong + 1 - 100) * UI)
+
+
+def test_no_recovery_is_an_error():
+    bits = prbs.prbs7(400)
+    received = bits.copy()
+    received[300:] = 0
+    time, volts = logic(received, 5e-9)
+    with pytest.raises(ValueError):
+        rxd.recovery(time, volts, bits, T0, UI, THRESHOLD, T0, settled_bits=127)
+
+
+def test_record_cut_short_fails():
+    bits = prbs.prbs7(127)
+    time, volts = logic(bits, 5e-9, extra_bits=-10)
+    with pytest.raises(ValueError):
+        rxd.bit_errors(time, volts, bits, T0, UI, THRESHOLD)
+
+
+def test_time_must_increase():
+    with pytest.raises(ValueError):
+        rxd.edge_times([0, 1, 1], [0, 1.8, 0], 0.9)
+
+
+def write(folder, time, volts):
+    rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, volts))
+    (folder / "rxd.txt").write_text(" time rxd\n" + rows + "\n")
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.split("\n") if " = " in line)
+
+
+def test_post_script_on_the_data_stimulus(tmp_path, monkeypatch, capsys):
+    stimulus = prbs.stimulus("data")
+    time, volts = logic(stimulus.bits, 8e-9)
+    write(tmp_path, time, volts)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert rxd.main(["errors", "data"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["rxd_errors"] == "0"
+    assert float(values["rxd_edge_ui"]) < 0.02
+    assert rxd.main(["edges", "data"]) == 0
+    transitions = np.count_nonzero(np.diff(np.concatenate([[0], stimulus.bits])))
+    assert int(figures(capsys.readouterr().out)["rxd_edges"]) == transitions
+
+
+def test_post_script_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert rxd.main(["errors", "data"]) == 1
+    (tmp_path / "rxd.txt").write_text(" time rxd\n0 0\n1e-9 x\n")
+    assert rxd.main(["edges", "data"]) == 1
+    assert rxd.main(["errors", "nostimulus"]) == 1
+    assert rxd.main(["sideways", "data"]) == 2
+
+
+def test_post_script_needs_the_supply(tmp_path, monkeypatch):
+    time, volts = logic(prbs.prbs7(10), 5e-9)
+    write(tmp_path, time, volts)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert rxd.main(["edges", "data"]) == 1

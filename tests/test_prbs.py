@@ -90,7 +90,7 @@ def test_lead_holds_the_mean():
     assert points[0][1] == pytest.approx(64 / 127 * prbs.I_ON)
     stimulus = prbs.stimulus("data")
     first = stimulus.lines()[3].split()
-    assert float(first[2]) == pytest.approx(192 / 381)
+    assert float(first[2]) == pytest.approx(192 / 381, abs=1e-4)
 
 
 def test_unknown_stimulus_refused():

@@ -84,7 +84,7 @@ module regainlift(pd, outp, outn);
         I(pd) <+ -c_ii * ddt(V(in_d)) - c_io * ddt(V(out_d));
         I(out_m) <+ -c_oi * ddt(V(in_d)) - c_oo * ddt(V(out_d));
         I(in_d) <+ -c_ii * ddt(V(pd)) - c_io * ddt(V(out_m));
-        I(out_d) <+ -c_oi * ddt(V(gate)) - c_oo * ddt(V(out_m));
+        I(out_d) <+ -c_oi * ddt(V(pd)) - c_oo * ddt(V(out_m));
 
         // post-amplifier: the pair limits at its tail current times its load
         v_pa = v_pa_max * tanh(a_pa * V(out_m, out_d) / v_pa_max);

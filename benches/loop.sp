@@ -1,10 +1,12 @@
 * loop: loop gain of the main and the dummy TIA by Tian's two injections
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
 
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
 
@@ -15,9 +17,8 @@ vtm in_m fb_m dc 0 ac 0
 itm 0 fb_m dc 0 ac 0
 vtd in_d fb_d dc 0 ac 0
 itd 0 fb_d dc 0 ac 0
-xdut in_m fb_m in_d fb_d outp outn iref vdd 0 regainlift_open
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+xdut in_m fb_m in_d fb_d outp outn rxd en iref vdd 0 regainlift_open
+xloads outp outn rxd vdd 0 pin_loads
 
 .control
 set num_threads=1

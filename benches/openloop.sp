@@ -1,10 +1,12 @@
 * openloop: open-loop gain A0 of the main TIA core at 100 kHz
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
 
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
 
@@ -14,9 +16,8 @@ ipd j 0 dc 0
 lbreak fb_m in_m 1k
 cdrive in_m drive 1
 vdrive drive 0 dc 0 ac 1
-xdut in_m fb_m in_d in_d outp outn iref vdd 0 regainlift_open
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+xdut in_m fb_m in_d in_d outp outn rxd en iref vdd 0 regainlift_open
+xloads outp outn rxd vdd 0 pin_loads
 
 .control
 set num_threads=1

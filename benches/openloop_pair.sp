@@ -7,9 +7,10 @@
 .include $ROOT/cells/postamp.spice
 
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
-xbias iref vb_ib vc_ib vcn vb_pa vdd 0 bias
+xbias iref en vb_ib vc_ib vcn vb_pa vbn vdd 0 bias
 
 * the pair: main loop closed for DC through lbreak, open for ac; the drive
 * comes in through cdrive; the dummy closed on itself

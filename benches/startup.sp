@@ -1,6 +1,8 @@
 * startup: settling after the supply ramp, four orders of supply and reference
+* en is tied to each copy's supply, so the receiver wakes as it is powered.
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
 
@@ -9,45 +11,40 @@ vdd0 vdd0 0 {vdd}
 iset0 0 nref0 dc 20u
 xref0 nref0 iref0 0 bench_mirror
 xpd0 pd0 j0 0 photodiode cd={cd}
-xdut0 pd0 outp0 outn0 iref0 vdd0 0 regainlift
-cp0 outp0 0 0.5p
-cn0 outn0 0 0.5p
+xdut0 pd0 outp0 outn0 rxd0 vdd0 iref0 vdd0 0 regainlift
+xloads0 outp0 outn0 rxd0 vdd0 0 pin_loads
 
 * case a: 1 us ramp, reference with the supply
 vdda vdda 0 pwl(0 0 1u {vdd})
 iseta 0 nrefa pwl(0 0 1u 20u)
 xrefa nrefa irefa 0 bench_mirror
 xpda pda ja 0 photodiode cd={cd}
-xduta pda outpa outna irefa vdda 0 regainlift
-cpa outpa 0 0.5p
-cna outna 0 0.5p
+xduta pda outpa outna rxda vdda irefa vdda 0 regainlift
+xloadsa outpa outna rxda vdda 0 pin_loads
 
 * case b: 100 us ramp, reference with the supply
 vddb vddb 0 pwl(0 0 100u {vdd})
 isetb 0 nrefb pwl(0 0 100u 20u)
 xrefb nrefb irefb 0 bench_mirror
 xpdb pdb jb 0 photodiode cd={cd}
-xdutb pdb outpb outnb irefb vddb 0 regainlift
-cpb outpb 0 0.5p
-cnb outnb 0 0.5p
+xdutb pdb outpb outnb rxdb vddb irefb vddb 0 regainlift
+xloadsb outpb outnb rxdb vddb 0 pin_loads
 
 * case c: 1 us ramp, reference 5 us after the ramp's end
 vddc vddc 0 pwl(0 0 1u {vdd})
 isetc 0 nrefc pwl(0 0 6u 0 6.1u 20u)
 xrefc nrefc irefc 0 bench_mirror
 xpdc pdc jc 0 photodiode cd={cd}
-xdutc pdc outpc outnc irefc vddc 0 regainlift
-cpc outpc 0 0.5p
-cnc outnc 0 0.5p
+xdutc pdc outpc outnc rxdc vddc irefc vddc 0 regainlift
+xloadsc outpc outnc rxdc vddc 0 pin_loads
 
 * case d: 100 us ramp, reference 5 us after the ramp's end
 vddd vddd 0 pwl(0 0 100u {vdd})
 isetd 0 nrefd pwl(0 0 105u 0 105.1u 20u)
 xrefd nrefd irefd 0 bench_mirror
 xpdd pdd jd 0 photodiode cd={cd}
-xdutd pdd outpd outnd irefd vddd 0 regainlift
-cpd outpd 0 0.5p
-cnd outnd 0 0.5p
+xdutd pdd outpd outnd rxdd vddd irefd vddd 0 regainlift
+xloadsd outpd outnd rxdd vddd 0 pin_loads
 
 .control
 set num_threads=1

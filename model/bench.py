@@ -91,13 +91,14 @@ def blocks(folder, env):
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT}/benches/reference.inc
+.include {ROOT}/benches/loads.inc
 .include {ROOT}/cells/regainlift.spice
 vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
 iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
-xnodes pd pd out_m in_d in_d out_d pa_p pa_n outp outn iref vdd 0 regainlift_nodes
-cloadp outp 0 {LOAD_F}
-cloadn outn 0 {LOAD_F}
+xnodes pd pd out_m in_d in_d out_d pa_p pa_n outp outn vc vc rxd en iref vdd 0 regainlift_nodes
+xloads outp outn rxd vdd 0 pin_loads
 {sources}
 .control
 set wr_singlescale

@@ -1,6 +1,7 @@
 * psrr: differential and common-mode output per volt on the supply, 1 and 10 MHz, dark
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
 
@@ -12,9 +13,7 @@ xref nref iref 0 bench_mirror
 xpd pd j 0 photodiode cd={cd}
 ipd j 0 dc 0
 xdut pd outp outn rxd en iref vdd 0 regainlift
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
-crxd rxd 0 20f
+xloads outp outn rxd vdd 0 pin_loads
 
 .control
 set num_threads=1

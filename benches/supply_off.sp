@@ -1,6 +1,7 @@
 * supply_off: current from VDD with en low, dark and at 100 uA of ambient photocurrent
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
 
@@ -16,9 +17,7 @@ xref0 nref0 iref0 0 bench_mirror
 xpd0 pd0 j0 0 photodiode cd={cd}
 ipd0 j0 0 dc 0
 xdut0 pd0 outp0 outn0 rxd0 en0 iref0 vdd0 0 regainlift
-cp0 outp0 0 0.5p
-cn0 outn0 0 0.5p
-cr0 rxd0 0 20f
+xloads0 outp0 outn0 rxd0 vdd0 0 pin_loads
 
 * 100 uA of ambient photocurrent
 vdd1 vdd1 0 {vdd}
@@ -29,9 +28,7 @@ xref1 nref1 iref1 0 bench_mirror
 xpd1 pd1 j1 0 photodiode cd={cd}
 ipd1 j1 0 dc 100u
 xdut1 pd1 outp1 outn1 rxd1 en1 iref1 vdd1 0 regainlift
-cp1 outp1 0 0.5p
-cn1 outn1 0 0.5p
-cr1 rxd1 0 20f
+xloads1 outp1 outn1 rxd1 vdd1 0 pin_loads
 
 .control
 set num_threads=1

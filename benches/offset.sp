@@ -6,11 +6,11 @@ ipd j 0 dc 0
 .control
 set num_threads=1
 save xdut.xopen.out_m xdut.xopen.out_d outp outn
-tran 10n 5u
+tran 10n 1u
 let tia_diff = v(xdut.xopen.out_m) - v(xdut.xopen.out_d)
 let out_diff = v(outp) - v(outn)
-meas tran vos avg tia_diff from=4u to=5u
-meas tran vout avg out_diff from=4u to=5u
+meas tran vos avg tia_diff from=0.5u to=1u
+meas tran vout avg out_diff from=0.5u to=1u
 let vos_mv = vos * 1e3
 let vout_mv = vout * 1e3
 echo "vos_mv = $&vos_mv"

@@ -55,7 +55,7 @@ op
 let final_p = v(outp0)
 let final_n = v(outn0)
 wrdata startup_op.txt final_p final_n
-tran 10n 130u 0 10n
+tran 10n 130u 0 50n
 linearize
 let outp_a = v(outpa)
 let outn_a = v(outna)

@@ -16,7 +16,7 @@ let idc = zt_ohm * 0 + @iamb[dc]
 wrdata zt.txt zt_ohm idc
 let zt_dbohm = db(zt_ohm)
 echo "zt_dbohm = $&zt_dbohm"
-tran 0.1n 5.2u 0 0.1n
+tran 0.1n 5.2u 0 0.25n
 linearize
 let vdiff = v(outp) - v(outn)
 wrdata prbs.txt vdiff

@@ -25,6 +25,15 @@ meas ac diff_1mhz_db find diff_db at=1e6
 meas ac diff_10mhz_db find diff_db at=1e7
 meas ac cm_1mhz_db find cm_db at=1e6
 meas ac cm_10mhz_db find cm_db at=1e7
+* rejection: how far each output sits below the supply's ripple, dB
+let rej_diff_1mhz_db = -diff_1mhz_db
+let rej_diff_10mhz_db = -diff_10mhz_db
+let rej_cm_1mhz_db = -cm_1mhz_db
+let rej_cm_10mhz_db = -cm_10mhz_db
+echo "rej_diff_1mhz_db = $&rej_diff_1mhz_db"
+echo "rej_diff_10mhz_db = $&rej_diff_10mhz_db"
+echo "rej_cm_1mhz_db = $&rej_cm_1mhz_db"
+echo "rej_cm_10mhz_db = $&rej_cm_10mhz_db"
 * curves for the datasheet, dB of V/V
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,36 @@
+* rxd: PRBS7 at 50 Mb/s through the photodiode, rxd record for the bit and edge errors
+.param cd=2p ipk=10u idc=0
+.include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/reference.inc
+.include $ROOT/cells/regainlift.spice
+.include $ROOT/build/kit/sc_hd_buf_1.spice
+.include $ROOT/benches/rxd_prbs7.inc
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iset 0 nref dc 20u
+xref nref iref 0 bench_mirror
+xpd pd j 0 photodiode cd={cd}
+xdut pd outp outn rxd en iref vdd 0 regainlift
+
+* 0.5 pF on each output with the la input and its wire
+cloadp outp 0 0.2p
+cloadn outn 0 0.2p
+xrxdload rxd 0 0 vdd vdd rxd_buf sky130_fd_sc_hd__buf_1
+crxd rxd 0 20f
+
+* photocurrent: PRBS of amplitude ipk on idc
+* At t = 0 the record sits at the PRBS mean, so .op starts the loop settled.
+gsig j 0 bits 0 {ipk}
+idc j 0 dc {idc}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save rxd
+tran 0.1n 5.75u 0 0.1n
+linearize
+wrdata rxd.txt rxd
+.endc
+.end

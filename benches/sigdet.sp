@@ -1,0 +1,37 @@
+* sigdet: PRBS7 whose amplitude ramps up and down, then steps on; rxd record for the detector levels
+.param cd=2p ipk=0.6u
+.include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/reference.inc
+.include $ROOT/cells/regainlift.spice
+.include $ROOT/build/kit/sc_hd_buf_1.spice
+.include $ROOT/benches/sigdet_ramp.inc
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iset 0 nref dc 20u
+xref nref iref 0 bench_mirror
+xpd pd j 0 photodiode cd={cd}
+xdut pd outp outn rxd en iref vdd 0 regainlift
+
+* 0.5 pF on each output with the la input and its wire
+cloadp outp 0 0.2p
+cloadn outn 0 0.2p
+xrxdload rxd 0 0 vdd vdd rxd_buf sky130_fd_sc_hd__buf_1
+crxd rxd 0 20f
+
+* PRBS of amplitude ipk*envelope whose mean stays at ipk*prbs_mean, so the
+* loop never has to follow the ramp
+bsig j 0 i = {ipk} * (v(envelope) * (v(bits) - {prbs_mean}) + {prbs_mean})
+* the amplitude in uA, for the measurement
+bamplitude amplitude 0 v = {ipk} * 1e6 * v(envelope)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save rxd amplitude
+tran 0.2n 19.5u 0 0.2n
+linearize
+wrdata sigdet.txt rxd amplitude
+.endc
+.end

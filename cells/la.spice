@@ -1,0 +1,201 @@
+* la: limiting amplifier, rxd decision and signal detector
+
+.subckt la inp inn s1_p s1_n rxd en vb_pa vbn vdd vss
+* vb_pa is not used inside; every current here is a copy of the vbn unit
+* (nfet_01v8 8/4 at 10 uA), which the bias bank cuts with en low.
+* Gains and levels below are from the la alone on ideal inputs at its dark
+* common mode, schematic, ac and .op at the four corners.
+
+* stage 1 tail bias
+* At fast the inputs sit at 0.64 V and leave the tail only ~0.13 V, too
+* little for an 8/4 copy, so the tail is a wide nfet in weak inversion,
+* mirrored from one vbn unit through a pfet pair.
+* vbn unit, 10 uA
+xb1 bp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long L for the 1:1 copy over V_SD 0.7 to 1.5 V
+xb2 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb3 bt bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 uA per square, weak inversion; the tail is ten of these
+xb4 bt bt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* stage 1: A1 3.5 to 4.4, s1 common mode vdd - 0.35 to vdd - 0.48 V
+* tail 100 uA, saturated down to ~0.1 V
+xt1 cs1 bt vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* input pair: W*L = 80 um^2 gives sigma(Vos) ~0.9 mV (5.5 mV um per device)
+* and ~0.29 pF at each input with the cascode and degeneration below
+x1p k1n inp e1p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.8 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+x1n k1p inn e1n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.8 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* degeneration ~0.9 kohm: g_m R_S ~0.8 steadies A1 over temperature and
+* bootstraps C_gs; 96 um^2 holds its mismatch to ~0.15 mV
+xrs1p e1p cs1 vss sky130_fd_pr__res_high_po w=6 l=16
+xrs1n e1n cs1 vss sky130_fd_pr__res_high_po w=6 l=16
+* cascode: takes the Miller C_gd off the inputs (~60 fF each)
+xk1p s1_n vcas k1n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xk1n s1_p vcas k1p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* cascode gate ~0.4 V below vdd, following the supply like s1
+xrk vdd vcas vss sky130_fd_pr__res_high_po w=1 l=120
+xkb vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* loads ~8.5 kohm each, two 114 um^2 units for 0.2 % matching
+xr1p1 vdd r1p1 vss sky130_fd_pr__res_high_po w=3 l=38
+xr1p2 r1p1 s1_p vss sky130_fd_pr__res_high_po w=3 l=38
+xr1n1 vdd r1n1 vss sky130_fd_pr__res_high_po w=3 l=38
+xr1n2 r1n1 s1_n vss sky130_fd_pr__res_high_po w=3 l=38
+
+* stage 2: A2 2.8 to 3.4
+* The loop nulls s1, so stage 2's offset sets the decision threshold and
+* reaches the detector; 12/1 holds it to sigma ~1.5 mV.
+* tail, six vbn units
+xt2 cs2 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+x2p s2_n s1_p e2p vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+x2n s2_p s1_n e2n vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* degeneration ~1.8 kohm, g_m R_S ~1
+xrs2p e2p cs2 vss sky130_fd_pr__res_high_po w=3 l=16
+xrs2n e2n cs2 vss sky130_fd_pr__res_high_po w=3 l=16
+* loads: five units of ~3 kohm, 0.45 V at 30 uA
+xr2p1 vdd r2p1 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2p4 r2p3 r2p4 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2p5 r2p4 s2_p vss sky130_fd_pr__res_high_po w=1 l=8
+xr2n1 vdd r2n1 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2n4 r2n3 r2n4 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2n5 r2n4 s2_n vss sky130_fd_pr__res_high_po w=1 l=8
+
+* stage 3: as stage 2 with a smaller pair; drives the detector
+xt3 cs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+x3p s3_n s2_p e3p vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+x3n s3_p s2_n e3n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrs3p e3p cs3 vss sky130_fd_pr__res_high_po w=3 l=16
+xrs3n e3n cs3 vss sky130_fd_pr__res_high_po w=3 l=16
+xr3p1 vdd r3p1 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3p2 r3p1 r3p2 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3p3 r3p2 r3p3 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3p4 r3p3 r3p4 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3p5 r3p4 s3_p vss sky130_fd_pr__res_high_po w=1 l=8
+xr3n1 vdd r3n1 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3n2 r3n1 r3n2 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3n3 r3n2 r3n3 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3n4 r3n3 r3n4 vss sky130_fd_pr__res_high_po w=1 l=8
+xr3n5 r3n4 s3_n vss sky130_fd_pr__res_high_po w=1 l=8
+
+* stage 4: undegenerated for gain, A4 5.0 to 7.5
+xt4 cs4 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+x4p s4_n s3_p cs4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+x4n s4_p s3_n cs4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr4p1 vdd r4p1 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4p2 r4p1 r4p2 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4p3 r4p2 r4p3 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4p4 r4p3 r4p4 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4p5 r4p4 s4_p vss sky130_fd_pr__res_high_po w=1 l=8
+xr4n1 vdd r4n1 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4n2 r4n1 r4n2 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4n3 r4n2 r4n3 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4n4 r4n3 r4n4 vss sky130_fd_pr__res_high_po w=1 l=8
+xr4n5 r4n4 s4_n vss sky130_fd_pr__res_high_po w=1 l=8
+
+* differential to CMOS: symmetric OTA, push-pull into dec
+* dec rises when s4_p > s4_n, that is with light
+xtc csc vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xcp dl s4_p csc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcn dr s4_n csc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcr dr dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2x copies: 20 uA each way into dec
+xcu dec dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcm dm dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcmd dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcd dec dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds dec low with en low, when no current defines it
+xcoff dec enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* signal detector on stage 3
+* The rectifier pair (gates on s3) and the reference pair (gates on vref,
+* a threshold above s3's common mode) share one tail. The current of each
+* side is mirrored into di, whose capacitor integrates the difference, so
+* di rises only when the rectified signal outweighs the threshold on
+* average. The detector sees no offset of stage 1 (the loop nulls it) and
+* does not load the decision path unevenly.
+* tail, two vbn units
+xdt dt vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* W/L 20 at 5 uA, moderate inversion, so the pair rectifies
+xda da s3_p dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdb da s3_n dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdc db vref dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdd db vref dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirrors: W/L 8 keeps V_SG low enough for the pairs' drains; 32 um^2 for
+* ~2 % current matching
+xdla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdua di da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdub dm2 db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdmd dm2 dm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdmo di dm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* integrator, ~0.2 pF
+xcint di vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* holds di low with en low
+xdoff di enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* threshold reference
+* 10 uA through 14 load units puts vref one unit's drop (10 uA x 3 kohm,
+* ~30 mV) above s3's common mode (30 uA through 5 units). The threshold
+* thereby follows the resistor corner and the supply like the signal.
+* With det high, a second 10 uA through the top half unit lowers it by
+* half, the hysteresis.
+xrt1 vdd rtap vss sky130_fd_pr__res_high_po w=1 l=8
+xrt2 vdd rtap vss sky130_fd_pr__res_high_po w=1 l=8
+xrr1 rtap rr1 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr4 rr3 rr4 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr5 rr4 rr5 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr6 rr5 rr6 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr7 rr6 rr7 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr8 rr7 rr8 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr9 rr8 rr9 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr10 rr9 rr10 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr11 rr10 rr11 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr12 rr11 rr12 vss sky130_fd_pr__res_high_po w=1 l=8
+xrr13 rr12 rr13 vss sky130_fd_pr__res_high_po w=1 l=8
+xrb1 rr13 vref vss sky130_fd_pr__res_high_po w=1 l=8
+xrb2 rr13 vref vss sky130_fd_pr__res_high_po w=1 l=8
+* A third of a stage 3 input device, at its current density, puts the
+* replica sink at stage 3's tail voltage: both then see the same V_DS, and
+* channel-length modulation drops out of the threshold (~10 mV otherwise).
+xdrd vref vref cr vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.5 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xdr cr vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* hysteresis current, switched by det
+xdh rsw vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdsw rtap det rsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* en buffer
+xie1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xie1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xie2n enx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xie2p enx enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* det from the integrator
+xid1n detb di vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xid1p detb di vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xid2n det detb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xid2p det detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* data from the decision
+xic1n decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xic1p decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xic2n data decb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xic2p data decb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* rxd = data and det and en
+xg1n g data g1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg2n g1 det g2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg3n g2 enx vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg1p g data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2p g det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg3p g enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output: the kit buffer input and 20 fF
+xon rxd g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop rxd g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends la

@@ -1,0 +1,93 @@
+"""Signal-detector levels from the rxd record of the sigdet bench.
+
+Post script: python3 -m meas.sigdet reads sigdet.txt (columns time, rxd and
+amplitude, the PRBS amplitude in uA) in $SIGNOFF_DIR, with the logic
+threshold at half of $SIGNOFF_VDD. rxd is held low until the detector
+asserts, so its first edge on the rising ramp marks the assert level and its
+last edge before the step the deassert level; the first edge after the step
+gives the attack time.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from meas import rxd_stimulus
+from meas.waveform import WaveformError, read_table
+
+
+def _edges(time, volts, threshold):
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.size != volts.size or time.size < 2:
+        raise ValueError("time and rxd must have the same length, at least 2")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    above = volts > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    v0, v1 = volts[index], volts[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def detector_levels(time, volts, amplitude, threshold, ramp_start, ramp_top, ramp_end, step):
+    """(assert, deassert, attack): the amplitude at the first rxd edge of the
+    rising ramp, the amplitude at the last edge of the falling ramp, and the
+    time from the step to the first edge after it.
+
+    An edge before the ramp starts or while the amplitude rests at zero (rxd
+    not held low without a signal), no edge on the rising ramp, or none after
+    the step is an error.
+    """
+    time = np.asarray(time, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if amplitude.size != time.size:
+        raise ValueError("amplitude and time must have the same length")
+    if not ramp_start < ramp_top < ramp_end < step < time[-1]:
+        raise ValueError("the record must hold the ramp and the step in order")
+    edges = _edges(time, volts, threshold)
+    if np.any(edges < ramp_start):
+        raise ValueError("rxd moved before the signal started")
+    if np.any((edges > ramp_end) & (edges < step)):
+        raise ValueError("rxd moved with no signal after the ramp: the detector did not deassert")
+    rising = edges[edges <= ramp_top]
+    if rising.size == 0:
+        raise ValueError("the detector never asserted on the rising ramp")
+    falling = edges[(edges > ramp_top) & (edges <= ramp_end)]
+    if falling.size == 0:
+        raise ValueError("no rxd edge on the falling ramp")
+    after_step = edges[edges >= step]
+    if after_step.size == 0:
+        raise ValueError("the detector never asserted after the step")
+    on_level = float(np.interp(rising[0], time, amplitude))
+    off_level = float(np.interp(falling[-1], time, amplitude))
+    return on_level, off_level, float(after_step[0] - step)
+
+
+def main(argv):
+    if argv:
+        print("usage: python3 -m meas.sigdet", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        text = os.environ.get("SIGNOFF_VDD")
+        if text is None:
+            raise ValueError("SIGNOFF_VDD is not set")
+        table = read_table(os.path.join(folder, "sigdet.txt"), ["time", "rxd", "amplitude"])
+        times = rxd_stimulus.envelope_times()
+        on_level, off_level, attack = detector_levels(
+            table["time"], table["rxd"], table["amplitude"], 0.5 * float(text),
+            times["ramp_start"], times["ramp_top"], times["ramp_end"], times["step"])
+    except (WaveformError, ValueError) as error:
+        print(f"sigdet: {error}", file=sys.stderr)
+        return 1
+    print(f"sigdet_assert_ua = {on_level:.4g}")
+    print(f"sigdet_deassert_ua = {off_level:.4g}")
+    print(f"sigdet_hysteresis_db = {20 * np.log10(on_level / off_level):.4g}")
+    print(f"sigdet_attack_ns = {attack * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

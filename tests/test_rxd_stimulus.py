@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+from scipy import signal
+
+from meas import prbs, rxd_stimulus
+
+
+def test_mean_is_that_of_one_period():
+    assert rxd_stimulus.mean_level() == pytest.approx(64 / 127)
+
+
+def test_judged_bits_are_two_whole_periods():
+    bits = rxd_stimulus.data_bits()
+    judged = bits[rxd_stimulus.LEAD_BITS:]
+    assert judged.size == 254
+    assert np.array_equal(judged[:127], judged[127:])
+    assert judged[:127].sum() == 64
+
+
+def test_record_starts_at_the_mean_and_settles_on_each_bit():
+    points = rxd_stimulus.bits_points([1, 0, 0, 1], 0.5, bit_ns=20, edge_ns=2, t0_ns=100)
+    assert points[0] == (0.0, 0.5)
+    # leaves the mean 1 ns before the grid, bit 0 high, falls at 120 ns, rises at 160 ns
+    assert points[1] == pytest.approx((99e-9, 0.5))
+    assert points[2] == pytest.approx((101e-9, 1.0))
+    assert points[3] == pytest.approx((119e-9, 1.0))
+    assert points[4] == pytest.approx((121e-9, 0.0))
+    assert points[5] == pytest.approx((159e-9, 0.0))
+    assert points[6] == pytest.approx((161e-9, 1.0))
+    assert points[-1] == pytest.approx((180e-9, 1.0))
+
+
+@pytest.mark.parametrize("bits", [[], [0, 2, 1], [0.5]])
+def test_bad_bits_refused(bits):
+    with pytest.raises(ValueError):
+        rxd_stimulus.bits_points(bits, 0.5)
+
+
+def test_envelope_phases():
+    times = rxd_stimulus.envelope_times(start_ns=100, ramp_ns=1000, hold_ns=50, rest_ns=200,
+                                        step_hold_ns=300, edge_ns=2)
+    assert times["ramp_top"] == pytest.approx(1.1e-6)
+    assert times["ramp_end"] == pytest.approx(2.15e-6)
+    assert times["step"] == pytest.approx(2.35e-6)
+    assert rxd_stimulus.envelope_at(rxd_stimulus.envelope_times()["ramp_top"]) == pytest.approx(1.0)
+    middle = 0.5 * (rxd_stimulus.envelope_times()["ramp_start"] + rxd_stimulus.envelope_times()["ramp_top"])
+    assert rxd_stimulus.envelope_at(middle) == pytest.approx(0.5)
+
+
+def test_envelope_refuses_an_empty_phase():
+    with pytest.raises(ValueError):
+        rxd_stimulus.envelope_times(rest_ns=0)
+
+
+def test_sigdet_bits_outlast_the_envelope():
+    bits = rxd_stimulus.sigdet_bits()
+    end = rxd_stimulus.T0_NS + bits.size * rxd_stimulus.BIT_NS
+    assert end * 1e-9 >= rxd_stimulus.envelope_times()["end"]
+
+
+def test_noise_is_seeded():
+    first = rxd_stimulus.noise_points(seed=1, length_ns=100)
+    again = rxd_stimulus.noise_points(seed=1, length_ns=100)
+    other = rxd_stimulus.noise_points(seed=2, length_ns=100)
+    assert first == again
+    assert first != other
+
+
+def test_noise_density_is_one_per_root_hertz():
+    step = 1e-9
+    points = rxd_stimulus.noise_points(seed=5, step_ns=1.0, length_ns=200000.0)
+    values = np.array([value for _, value in points])
+    # the PWL source interpolates linearly: resample it finely before the estimate
+    fine = np.interp(np.arange(0, values.size - 1, 0.25), np.arange(values.size), values)
+    frequency, density = signal.welch(fine, fs=4 / step, nperseg=8192)
+    low = (frequency > 1e6) & (frequency < 30e6)
+    assert np.mean(density[low]) == pytest.approx(1.0, rel=0.1)
+
+
+def test_noise_refuses_a_record_without_steps():
+    with pytest.raises(ValueError):
+        rxd_stimulus.noise_points(step_ns=1.0, length_ns=0.5)
+
+
+@pytest.mark.parametrize("name", ["rxd_prbs7.inc", "sigdet_ramp.inc", "dark_noise.inc"])
+def test_includes_match_generator(tmp_path, name):
+    rxd_stimulus.write_includes(tmp_path)
+    committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / name).read_text()
+    assert (tmp_path / name).read_text() == committed

@@ -11,7 +11,7 @@ all: build
 STIMULI := data
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) build/kit/sc_hd_buf_1.spice layout model
+build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) benches/sigdet_ramp.inc build/kit/sc_hd_buf_1.spice layout model
 
 # the Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/regainlift.osdi
@@ -44,6 +44,10 @@ benches/overload.inc: meas/prbs.py
 
 $(STIMULI:%=benches/%.inc): benches/%.inc: meas/prbs.py
 	$(PYTHON) -m meas.prbs --stimulus $* $@
+
+# the signal detector's amplitude ramp and the dark bench's noise
+benches/sigdet_ramp.inc benches/dark_noise.inc &: meas/rxd_stimulus.py meas/prbs.py
+	$(PYTHON) -m meas.rxd_stimulus benches
 
 # rxd's load: the kit's buffer, copied out of the kit at build time
 build/kit/sc_hd_buf_1.spice: $(KIT_CELLS)

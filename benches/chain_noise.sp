@@ -2,8 +2,8 @@
 .param cd=2p
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
-.include $ROOT/build/kit/sc_hd_buf_1.spice
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -11,12 +11,7 @@ iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
 xpd pd j 0 photodiode cd={cd}
 xdut pd outp outn rxd en iref vdd 0 regainlift
-
-* 0.5 pF on each output with the la input and its wire
-cloadp outp 0 0.2p
-cloadn outn 0 0.2p
-xrxdload rxd 0 0 vdd vdd rxd_buf sky130_fd_sc_hd__buf_1
-crxd rxd 0 20f
+xloads outp outn rxd vdd 0 pin_loads
 
 ipd j 0 dc 0 ac 1
 
@@ -25,11 +20,11 @@ set num_threads=1
 
 * output noise at the last linear stage over the whole band, referred to pd
 * by the mid-band gain (KLU breaks .noise: the default solver stays)
-noise v(xdut.xla.s4_p,xdut.xla.s4_n) ipd dec 20 10k 3g
+noise v(xdut.xopen.xnodes.xla.s4_p,xdut.xopen.xnodes.xla.s4_n) ipd dec 20 10k 3g
 setplot noise2
 set output_rms = "$&onoise_total"
 ac dec 20 10k 3g
-let gain = mag(v(xdut.xla.s4_p) - v(xdut.xla.s4_n))
+let gain = mag(v(xdut.xopen.xnodes.xla.s4_p) - v(xdut.xopen.xnodes.xla.s4_n))
 let zt = mag(v(outp) - v(outn))
 meas ac gain_mid find gain at=2meg
 meas ac zt_mid find zt at=2meg

@@ -2,9 +2,9 @@
 .param cd=2p ipk=10u idc=0
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
-.include $ROOT/build/kit/sc_hd_buf_1.spice
-.include $ROOT/benches/rxd_prbs7.inc
+.include $ROOT/benches/data.inc
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -12,12 +12,7 @@ iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
 xpd pd j 0 photodiode cd={cd}
 xdut pd outp outn rxd en iref vdd 0 regainlift
-
-* 0.5 pF on each output with the la input and its wire
-cloadp outp 0 0.2p
-cloadn outn 0 0.2p
-xrxdload rxd 0 0 vdd vdd rxd_buf sky130_fd_sc_hd__buf_1
-crxd rxd 0 20f
+xloads outp outn rxd vdd 0 pin_loads
 
 * photocurrent: PRBS of amplitude ipk on idc
 * At t = 0 the record sits at the PRBS mean, so .op starts the loop settled.

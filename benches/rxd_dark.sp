@@ -2,8 +2,8 @@
 .param cd=2p noise_density=0
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
-.include $ROOT/build/kit/sc_hd_buf_1.spice
 .include $ROOT/benches/dark_noise.inc
 
 vdd vdd 0 {vdd}
@@ -12,12 +12,7 @@ iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
 xpd pd j 0 photodiode cd={cd}
 xdut pd outp outn rxd en iref vdd 0 regainlift
-
-* 0.5 pF on each output with the la input and its wire
-cloadp outp 0 0.2p
-cloadn outn 0 0.2p
-xrxdload rxd 0 0 vdd vdd rxd_buf sky130_fd_sc_hd__buf_1
-crxd rxd 0 20f
+xloads outp outn rxd vdd 0 pin_loads
 
 ipd j 0 dc 0 ac 1
 gnoise j 0 noise 0 {noise_density}
@@ -30,11 +25,11 @@ set wr_vecnames
 * Output noise of the chain to the la's last linear stage, and the integral
 * of its squared gain from pd: white current noise of the density below gives
 * the same output noise.
-noise v(xdut.xla.s4_p,xdut.xla.s4_n) ipd dec 20 10k 3g
+noise v(xdut.xopen.xnodes.xla.s4_p,xdut.xopen.xnodes.xla.s4_n) ipd dec 20 10k 3g
 setplot noise2
 set output_rms = "$&onoise_total"
 ac dec 20 10k 3g
-let gain_squared = mag(v(xdut.xla.s4_p) - v(xdut.xla.s4_n))^2
+let gain_squared = mag(v(xdut.xopen.xnodes.xla.s4_p) - v(xdut.xopen.xnodes.xla.s4_n))^2
 let gain_integral = integ(gain_squared)
 let density = sqrt($output_rms^2 / gain_integral[length(gain_integral) - 1])
 let noise_density_pa = density * 1e12

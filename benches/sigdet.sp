@@ -2,8 +2,8 @@
 .param cd=2p ipk=0.6u
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
-.include $ROOT/build/kit/sc_hd_buf_1.spice
 .include $ROOT/benches/sigdet_ramp.inc
 
 vdd vdd 0 {vdd}
@@ -12,12 +12,7 @@ iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
 xpd pd j 0 photodiode cd={cd}
 xdut pd outp outn rxd en iref vdd 0 regainlift
-
-* 0.5 pF on each output with the la input and its wire
-cloadp outp 0 0.2p
-cloadn outn 0 0.2p
-xrxdload rxd 0 0 vdd vdd rxd_buf sky130_fd_sc_hd__buf_1
-crxd rxd 0 20f
+xloads outp outn rxd vdd 0 pin_loads
 
 * PRBS of amplitude ipk*envelope whose mean stays at ipk*prbs_mean, so the
 * loop never has to follow the ramp

@@ -1,14 +1,15 @@
 """rxd against the bits that were sent: bit errors, edge error, edges, recovery.
 
-Post script: python3 -m meas.rxd MODE STIMULUS reads rxd.txt (columns time
-and rxd) in $SIGNOFF_DIR, with the logic threshold at half of $SIGNOFF_VDD,
-and the sent bits of STIMULUS from meas/prbs.py. Modes:
+Post script: python3 -m meas.rxd MODE [STIMULUS] reads rxd.txt (columns
+time and rxd) in $SIGNOFF_DIR, with the logic threshold at half of
+$SIGNOFF_VDD, and the sent bits of STIMULUS from meas/prbs.py. Modes:
 
-  errors    rxd_errors over the judged bits at the best sampling delay, and
-            rxd_edge_ui, the peak-to-peak edge error in unit intervals
-  edges     rxd_edges, the number of threshold crossings in the record
-  recover   rxd_recover_us, the time from the stimulus's event until rxd is
-            right on every bit to the end of the record
+  errors STIMULUS   rxd_errors over the judged bits at the best sampling
+                    delay, and rxd_edge_ui, the peak-to-peak edge error in
+                    unit intervals
+  edges             rxd_edges, the number of threshold crossings in the record
+  recover STIMULUS  rxd_recover_us, the time from the stimulus's event until
+                    rxd is right on every bit to the end of the record
 """
 
 import os
@@ -149,18 +150,21 @@ def _threshold():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[0] not in ("errors", "edges", "recover"):
-        print("usage: python3 -m meas.rxd errors|edges|recover STIMULUS", file=sys.stderr)
+    usage = "usage: python3 -m meas.rxd errors STIMULUS | edges | recover STIMULUS"
+    if not argv or argv[0] not in ("errors", "edges", "recover") \
+            or len(argv) != (1 if argv[0] == "edges" else 2):
+        print(usage, file=sys.stderr)
         return 2
-    mode, name = argv
+    mode = argv[0]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        stimulus = prbs.stimulus(name)
         threshold = _threshold()
         table = read_table(os.path.join(folder, "rxd.txt"), ["time", "rxd"])
         time, volts = table["time"], table["rxd"]
-        ui = stimulus.bit_ns * 1e-9
-        t0 = stimulus.t0_ns * 1e-9
+        if mode != "edges":
+            stimulus = prbs.stimulus(argv[1])
+            ui = stimulus.bit_ns * 1e-9
+            t0 = stimulus.t0_ns * 1e-9
         if mode == "errors":
             errors, delay = bit_errors(time, volts, stimulus.bits, t0, ui, threshold,
                                        stimulus.judge_from)

@@ -1,7 +1,8 @@
-"""Stimuli for the rxd, signal-detector and dark benches.
+"""Stimuli for the signal-detector and dark benches.
 
-Running this module writes the bench includes: python3 -m meas.rxd_stimulus
-[FOLDER] (benches/ by default).
+Running this module writes their includes: python3 -m meas.rxd_stimulus
+[FOLDER] (benches/ by default). The rxd benches' bit source is one of the
+stimuli of meas/prbs.py.
 """
 
 import sys
@@ -11,13 +12,9 @@ import numpy as np
 
 from meas import prbs
 
-BIT_NS = 20.0
-EDGE_NS = 2.0
-T0_NS = 100.0
-
-# rxd benches: the detector's lead, then two periods judged
-LEAD_BITS = 25
-JUDGED_BITS = 2 * 127
+BIT_NS = prbs.BIT_NS
+EDGE_NS = prbs.EDGE_NS
+T0_NS = prbs.LEAD_NS
 
 # sigdet bench: PRBS at an amplitude that ramps up and back down, then a
 # step from nothing to full amplitude for the attack time
@@ -33,15 +30,6 @@ NOISE_NS = 5100.0
 NOISE_SEED = 20261223
 
 
-def mean_level():
-    """Mean of one PRBS7 period, 64 ones in 127 bits."""
-    return float(prbs.prbs7(127).mean())
-
-
-def data_bits():
-    return prbs.prbs7(LEAD_BITS + JUDGED_BITS)
-
-
 def bits_points(bits, start_level, bit_ns=BIT_NS, edge_ns=EDGE_NS, t0_ns=T0_NS):
     """(time s, volts) corners of a 0/1 V record of bits, held at start_level until
     the first bit; bit k is settled over [t0 + k*bit, t0 + (k+1)*bit]."""
@@ -49,7 +37,7 @@ def bits_points(bits, start_level, bit_ns=BIT_NS, edge_ns=EDGE_NS, t0_ns=T0_NS):
     if bits.size == 0 or np.any((bits != 0) & (bits != 1)):
         raise ValueError("bits must be a non-empty sequence of 0 and 1")
     return prbs.level_points([float(bit) for bit in bits], bit_ns, edge_ns, t0_ns,
-                             i_off=start_level)
+                             start=start_level)
 
 
 def envelope_times(start_ns=RAMP_START_NS, ramp_ns=RAMP_NS, hold_ns=HOLD_NS,
@@ -122,10 +110,7 @@ def include_text(title, *sources, params=None):
 
 def write_includes(folder):
     folder = Path(folder)
-    mean = mean_level()
-    (folder / "rxd_prbs7.inc").write_text(include_text(
-        f"* PRBS7 at 50 Mb/s as 0/1 V on bits, 2 ns edges, from the sequence mean at t = 0",
-        ("vbits", "bits", bits_points(data_bits(), mean))))
+    mean = prbs.PERIOD_MEAN
     (folder / "sigdet_ramp.inc").write_text(include_text(
         "* PRBS7 at 50 Mb/s as 0/1 V on bits, from the sequence mean at t = 0, and its"
         " amplitude envelope on envelope",

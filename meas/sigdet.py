@@ -14,21 +14,8 @@ import sys
 import numpy as np
 
 from meas import rxd_stimulus
+from meas.rxd import edge_times
 from meas.waveform import WaveformError, read_table
-
-
-def _edges(time, volts, threshold):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.size != volts.size or time.size < 2:
-        raise ValueError("time and rxd must have the same length, at least 2")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    above = volts > threshold
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    v0, v1 = volts[index], volts[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def detector_levels(time, volts, amplitude, threshold, ramp_start, ramp_top, ramp_end, step):
@@ -46,7 +33,7 @@ def detector_levels(time, volts, amplitude, threshold, ramp_start, ramp_top, ram
         raise ValueError("amplitude and time must have the same length")
     if not ramp_start < ramp_top < ramp_end < step < time[-1]:
         raise ValueError("the record must hold the ramp and the step in order")
-    edges = _edges(time, volts, threshold)
+    edges, _ = edge_times(time, volts, threshold)
     if np.any(edges < ramp_start):
         raise ValueError("rxd moved before the signal started")
     if np.any((edges > ramp_end) & (edges < step)):

@@ -90,7 +90,9 @@ def test_lead_holds_the_mean():
     assert points[0][1] == pytest.approx(64 / 127 * prbs.I_ON)
     stimulus = prbs.stimulus("data")
     first = stimulus.lines()[3].split()
-    assert float(first[2]) == pytest.approx(192 / 381, abs=1e-4)
+    assert float(first[2]) == pytest.approx(64 / 127, abs=1e-4)
+    judged = stimulus.bits[stimulus.judge_from:]
+    assert judged.size == 254 and np.array_equal(judged[:127], judged[127:])
 
 
 def test_unknown_stimulus_refused():

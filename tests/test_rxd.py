@@ -148,7 +148,7 @@ def test_post_script_on_the_data_stimulus(tmp_path, monkeypatch, capsys):
     values = figures(capsys.readouterr().out)
     assert values["rxd_errors"] == "0"
     assert float(values["rxd_edge_ui"]) < 0.02
-    assert rxd.main(["edges", "data"]) == 0
+    assert rxd.main(["edges"]) == 0
     transitions = np.count_nonzero(np.diff(np.concatenate([[0], stimulus.bits])))
     assert int(figures(capsys.readouterr().out)["rxd_edges"]) == transitions
 
@@ -158,9 +158,11 @@ def test_post_script_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert rxd.main(["errors", "data"]) == 1
     (tmp_path / "rxd.txt").write_text(" time rxd\n0 0\n1e-9 x\n")
-    assert rxd.main(["edges", "data"]) == 1
+    assert rxd.main(["edges"]) == 1
     assert rxd.main(["errors", "nostimulus"]) == 1
     assert rxd.main(["sideways", "data"]) == 2
+    assert rxd.main(["edges", "data"]) == 2
+    assert rxd.main(["errors"]) == 2
 
 
 def test_post_script_needs_the_supply(tmp_path, monkeypatch):
@@ -168,4 +170,4 @@ def test_post_script_needs_the_supply(tmp_path, monkeypatch):
     write(tmp_path, time, volts)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert rxd.main(["edges", "data"]) == 1
+    assert rxd.main(["edges"]) == 1

@@ -5,18 +5,6 @@ from scipy import signal
 from meas import prbs, rxd_stimulus
 
 
-def test_mean_is_that_of_one_period():
-    assert rxd_stimulus.mean_level() == pytest.approx(64 / 127)
-
-
-def test_judged_bits_are_two_whole_periods():
-    bits = rxd_stimulus.data_bits()
-    judged = bits[rxd_stimulus.LEAD_BITS:]
-    assert judged.size == 254
-    assert np.array_equal(judged[:127], judged[127:])
-    assert judged[:127].sum() == 64
-
-
 def test_record_starts_at_the_mean_and_settles_on_each_bit():
     points = rxd_stimulus.bits_points([1, 0, 0, 1], 0.5, bit_ns=20, edge_ns=2, t0_ns=100)
     assert points[0] == (0.0, 0.5)
@@ -82,7 +70,7 @@ def test_noise_refuses_a_record_without_steps():
         rxd_stimulus.noise_points(step_ns=1.0, length_ns=0.5)
 
 
-@pytest.mark.parametrize("name", ["rxd_prbs7.inc", "sigdet_ramp.inc", "dark_noise.inc"])
+@pytest.mark.parametrize("name", ["sigdet_ramp.inc", "dark_noise.inc"])
 def test_includes_match_generator(tmp_path, name):
     rxd_stimulus.write_includes(tmp_path)
     committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / name).read_text()

@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rxd
-tran 0.1n 5.75u 0 0.1n
+tran 0.1n 5.75u 0 0.25n
 linearize
 wrdata rxd.txt rxd
 .endc

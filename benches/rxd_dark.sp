@@ -38,7 +38,7 @@ echo "noise_density_pa = $&noise_density_pa"
 alterparam noise_density = $&density
 reset
 save rxd
-tran 0.2n 5u 0 0.2n
+tran 0.2n 5u 0 0.5n
 linearize
 wrdata rxd.txt rxd
 .endc

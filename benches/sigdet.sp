@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rxd amplitude
-tran 0.2n 19.5u 0 0.2n
+tran 0.2n 19.5u 0 0.5n
 linearize
 wrdata sigdet.txt rxd amplitude
 .endc

@@ -25,7 +25,7 @@ REST_NS = 1000.0
 STEP_HOLD_NS = 1000.0
 
 # dark bench: white noise current, one sample a step
-NOISE_STEP_NS = 1.0
+NOISE_STEP_NS = 2.0
 NOISE_NS = 5100.0
 NOISE_SEED = 20261223
 

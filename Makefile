@@ -1,7 +1,9 @@
 # RegainLift: build, test and the longer runs
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_tia prbs overload startup
+BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs overload startup \
+  supply_off psrr rxd rxd_dark sigdet chain_noise
+CORE_BENCHES := headroom_tia offset_noloop
 
 .PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch curves curves-model clean \
   records records-sensitivity records-ambient records-prbs15
@@ -70,9 +72,11 @@ signoff: build
 
 test: pytest signoff
 
-# every bench once at the typical corner, schematic transistors
+# every bench once at the typical corner, without mismatch samples: the TIA
+# pair extracted, and on its schematic for the benches that probe its devices
 tt: build
-	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt -D core=schematic; done
+	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt --samples 0 -j 4 --out build/tt/$$bench; done
+	@for bench in $(CORE_BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt --samples 0 -D core=schematic --out build/tt/$$bench; done
 
 # device characterisation behind the TIA sizing, at the corners it names
 char:

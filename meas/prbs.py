@@ -165,6 +165,12 @@ STIMULI = {
     "data": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges: 25 bits of lead, then two periods judged",
         count=25 + 2 * 127, judge_from=25),
+    # en rises 1 us in, into data already present; 23 us of record show a
+    # wake of up to 20 us and a settled period after it
+    "wake": Stimulus(
+        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, with en rising from 0 to vdd at 1 us in 2 ns",
+        count=1150, event_ns=1000.0,
+        extra=("ven en 0 pwl(0 0 1u 0 1.002u {vdd})",)),
 }
 
 

@@ -4,8 +4,10 @@ import re
 import subprocess
 from pathlib import Path
 
-LOG_FAULT = re.compile(r"^\s*(error|warning)\b|aborted|singular matrix|timestep too small",
-                       re.IGNORECASE)
+LOG_FAULT = re.compile(r"^\s*(error|warning)\b|aborted|singular matrix|timestep too small"
+                       r"|transient op started", re.IGNORECASE)
+# a stepping method that fails before another one finds the operating point
+STEPPING = re.compile(r"^\s*warning: .*stepping failed", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -26,6 +28,6 @@ def run(folder, deck):
     if result.returncode != 0:
         raise NgspiceError(f"{log}: ngspice exited with {result.returncode}")
     for line in text.split("\n"):
-        if LOG_FAULT.search(line):
+        if LOG_FAULT.search(line) and not STEPPING.search(line):
             raise NgspiceError(f"{log}: {line.strip()}")
     return text

@@ -98,3 +98,10 @@ def test_lead_holds_the_mean():
 def test_unknown_stimulus_refused():
     with pytest.raises(KeyError):
         prbs.stimulus("nostimulus")
+
+
+def test_delay_moves_the_bit_grid():
+    stimulus = prbs.Stimulus("delayed", count=10, delay_ns=1000.0)
+    assert stimulus.t0_ns == pytest.approx(1000.0 + prbs.LEAD_NS)
+    assert stimulus.lines()[-1].endswith(" td=1000n")
+    assert prbs.Stimulus("plain", count=10).lines()[-1] == "+ )"

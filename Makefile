@@ -61,14 +61,21 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the sign-off, whole, on every configuration; regainlift.toml twice, with the
-# TIA core extracted and on its schematic
+# TIA core extracted and on its schematic. The three runs go side by side so
+# that the cores stay busy; each one's output is printed whole when all end.
+RUNS := tia_pair:signoff/tia_pair.toml extracted:signoff/regainlift.toml \
+  schematic:signoff/regainlift.toml@core=schematic
+
 signoff: build
-	@status=0; for config in $(filter-out %.limits.toml signoff/core-%.toml,$(CONFIGS)); do \
-	  signoff run $$config || status=1; \
-	  if [ $$config = signoff/regainlift.toml ]; then \
-	    signoff run $$config -D core=schematic || status=1; \
-	  fi; \
-	done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for run in $(RUNS); do \
+	  name=$${run%%:*}; rest=$${run#*:}; config=$${rest%%@*}; define=""; \
+	  case $$rest in *@*) define="-D $${rest#*@}";; esac; \
+	  signoff run $$config $$define > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for run in $(RUNS); do name=$${run%%:*}; echo "== signoff run: $$name"; cat build/logs/$$name.log; done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -7,7 +7,7 @@
 * common mode, schematic, ac and .op at the four corners.
 
 * stage 1 tail bias
-* At fast the inputs sit at 0.64 V and leave the tail only ~0.13 V, too
+* At fast the inputs sit at 0.64 V and leave the tail only ~0.08 V, too
 * little for an 8/4 copy, so the tail is a wide nfet in weak inversion,
 * mirrored from one vbn unit through a pfet pair.
 * vbn unit, 10 uA
@@ -15,39 +15,46 @@ xb1 bp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58
 * long L for the 1:1 copy over V_SD 0.7 to 1.5 V
 xb2 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb3 bt bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 uA per square, weak inversion; the tail is ten of these
-xb4 bt bt vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 0.5 uA per square, weak inversion; the tail is ten of these
+xb4 bt bt vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* stage 1: A1 3.5 to 4.4, s1 common mode vdd - 0.35 to vdd - 0.48 V
-* tail 100 uA, saturated down to ~0.1 V
-xt1 cs1 bt vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-* input pair: W*L = 80 um^2 gives sigma(Vos) ~0.9 mV (5.5 mV um per device)
-* and ~0.29 pF at each input with the cascode and degeneration below
-x1p k1n inp e1p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.8 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-x1n k1p inn e1n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.8 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* stage 1: A1 3.3 to 4.5, s1 common mode vdd - 0.31 to vdd - 0.47 V
+* tail 100 uA, 92 % of it left at fast where it sits at ~0.07 V
+xt1 cs1 bt vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=205.8 ps=247
+* input pair: its offset is what the loop leaves at outp - outn. nfet_01v8
+* matches 1.6x better than the lvt device (3.4 against 5.5 mV um), and
+* W*L = 100 um^2 gives sigma ~0.47 mV. 0.35 to 0.41 pF at each input with
+* the cascode and degeneration below.
+x1p k1n inp e1p vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=205.8 ps=247
+x1n k1p inn e1n vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=205.8 ps=247
 * degeneration ~0.9 kohm: g_m R_S ~0.8 steadies A1 over temperature and
 * bootstraps C_gs; 96 um^2 holds its mismatch to ~0.15 mV
 xrs1p e1p cs1 vss sky130_fd_pr__res_high_po w=6 l=16
 xrs1n e1n cs1 vss sky130_fd_pr__res_high_po w=6 l=16
 * cascode: takes the Miller C_gd off the inputs (~60 fF each)
-xk1p s1_n vcas k1n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-xk1n s1_p vcas k1p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xk1p o1_n vcas k1n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xk1n o1_p vcas k1p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 * cascode gate ~0.4 V below vdd, following the supply like s1
 xrk vdd vcas vss sky130_fd_pr__res_high_po w=1 l=120
 xkb vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * loads ~8.5 kohm each, two 114 um^2 units for 0.2 % matching
 xr1p1 vdd r1p1 vss sky130_fd_pr__res_high_po w=3 l=38
-xr1p2 r1p1 s1_p vss sky130_fd_pr__res_high_po w=3 l=38
+xr1p2 r1p1 o1_p vss sky130_fd_pr__res_high_po w=3 l=38
 xr1n1 vdd r1n1 vss sky130_fd_pr__res_high_po w=3 l=38
-xr1n2 r1n1 s1_n vss sky130_fd_pr__res_high_po w=3 l=38
+xr1n2 r1n1 o1_n vss sky130_fd_pr__res_high_po w=3 l=38
+* to the offset loop
+* The loop's sense inputs load s1 with ~0.13 pF; 50 kohm keeps that off the
+* signal path above ~25 MHz. The loop draws no DC current from s1.
+xr1p3 o1_p s1_p vss sky130_fd_pr__res_high_po w=0.35 l=48
+xr1n3 o1_n s1_n vss sky130_fd_pr__res_high_po w=0.35 l=48
 
 * stage 2: A2 2.8 to 3.4
-* The loop nulls s1, so stage 2's offset sets the decision threshold and
-* reaches the detector; 12/1 holds it to sigma ~1.5 mV.
+* The loop nulls s1, so stage 2's offset sets the decision threshold;
+* 12/1 holds it to sigma ~1.5 mV.
 * tail, six vbn units
 xt2 cs2 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-x2p s2_n s1_p e2p vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-x2n s2_p s1_n e2n vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+x2p s2_n o1_p e2p vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+x2n s2_p o1_n e2n vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * degeneration ~1.8 kohm, g_m R_S ~1
 xrs2p e2p cs2 vss sky130_fd_pr__res_high_po w=3 l=16
 xrs2n e2n cs2 vss sky130_fd_pr__res_high_po w=3 l=16
@@ -95,6 +102,18 @@ xr4n3 r4n2 r4n3 vss sky130_fd_pr__res_high_po w=1 l=8
 xr4n4 r4n3 r4n4 vss sky130_fd_pr__res_high_po w=1 l=8
 xr4n5 r4n4 s4_n vss sky130_fd_pr__res_high_po w=1 l=8
 
+* band limit
+* The chain's input noise rises with frequency (M1's noise across C_T), so
+* its integral is set by how steeply the la rolls off above the band. Gate
+* capacitors bring the poles of s2 and s4 down to those of o1 and s3
+* (~125 to 185 MHz over the corners, la alone): four near-equal poles cut
+* the noise bandwidth more than two low ones. MOS gate capacitance, not MIM,
+* since MIM falls with the resistors at fast.
+xcs2p vss s2_p vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcs2n vss s2_n vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcs4p vss s4_p vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcs4n vss s4_n vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
 * differential to CMOS: symmetric OTA, push-pull into dec
 * dec rises when s4_p > s4_n, that is with light
 xtc csc vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -110,18 +129,25 @@ xcd dec dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 * holds dec low with en low, when no current defines it
 xcoff dec enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* signal detector on stage 3
-* The rectifier pair (gates on s3) and the reference pair (gates on vref,
-* a threshold above s3's common mode) share one tail. The current of each
-* side is mirrored into di, whose capacitor integrates the difference, so
-* di rises only when the rectified signal outweighs the threshold on
-* average. The detector sees no offset of stage 1 (the loop nulls it) and
-* does not load the decision path unevenly.
+* signal detector on stage 3, AC coupled
+* The coupling takes the static offsets of stages 2 and 3 (~20 mV sigma at
+* s3) out of the rectifier, so the detector sees only signal and noise.
+* ~1 pF and ~0.5 Mohm, 0.5 us: a run of 7 bits droops ~25 %
+xcdp s3_p ap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdn s3_n an sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrbp vcmd ap vss sky130_fd_pr__res_high_po w=0.35 l=480
+xrbn vcmd an vss sky130_fd_pr__res_high_po w=0.35 l=480
+
+* The rectifier pair (gates on ap, an) and the reference pair (gates on
+* vref, a threshold above their common mode vcmd) share one tail. The
+* current of each side is mirrored into di, whose capacitor integrates the
+* difference, so di rises only when the rectified signal outweighs the
+* threshold on average.
 * tail, two vbn units
 xdt dt vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * W/L 20 at 5 uA, moderate inversion, so the pair rectifies
-xda da s3_p dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdb da s3_n dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xda da ap dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdb da an dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdc db vref dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdd db vref dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * mirrors: W/L 8 keeps V_SG low enough for the pairs' drains; 32 um^2 for
@@ -132,20 +158,21 @@ xdua di da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=
 xdub dm2 db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdmd dm2 dm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdmo di dm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hysteresis: while det is low, a half copy more of the reference side
+* pulls on di, so the rectified side must reach 1.5x the reference to
+* assert and falls to 1x before it deasserts
+xdmh dh dm2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdhs di detb dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * integrator, ~0.2 pF
 xcint di vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * holds di low with en low
 xdoff di enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold reference
-* 10 uA through 14 load units puts vref one unit's drop (10 uA x 3 kohm,
-* ~30 mV) above s3's common mode (30 uA through 5 units). The threshold
-* thereby follows the resistor corner and the supply like the signal.
-* With det high, a second 10 uA through the top half unit lowers it by
-* half, the hysteresis.
-xrt1 vdd rtap vss sky130_fd_pr__res_high_po w=1 l=8
-xrt2 vdd rtap vss sky130_fd_pr__res_high_po w=1 l=8
-xrr1 rtap rr1 vss sky130_fd_pr__res_high_po w=1 l=8
+* 10 uA down a string of load units: vref sits 14 units below vdd, near
+* stage 3's common mode, and vcmd half a unit below vref. The threshold
+* (~15 mV) thereby follows the resistor corner like the signal.
+xrr1 vdd rr1 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr4 rr3 rr4 vss sky130_fd_pr__res_high_po w=1 l=8
@@ -158,16 +185,13 @@ xrr10 rr9 rr10 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr11 rr10 rr11 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr12 rr11 rr12 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr13 rr12 rr13 vss sky130_fd_pr__res_high_po w=1 l=8
-xrb1 rr13 vref vss sky130_fd_pr__res_high_po w=1 l=8
-xrb2 rr13 vref vss sky130_fd_pr__res_high_po w=1 l=8
+xrr14 rr13 vref vss sky130_fd_pr__res_high_po w=1 l=8
+xrth1 vref vcmd vss sky130_fd_pr__res_high_po w=1 l=8
+xrth2 vref vcmd vss sky130_fd_pr__res_high_po w=1 l=8
 * A third of a stage 3 input device, at its current density, puts the
-* replica sink at stage 3's tail voltage: both then see the same V_DS, and
-* channel-length modulation drops out of the threshold (~10 mV otherwise).
-xdrd vref vref cr vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.5 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* sink at the stage tails' V_DS, so that it copies the vbn unit as they do
+xdrd vcmd vcmd cr vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.5 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xdr cr vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* hysteresis current, switched by det
-xdh rsw vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdsw rtap det rsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * en buffer
 xie1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

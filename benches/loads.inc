@@ -1,12 +1,12 @@
 * pin loads: the rest of 0.5 pF on each output, the kit buffer and 20 fF on rxd
-* Each output's 0.5 pF holds the la input (0.35 to 0.41 pF, ac of the la
+* Each output's 0.5 pF holds the la input (0.39 to 0.45 pF, ac of the la
 * alone, differential) and 10 fF of wire inside the receiver; the bench
 * adds the rest.
 * The buffer has a supply of its own, so that its current is not counted
 * as the receiver's.
 .subckt pin_loads outp outn rxd vdd vss
-cp outp vss 0.08p
-cn outn vss 0.08p
+cp outp vss 0.04p
+cn outn vss 0.04p
 eload vdd_load vss vdd vss 1
 xbuf rxd vss vss vdd_load vdd_load rxd_buf sky130_fd_sc_hd__buf_1
 crxd rxd vss 20f

@@ -18,74 +18,78 @@ xb3 bt bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 * 0.5 uA per square, weak inversion; the tail is ten of these
 xb4 bt bt vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* stage 1: A1 3.3 to 4.5, s1 common mode vdd - 0.31 to vdd - 0.47 V
+* stage 1: A1 3.4 to 4.6, s1 common mode vdd - 0.31 to vdd - 0.47 V
 * tail 100 uA, 92 % of it left at fast where it sits at ~0.07 V
 xt1 cs1 bt vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=205.8 ps=247
 * input pair: its offset is what the loop leaves at outp - outn. nfet_01v8
 * matches 1.6x better than the lvt device (3.4 against 5.5 mV um), and
-* W*L = 100 um^2 gives sigma ~0.47 mV. 0.35 to 0.41 pF at each input with
+* W*L = 110 um^2 gives sigma ~0.45 mV. 0.39 to 0.45 pF at each input with
 * the cascode and degeneration below.
-x1p k1n inp e1p vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=205.8 ps=247
-x1n k1p inn e1n vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=205.8 ps=247
+x1p k1n inp e1p vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=10 ad=31.9 as=38.28 pd=226.38 ps=271.7
+x1n k1p inn e1n vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=10 ad=31.9 as=38.28 pd=226.38 ps=271.7
 * degeneration ~0.9 kohm: g_m R_S ~0.8 steadies A1 over temperature and
-* bootstraps C_gs; 96 um^2 holds its mismatch to ~0.15 mV
-xrs1p e1p cs1 vss sky130_fd_pr__res_high_po w=6 l=16
-xrs1n e1n cs1 vss sky130_fd_pr__res_high_po w=6 l=16
+* bootstraps C_gs; 384 um^2 holds its mismatch to ~0.07 mV
+xrs1p e1p cs1 vss sky130_fd_pr__res_high_po w=12 l=32
+xrs1n e1n cs1 vss sky130_fd_pr__res_high_po w=12 l=32
 * cascode: takes the Miller C_gd off the inputs (~60 fF each)
 xk1p o1_n vcas k1n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xk1n o1_p vcas k1p vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 * cascode gate ~0.4 V below vdd, following the supply like s1
-xrk vdd vcas vss sky130_fd_pr__res_high_po w=1 l=120
+xrk vdd vcas vss sky130_fd_pr__res_high_po w=1 l=100
 xkb vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* loads ~8.5 kohm each, two 114 um^2 units for 0.2 % matching
-xr1p1 vdd r1p1 vss sky130_fd_pr__res_high_po w=3 l=38
-xr1p2 r1p1 o1_p vss sky130_fd_pr__res_high_po w=3 l=38
-xr1n1 vdd r1n1 vss sky130_fd_pr__res_high_po w=3 l=38
-xr1n2 r1n1 o1_n vss sky130_fd_pr__res_high_po w=3 l=38
+* loads ~8.5 kohm each, two 223 um^2 units for 0.14 % matching (~0.13 mV
+* at the input); their capacitance sets o1's pole with the others
+xr1p1 vdd r1p1 vss sky130_fd_pr__res_high_po w=4.2 l=53.2
+xr1p2 r1p1 o1_p vss sky130_fd_pr__res_high_po w=4.2 l=53.2
+xr1n1 vdd r1n1 vss sky130_fd_pr__res_high_po w=4.2 l=53.2
+xr1n2 r1n1 o1_n vss sky130_fd_pr__res_high_po w=4.2 l=53.2
 * to the offset loop
 * The loop's sense inputs load s1 with ~0.13 pF; 50 kohm keeps that off the
 * signal path above ~25 MHz. The loop draws no DC current from s1.
-xr1p3 o1_p s1_p vss sky130_fd_pr__res_high_po w=0.35 l=48
-xr1n3 o1_n s1_n vss sky130_fd_pr__res_high_po w=0.35 l=48
+xr1lp o1_p s1_p vss sky130_fd_pr__res_high_po w=0.35 l=48
+xr1ln o1_n s1_n vss sky130_fd_pr__res_high_po w=0.35 l=48
 
-* stage 2: A2 2.8 to 3.4
-* The loop nulls s1, so stage 2's offset sets the decision threshold;
-* 12/1 holds it to sigma ~1.5 mV.
+* stage 2: A2 2.7 to 3.0
+* Degeneration of g_m R_S ~2.5 on a pair in weak inversion holds the gain
+* near R_L/R_S, so that the signal at the detector spreads less over the
+* corners. The loop nulls s1, so stage 2's offset sets the decision
+* threshold; 24/0.5 holds it to sigma ~1 mV.
 * tail, six vbn units
 xt2 cs2 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-x2p s2_n o1_p e2p vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-x2n s2_p o1_n e2n vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* degeneration ~1.8 kohm, g_m R_S ~1
-xrs2p e2p cs2 vss sky130_fd_pr__res_high_po w=3 l=16
-xrs2n e2n cs2 vss sky130_fd_pr__res_high_po w=3 l=16
-* loads: five units of ~3 kohm, 0.45 V at 30 uA
+x2p s2_n o1_p e2p vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
+x2n s2_p o1_n e2n vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
+* degeneration ~3.4 kohm
+xrs2p e2p cs2 vss sky130_fd_pr__res_high_po w=1 l=10
+xrs2n e2n cs2 vss sky130_fd_pr__res_high_po w=1 l=10
+* loads: six units of ~2.7 kohm, 0.48 V at 30 uA
 xr2p1 vdd r2p1 vss sky130_fd_pr__res_high_po w=1 l=8
 xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=1 l=8
 xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po w=1 l=8
 xr2p4 r2p3 r2p4 vss sky130_fd_pr__res_high_po w=1 l=8
-xr2p5 r2p4 s2_p vss sky130_fd_pr__res_high_po w=1 l=8
+xr2p5 r2p4 r2p5 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2p6 r2p5 s2_p vss sky130_fd_pr__res_high_po w=1 l=8
 xr2n1 vdd r2n1 vss sky130_fd_pr__res_high_po w=1 l=8
 xr2n2 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=1 l=8
 xr2n3 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=1 l=8
 xr2n4 r2n3 r2n4 vss sky130_fd_pr__res_high_po w=1 l=8
-xr2n5 r2n4 s2_n vss sky130_fd_pr__res_high_po w=1 l=8
+xr2n5 r2n4 r2n5 vss sky130_fd_pr__res_high_po w=1 l=8
+xr2n6 r2n5 s2_n vss sky130_fd_pr__res_high_po w=1 l=8
 
-* stage 3: as stage 2 with a smaller pair; drives the detector
-xt3 cs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-x3p s3_n s2_p e3p vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-x3n s3_p s2_n e3n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrs3p e3p cs3 vss sky130_fd_pr__res_high_po w=3 l=16
-xrs3n e3n cs3 vss sky130_fd_pr__res_high_po w=3 l=16
+* stage 3: as stage 2 at 1.5x the current and 2/3 the resistances, since
+* the detector loads s3; A3 2.6 to 2.8
+xt3 cs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+x3p s3_n s2_p e3p vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
+x3n s3_p s2_n e3n vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
+xrs3p e3p cs3 vss sky130_fd_pr__res_high_po w=1.5 l=10
+xrs3n e3n cs3 vss sky130_fd_pr__res_high_po w=1.5 l=10
 xr3p1 vdd r3p1 vss sky130_fd_pr__res_high_po w=1 l=8
 xr3p2 r3p1 r3p2 vss sky130_fd_pr__res_high_po w=1 l=8
 xr3p3 r3p2 r3p3 vss sky130_fd_pr__res_high_po w=1 l=8
-xr3p4 r3p3 r3p4 vss sky130_fd_pr__res_high_po w=1 l=8
-xr3p5 r3p4 s3_p vss sky130_fd_pr__res_high_po w=1 l=8
+xr3p4 r3p3 s3_p vss sky130_fd_pr__res_high_po w=1 l=8
 xr3n1 vdd r3n1 vss sky130_fd_pr__res_high_po w=1 l=8
 xr3n2 r3n1 r3n2 vss sky130_fd_pr__res_high_po w=1 l=8
 xr3n3 r3n2 r3n3 vss sky130_fd_pr__res_high_po w=1 l=8
-xr3n4 r3n3 r3n4 vss sky130_fd_pr__res_high_po w=1 l=8
-xr3n5 r3n4 s3_n vss sky130_fd_pr__res_high_po w=1 l=8
+xr3n4 r3n3 s3_n vss sky130_fd_pr__res_high_po w=1 l=8
 
 * stage 4: undegenerated for gain, A4 5.0 to 7.5
 xt4 cs4 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
@@ -104,13 +108,13 @@ xr4n5 r4n4 s4_n vss sky130_fd_pr__res_high_po w=1 l=8
 
 * band limit
 * The chain's input noise rises with frequency (M1's noise across C_T), so
-* its integral is set by how steeply the la rolls off above the band. Gate
-* capacitors bring the poles of s2 and s4 down to those of o1 and s3
-* (~125 to 185 MHz over the corners, la alone): four near-equal poles cut
-* the noise bandwidth more than two low ones. MOS gate capacitance, not MIM,
-* since MIM falls with the resistors at fast.
-xcs2p vss s2_p vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xcs2n vss s2_n vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* its integral is set by how steeply the la rolls off above the band. A gate
+* capacitor brings the pole of s4 down to those of o1, s2 and s3 (110 to
+* 175 MHz over the corners, la alone): four near-equal poles cut the noise
+* bandwidth more than two low ones. MOS gate capacitance, not MIM, since
+* MIM falls with the resistors at fast.
+
+
 xcs4p vss s4_p vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xcs4n vss s4_n vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
@@ -145,33 +149,31 @@ xrbn vcmd an vss sky130_fd_pr__res_high_po w=0.35 l=480
 * threshold on average.
 * tail, two vbn units
 xdt dt vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* W/L 20 at 5 uA, moderate inversion, so the pair rectifies
-xda da ap dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdb da an dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdc db vref dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdd db vref dt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* mirrors: W/L 8 keeps V_SG low enough for the pairs' drains; 32 um^2 for
-* ~2 % current matching
-xdla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdua di da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdub dm2 db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdmd dm2 dm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdmo di dm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hysteresis: while det is low, a half copy more of the reference side
-* pulls on di, so the rectified side must reach 1.5x the reference to
-* assert and falls to 1x before it deasserts
-xdmh dh dm2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdhs di detb dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W/L 20 at 5 uA, moderate inversion, so the pair rectifies; ~10 um^2 for
+* ~1 mV against a threshold of ~12 mV
+xda da ap dt vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdb da an dt vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdc db vref dt vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdd db vref dt vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* mirrors: W/L 8 keeps V_SG low enough for the pairs' drains; 128 um^2 for
+* ~1.5 % current matching
+xdla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xdlb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xdua di da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xdub dm2 db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* W/L 2 keeps the sink saturated down to di ~0.2 V, so that di compares
+* the two currents sharply
+xdmd dm2 dm2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdmo di dm2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * integrator, ~0.2 pF
 xcint di vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * holds di low with en low
 xdoff di enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold reference
-* 10 uA down a string of load units: vref sits 14 units below vdd, near
-* stage 3's common mode, and vcmd half a unit below vref. The threshold
-* (~15 mV) thereby follows the resistor corner like the signal.
+* 10 uA down a string of load units: vref sits 14 units below vdd and vcmd
+* 0.4 unit (~12 mV) below vref. The threshold follows the resistor corner
+* like the signal.
 xrr1 vdd rr1 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1 l=8
@@ -186,10 +188,19 @@ xrr11 rr10 rr11 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr12 rr11 rr12 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr13 rr12 rr13 vss sky130_fd_pr__res_high_po w=1 l=8
 xrr14 rr13 vref vss sky130_fd_pr__res_high_po w=1 l=8
-xrth1 vref vcmd vss sky130_fd_pr__res_high_po w=1 l=8
-xrth2 vref vcmd vss sky130_fd_pr__res_high_po w=1 l=8
-* A third of a stage 3 input device, at its current density, puts the
-* sink at the stage tails' V_DS, so that it copies the vbn unit as they do
+xrth1 vref rth vss sky130_fd_pr__res_high_po w=5 l=8
+xrth2 rth vcmd vss sky130_fd_pr__res_high_po w=5 l=8
+* hysteresis: with det high the switch shorts half of the threshold.
+* vref does not move; vcmd rises ~6 mV, which ap and an follow in 0.5 us,
+* so the lower threshold takes hold after the detector has asserted, and
+* the Schmitt trigger on di holds det until then.
+* ~0.4 pF each: hold vref and vcmd still against the switch's gate swing,
+* and tie them to vdd as the string does
+xcvref vdd vref sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcvcmd vdd vcmd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xdhs vref detb rth vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* the diode puts the sink near the stage tails' V_DS, so that it copies the
+* vbn unit as they do
 xdrd vcmd vcmd cr vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.5 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xdr cr vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -200,8 +211,15 @@ xie2n enx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xie2p enx enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * det from the integrator
-xid1n detb di vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xid1p detb di vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Schmitt trigger, ~0.15 V either side of vdd/2 on di: the switched
+* threshold takes hold only as ap and an follow vcmd (0.5 us), and until
+* then di must integrate back across the window before det can release
+xis1p dx di vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xis2p detb di dx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xis3p dx detb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xis1n dy di vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xis2n detb di dy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xis3n dy detb vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xid2n det detb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xid2p det detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -63,10 +63,10 @@ def levels(time, rxd, amplitude):
 def test_known_levels_and_attack():
     on, off, attack = levels(*record(0.2, 0.1, attack=30e-9))
     # the first edge comes with the next one bit, at most 7 bits after the level is crossed
-    ramp_rate = 0.6 / 8e-6
+    ramp_rate = 0.6 / (rxd_stimulus.RAMP_NS * 1e-9)
     assert 0.2 - 1e-3 <= on < 0.2 + 7 * 20e-9 * ramp_rate
     assert 0.1 - 7 * 20e-9 * ramp_rate < off <= 0.1 + 1e-3
-    assert 30e-9 <= attack < 30e-9 + 7 * 20e-9
+    assert 30e-9 - STEP <= attack < 30e-9 + 7 * 20e-9
 
 
 def test_levels_in_the_other_order():

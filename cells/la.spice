@@ -76,7 +76,7 @@ xr2n5 r2n4 r2n5 vss sky130_fd_pr__res_high_po w=1 l=8
 xr2n6 r2n5 s2_n vss sky130_fd_pr__res_high_po w=1 l=8
 
 * stage 3: as stage 2 at 1.5x the current and 2/3 the resistances, since
-* the detector loads s3; A3 2.6 to 2.8
+* the detector loads s3; A3 2.6 to 2.9
 xt3 cs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
 x3p s3_n s2_p e3p vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 x3n s3_p s2_n e3n vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61

@@ -1,0 +1,53 @@
+"""Phase margins of the offset-cancellation loop from the dcloop_loop bench.
+
+Post script: reads loop_{track,acquire}_{dark,100u}.txt in $SIGNOFF_DIR,
+each the loop gain T = -v(vc)/v(vg) as real and imaginary parts, and prints
+each case's margin and unity-gain frequency, and pm_deg, the least margin.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from meas.loopgain import phase_margin
+from meas.waveform import WaveformError, read_table
+
+CASES = [("track", "dark"), ("track", "100u"), ("acquire", "dark"), ("acquire", "100u")]
+
+
+def read_gain(path, mode):
+    prefix = "tt" if mode == "track" else "ta"
+    table = read_table(path, ["frequency", f"{prefix}_re", f"{prefix}_im"])
+    return table["frequency"], table[f"{prefix}_re"] + 1j * table[f"{prefix}_im"]
+
+
+def margins(folder):
+    """{(mode, light): (margin deg, unity-gain Hz)} of every case; fails if one can't be read."""
+    result = {}
+    for mode, light in CASES:
+        freq, gain = read_gain(os.path.join(folder, f"loop_{mode}_{light}.txt"), mode)
+        try:
+            margin, unity, _ = phase_margin(freq, gain)
+        except ValueError as error:
+            raise ValueError(f"{mode}, {light}: {error}") from None
+        result[(mode, light)] = (margin, unity)
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = margins(folder)
+    except (WaveformError, ValueError) as error:
+        print(f"dcloop_margin: {error}", file=sys.stderr)
+        return 1
+    for (mode, light), (margin, unity) in result.items():
+        print(f"pm_{mode}_{light}_deg = {margin:.4g}")
+        print(f"ugf_{mode}_{light}_khz = {unity / 1e3:.4g}")
+    print(f"pm_deg = {min(margin for margin, _ in result.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,15 +40,8 @@ xn2 out in y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.4
 xn3 y out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dcloop_schmitt
 
-* One long device as a stack of 20 um pieces with common gates: the kit's
-* models stop at L = 20 um.
-.subckt dcloop_plong d g s b w=0.42
-x1 d g n1 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x2 n1 g n2 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x3 n2 g n3 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x4 n3 g n4 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x5 n4 g s b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-.ends dcloop_plong
+* One long device as a stack of five 20 um pieces with common gates: the
+* kit's models stop at L = 20 um.
 
 .subckt dcloop_nlong d g s b w=0.42
 x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
@@ -57,36 +50,6 @@ x3 n2 g n3 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+
 x4 n3 g n4 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 x5 n4 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 .ends dcloop_nlong
-
-.subckt dcloop_plong12 d g s b w=0.42
-x1 d g n1 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x2 n1 g n2 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x3 n2 g n3 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x4 n3 g n4 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x5 n4 g n5 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x6 n5 g n6 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x7 n6 g n7 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x8 n7 g n8 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x9 n8 g n9 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x10 n9 g n10 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x11 n10 g n11 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x12 n11 g s b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-.ends dcloop_plong12
-
-.subckt dcloop_nlong12 d g s b w=0.42
-x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x2 n1 g n2 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x3 n2 g n3 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x4 n3 g n4 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x5 n4 g n5 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x6 n5 g n6 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x7 n6 g n7 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x8 n7 g n8 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x9 n8 g n9 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x10 n9 g n10 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x11 n10 g n11 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x12 n11 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-.ends dcloop_nlong12
 
 .subckt dcloop s1_p s1_n inj ped vc vg en vb_ib vb_pa vbn vdd vss
 
@@ -127,37 +90,40 @@ xpsp vc rstb r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * fine injector: a copy of the pedestal unit on vg
 xfine inj vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* coarse injector: ~20x the excess of a degenerated replica over a threshold
+* coarse injector: ~30x the excess of a degenerated replica over a threshold
 * The source resistor makes the replica ~20 uS over the whole range of vg, so
 * the loop gain at 100 uA is ~35x that in the dark, not ~100x.
 xc1 ca vg cs vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcrs vdd cs vss sky130_fd_pr__res_high_po w=0.35 l=27
-* threshold sink, ~3 uA
-xcth ca vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* soft turn-on: the first ~4 uA of excess flows here, and it keeps ca fast
-xcra ca vss vss sky130_fd_pr__res_high_po w=0.35 l=135
+* threshold sink, ~7 uA: above the replica's current at the dark offsets' 3 sigma
+xcth ca vbn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.624 as=1.624 pd=12.18 ps=12.18
+* soft turn-on: the first ~2 uA of excess flows here, and it keeps ca fast
+xcra ca vss vss sky130_fd_pr__res_high_po w=0.35 l=270
 xc2 ca ca vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3 cg ca vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc3 cg ca vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58
 * holds cg at vdd until the excess is real
-xcrg vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=90
-xc4 cg cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* coarse device: L = 0.5 keeps its capacitance at pd small
-xcoarse inj cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcrg vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=270
+xc4 cg cg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* coarse device: L = 0.5 keeps its capacitance at pd small; not lvt, whose
+* leakage at fast, 85 C is ~0.5 uA with cg at vdd
+xcoarse inj cg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcup cg en_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* track transconductor, ~26 nS
-* The pair runs in weak inversion at ~0.5 uA a side. Its loads are short and
-* wide, and they mirror ~1:400 into long outputs at ~1.3 nA, which match to
-* ~2 %; the loads carry the current, so the poles sit near 500 kHz.
+* track transconductor, ~26 nS below 3 kHz and half that above
+* The pair runs in weak inversion at ~0.6 uA a side. Its loads are short and
+* wide, and they mirror ~1:800 into long outputs at ~0.8 nA, which match to
+* ~2 %; the loads carry the current, so their poles sit near 500 kHz. Both
+* sides are alike up to the outputs, so the transfer stays monotonic when a
+* side is cut off. Side 1 turns round in a 1:1 nfet mirror at 0.8 nA, whose
+* pole near 3 kHz carries half the signal: a doublet of at most 20 deg.
 xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=11 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xt1 td1 s1_p tt vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xt2 td2 s1_n tt vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xtl2 td2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xto1 tn1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xto2 vc td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* side 1 turned round at full current, divided in the nfet mirror
-xtc1 tn1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xtn1 tn1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xtn1 tn1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtn2 vc tn1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * acquire transconductor, ~6 uS, on only while acq is high
@@ -184,12 +150,12 @@ xad1 an1 acqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * bias detector: high once vb_ib carries current
 xbk1 bk vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbk2 bk vdd vss vss dcloop_nlong w=0.42
+xbk2 bk vdd vss vss dcloop_nlong w=1
 xbk3 bk bkb vdd vss dcloop_schmitt
 xbk4 bkb bok vdd vss dcloop_inv
 
-* supply detector: vdd/2.6 against an nfet threshold
-xdv1 vdd dv vss sky130_fd_pr__res_high_po w=0.35 l=160
+* supply detector: vdd/2.2 against an nfet threshold
+xdv1 vdd dv vss sky130_fd_pr__res_high_po w=0.35 l=120
 xdv2 dv vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 xdv3 dn vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdv4 dn dv vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,69 @@
+import numpy as np
+import pytest
+
+from meas import dcloop_margin
+
+FREQ = np.logspace(0, 9, 181)
+
+
+def gain(unity, pole, dc=1e5):
+    """A leaky integrator crossing one at unity Hz, with one more pole at pole Hz."""
+    s = 1j * FREQ
+    return dc / (1 + s * dc / unity) / (1 + s / pole)
+
+
+def write(folder, mode, light, values):
+    prefix = "tt" if mode == "track" else "ta"
+    lines = [f"frequency {prefix}_re {prefix}_im"]
+    lines += [f"{f:.8e} {v.real:.8e} {v.imag:.8e}" for f, v in zip(FREQ, values)]
+    (folder / f"loop_{mode}_{light}.txt").write_text("\n".join(lines) + "\n")
+
+
+def expected(unity, pole):
+    return 90.0 - np.degrees(np.arctan(unity / pole))
+
+
+def write_all(folder, poles):
+    for (mode, light), pole in zip(dcloop_margin.CASES, poles):
+        write(folder, mode, light, gain(10e3, pole))
+
+
+def test_known_margins(tmp_path):
+    poles = [1e9, 10e3, 1e6, 1e5]
+    write_all(tmp_path, poles)
+    result = dcloop_margin.margins(tmp_path)
+    for case, pole in zip(dcloop_margin.CASES, poles):
+        margin, _ = result[case]
+        assert margin == pytest.approx(expected(10e3, pole), abs=1.5)
+    assert result[("track", "100u")][0] == pytest.approx(45, abs=1.5)
+
+
+@pytest.mark.parametrize("poles", [[1e9, 1e9, 1e9, 10e3], [10e3, 1e9, 1e9, 1e9]])
+def test_least_margin_is_printed_whichever_case_holds_it(tmp_path, monkeypatch, capsys, poles):
+    write_all(tmp_path, poles)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dcloop_margin.main() == 0
+    out = capsys.readouterr().out
+    least = float(out.split("pm_deg = ")[1].split()[0])
+    assert least == pytest.approx(45, abs=1.5)
+
+
+def test_positive_feedback_fails(tmp_path, monkeypatch):
+    write_all(tmp_path, [1e9] * 4)
+    write(tmp_path, "track", "dark", -gain(10e3, 1e9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dcloop_margin.main() == 1
+
+
+def test_missing_case_fails(tmp_path, monkeypatch):
+    write_all(tmp_path, [1e9] * 4)
+    (tmp_path / "loop_acquire_100u.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dcloop_margin.main() == 1
+
+
+def test_garbled_table_fails(tmp_path, monkeypatch):
+    write_all(tmp_path, [1e9] * 4)
+    (tmp_path / "loop_track_dark.txt").write_text("frequency tt_re tt_im\n1 2 x\n3 4 5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dcloop_margin.main() == 1

@@ -20,7 +20,9 @@ def write(folder, mode, light, values):
 
 
 def expected(unity, pole):
-    return 90.0 - np.degrees(np.arctan(unity / pole))
+    """Margin of gain(unity, pole), from where its magnitude is one."""
+    crossing = pole * np.sqrt((np.sqrt(1 + 4 * (unity / pole) ** 2) - 1) / 2)
+    return 90.0 - np.degrees(np.arctan(crossing / pole))
 
 
 def write_all(folder, poles):
@@ -35,7 +37,7 @@ def test_known_margins(tmp_path):
     for case, pole in zip(dcloop_margin.CASES, poles):
         margin, _ = result[case]
         assert margin == pytest.approx(expected(10e3, pole), abs=1.5)
-    assert result[("track", "100u")][0] == pytest.approx(45, abs=1.5)
+    assert result[("track", "100u")][0] == pytest.approx(51.8, abs=1.0)
 
 
 @pytest.mark.parametrize("poles", [[1e9, 1e9, 1e9, 10e3], [10e3, 1e9, 1e9, 1e9]])
@@ -45,7 +47,7 @@ def test_least_margin_is_printed_whichever_case_holds_it(tmp_path, monkeypatch, 
     assert dcloop_margin.main() == 0
     out = capsys.readouterr().out
     least = float(out.split("pm_deg = ")[1].split()[0])
-    assert least == pytest.approx(45, abs=1.5)
+    assert least == pytest.approx(51.8, abs=1.0)
 
 
 def test_positive_feedback_fails(tmp_path, monkeypatch):

@@ -1,24 +1,24 @@
 * dcloop_loop: loop gain of the offset-cancellation loop, track and acquire, dark and at 100 uA
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
+.include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* The loop is split at the injectors' gates: vg is a gate, so the voltage
-* ratio across the series source is the whole loop gain.
+* The loop is split between the integrator (vc) and the injectors' gates
+* (vg), which draw no current, so the voltage ratio across the series
+* source is the whole loop gain.
 * track: as the timer leaves it once settled
 isett 0 nreft dc 20u
 xreft nreft ireft 0 bench_mirror
 xpdt pdt jt 0 photodiode cd={cd}
 ipdt jt 0 dc 0
 vtt vgt vct dc 0 ac 1
-xdutt pdt pdt out_mt in_dt in_dt out_dt pa_pt pa_nt outpt outnt s1_pt s1_nt vct vgt rxdt en ireft vdd 0 regainlift_nodes
-cloadpt outpt 0 0.49p
-cloadnt outnt 0 0.49p
-crxdt rxdt 0 20f
+xdutt pdt vct vgt outpt outnt rxdt en ireft vdd 0 regainlift_dcopen
+xloadst outpt outnt rxdt vdd 0 pin_loads
 
 * acquire: the mode node forced high
 iseta 0 nrefa dc 20u
@@ -26,11 +26,9 @@ xrefa nrefa irefa 0 bench_mirror
 xpda pda ja 0 photodiode cd={cd}
 ipda ja 0 dc 0
 vta vga vca dc 0 ac 1
-xduta pda pda out_ma in_da in_da out_da pa_pa pa_na outpa outna s1_pa s1_na vca vga rxda en irefa vdd 0 regainlift_nodes
-vforce xduta.xloop.acq 0 {vdd}
-cloadpa outpa 0 0.49p
-cloadna outna 0 0.49p
-crxda rxda 0 20f
+xduta pda vca vga outpa outna rxda en irefa vdd 0 regainlift_dcopen
+vforce xduta.xnodes.xloop.acq 0 {vdd}
+xloadsa outpa outna rxda vdd 0 pin_loads
 
 .control
 set num_threads=1

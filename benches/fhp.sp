@@ -1,19 +1,7 @@
 * fhp: low -3 dB corner of the transimpedance with the loop closed, dark and at 100 uA
-.include $ROOT/benches/photodiode.inc
-.include $ROOT/benches/reference.inc
-.include $ROOT/cells/regainlift.spice
 .param cd=2p
-
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-iset 0 nref dc 20u
-xref nref iref 0 bench_mirror
-xpd pd j 0 photodiode cd={cd}
+.include $ROOT/benches/frontend.inc
 ipd j 0 dc 0 ac 1
-xdut pd outp outn rxd en iref vdd 0 regainlift
-cloadp outp 0 0.49p
-cloadn outn 0 0.49p
-crxd rxd 0 20f
 
 .control
 set num_threads=1

@@ -51,122 +51,157 @@ x4 n3 g n4 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+
 x5 n4 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
 .ends dcloop_nlong
 
+
+.subckt dcloop_nlong3 d g s b w=0.42
+x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+x2 n1 g n2 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+x3 n2 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+.ends dcloop_nlong3
+
+.subckt dcloop_plong d g s b w=0.42
+x1 d g n1 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+x2 n1 g n2 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+x3 n2 g s b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+.ends dcloop_plong
+
 .subckt dcloop s1_p s1_n inj ped vc vg en vb_ib vb_pa vbn vdd vss
 
 * en buffer
 xen1 en enb vdd vss dcloop_inv
 xen2 enb en_i vdd vss dcloop_inv
 
-* reference for the injectors and the pedestal
-* ten units of the pedestal device, 20 uA: r sits at vdd - V_SG(unit, 2 uA)
-xr r r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* two vbn units
-xrs r vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* r to vdd, ~20 pF: keeps r stiff where the loop crosses in acquire
-xcr1 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcr2 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcr3 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcr4 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcr5 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcr6 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* en low: r to vdd, so that the pedestal and, through the preset, vc turn off
+* pedestal reference: vb_ib low-passed, no DC current
+* vb_ib carries 20 uA in a 30/6 lvt unit, so a 3/6 unit on r carries 2 uA.
+xrr vb_ib r vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcr1 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcr2 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrup r en_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pedestal, 2 uA into in_d: one unit, V_ov ~0.35 V, long L for low noise
+* pedestal, 2 uA into in_d: V_ov ~0.3 V and long L for low noise
 xped ped r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* integrator: ~20 pF MIM from vc to r
-* C_int hangs from r, not vdd: vc then follows the bias as it ramps, and the
-* fine injector keeps its copy of I_ped with no work for the loop.
-xci1 vc r sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci2 vc r sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci3 vc r sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci4 vc r sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* integrator: ~20 pF MIM from vc to vdd
+xci1 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci2 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci3 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci4 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* preset: vc to r while in reset
-xpsn vc rst r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsp vc rstb r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* preset: vc to vb_ib until en is high and the bias is up, so the fine
+* injector starts at I_ped. vdd - vc then holds as vdd ramps.
+xpsn vc pre vb_ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fine injector: a copy of the pedestal unit on vg
 xfine inj vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* coarse injector: ~30x the excess of a degenerated replica over a threshold
-* The source resistor makes the replica ~20 uS over the whole range of vg, so
-* the loop gain at 100 uA is ~35x that in the dark, not ~100x.
-xc1 ca vg cs vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcrs vdd cs vss sky130_fd_pr__res_high_po w=0.35 l=27
-* threshold sink, ~7 uA: above the replica's current at the dark offsets' 3 sigma
-xcth ca vbn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.624 as=1.624 pd=12.18 ps=12.18
-* soft turn-on: the first ~2 uA of excess flows here, and it keeps ca fast
-xcra ca vss vss sky130_fd_pr__res_high_po w=0.35 l=270
-xc2 ca ca vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3 cg ca vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58
-* holds cg at vdd until the excess is real
-xcrg vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=270
-xc4 cg cg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* coarse device: L = 0.5 keeps its capacitance at pd small; not lvt, whose
-* leakage at fast, 85 C is ~0.5 uA with cg at vdd
+* coarse injector
+* Four replicas of the fine unit on vg against a threshold of nine pedestal
+* units on r: the excess flows once the fine injector carries 4.5 uA, above
+* the dark offsets' 3 sigma, whatever the corner. The coarse device carries
+* six times the excess.
+xrep1 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrep2 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrep3 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrep4 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna1 na na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xna2 cg na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xth cg r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=6 ad=7.83 as=7.83 pd=54.58 ps=54.58
+* holds cg's pole above the loop's crossing while the excess is small
+xrp vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=300
+xcd cg cg vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.5 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+* L = 0.5 keeps the capacitance at pd small; not lvt, which leaks at fast
 xcoarse inj cg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcup cg en_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* track transconductor, ~26 nS below 3 kHz and half that above
-* The pair runs in weak inversion at ~0.6 uA a side. Its loads are short and
-* wide, and they mirror ~1:800 into long outputs at ~0.8 nA, which match to
-* ~2 %; the loads carry the current, so their poles sit near 500 kHz. Both
-* sides are alike up to the outputs, so the transfer stays monotonic when a
-* side is cut off. Side 1 turns round in a 1:1 nfet mirror at 0.8 nA, whose
-* pole near 3 kHz carries half the signal: a doublet of at most 20 deg.
-xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=11 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xt1 td1 s1_p tt vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xt2 td2 s1_n tt vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xtl2 td2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xto1 tn1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xto2 vc td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtn1 tn1 tn1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtn2 vc tn1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* track transconductor, ~30 nS
+* The pair runs in weak inversion at ~0.5 uA a side, and its loads mirror
+* ~1:550 into nA outputs. Each output is a self-cascode, whose lower device
+* sits at ~80 mV, so its current does not hang on vc. Both sides are alike
+* up to the outputs; side 1 turns round in a 1:1 self-cascode at ~1 nA.
+* s1 sees the pair only through 100 kohm
+xtip s1_p tgp vss sky130_fd_pr__res_high_po w=0.35 l=100
+xtin s1_n tgn vss sky130_fd_pr__res_high_po w=0.35 l=100
+xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xt1 td1 tgp tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt2 td2 tgn tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtl2 td2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xto1a to1 td1 vdd vdd dcloop_plong w=1.2
+xto1b tn1 td1 to1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xto2a to2 td2 vdd vdd dcloop_plong w=1.2
+xto2b vc td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn1a tm1 tn1 vss vss dcloop_nlong3 w=1.2
+xtn1b tn1 tn1 tm1 vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn2a tm2 tn1 vss vss dcloop_nlong3 w=1.2
+xtn2b vc tn1 tm2 vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* acquire transconductor, ~6 uS, on only while acq is high
-xab ab vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xas at acq ab vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1 ad1 s1_p at vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2 ad2 s1_n at vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* acquire transconductor, ~9 uS, on only while acq is high
+xab1 ab1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xab2 ab2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xas1 at1 acq ab1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xas2 at2 acq ab2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1 ad1 s1_p at1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2 ad2 s1_n at2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadeg at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=66
 xal1 ad1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xal2 ad2 ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xao1 an1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xao2 ao ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xan1 an1 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xan2 ao an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output steered to vc in acquire and to r in track: in the dark vc sits at
-* r, so the open switch has no voltage across it and leaks nothing into vc
-xaon ao acq vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xaop ao acqb vc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xarn ao acqb r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xarp ao acq r vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* off: mirror gates to their rails, so that nothing leaks into vc in track
+xaon ao acq vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xaop ao acqb vc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* off: mirror gates to their rails
 xau1 ad1 acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xau2 ad2 acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xad1 an1 acqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bias detector: high once vb_ib carries current
-xbk1 bk vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbk2 bk vdd vss vss dcloop_nlong w=1
-xbk3 bk bkb vdd vss dcloop_schmitt
-xbk4 bkb bok vdd vss dcloop_inv
+* bias detector: bk falls once vbn carries current
+* Its settled state is low, where the operating point's gmin steps start.
+xbk1 bk vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbk2 bk vss bku vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbk3 bku vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbk4 bk bok vdd vss dcloop_schmitt
 
-* supply detector: vdd/2.2 against an nfet threshold
-xdv1 vdd dv vss sky130_fd_pr__res_high_po w=0.35 l=120
-xdv2 dv vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-xdv3 dn vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdv4 dn dv vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdv5 dn vok vdd vss dcloop_schmitt
+* supply detector
+* Two vertical pnp diodes at 1:8 area, fed from a divider tap through equal
+* resistors, the larger with R3 in its emitter. Their emitters cross where
+* the tap is near the bandgap voltage, so vdd is 1.47 to 1.51 V at every
+* corner and temperature (detector alone, dc sweep).
+xsr0 vdd st vss sky130_fd_pr__res_high_po w=0.35 l=34
+xsrb st vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xsr1 st sa vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsr2 st sb vss sky130_fd_pr__res_high_po w=0.35 l=90
+xsr3 sb se vss sky130_fd_pr__res_high_po w=0.35 l=17
+xsq1 vss vss sa sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq2 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq3 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq4 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq5 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq6 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq7 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq8 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+xsq9 vss vss se sky130_fd_pr__pnp_05v5_W0p68L0p68
+* comparator: so falls once sb is above sa, s2 then rises
+* The weak pull-up holds so high while the first stage has no headroom.
+xsct sct vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsc1 sd1 sa sct vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsc2 so sb sct vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsl1 sd1 sd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsl2 so sd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1 sw vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw2 so vb_ib sw vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xss2 s2 so vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xssk s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xsch s2 s2b vdd vss dcloop_schmitt
+xsin s2b vok vdd vss dcloop_inv
 
-* error filter: ~5 us on s1_p - s1_n
+* error filter: ~4 us on s1_p - s1_n
 xfr1 s1_p fp vss sky130_fd_pr__res_high_po w=0.35 l=455
 xfr2 s1_n fn vss sky130_fd_pr__res_high_po w=0.35 l=455
 xfc fp fn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* window comparator, +-0.15 V
-xwt wt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.48 ps=3.48
+* window comparator
+xwt wt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xw1 wd1 fp wt vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw2 wd2 fn wt vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwl1 wd1 wd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -181,32 +216,36 @@ xwb2 wx2 wy2 vdd vss dcloop_schmitt
 * err high when either side is past its threshold
 xwe wy1 wy2 err vdd vss dcloop_nand2
 
-* timer: ~10 us of acquisition from the end of a restart
-xtm1 tm vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtm2 vss tm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtm3 tm restart vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtm4 tm doneb vdd vss dcloop_schmitt
-xtm5 doneb done vdd vss dcloop_inv
+* timer: ~10 us of acquisition after each start pulse
+* A start pulse charges tm to vdd and an ~80 nA sink discharges it. The
+* pulses come through capacitors, so tm has no DC path but the sink: the
+* operating point always finds the timer done and the loop in track, or in
+* reset.
+xtm1 tm pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtm2 tm vbn vss vss dcloop_nlong w=1.6
+xtm3 vss tm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtm4 tm done vdd vss dcloop_schmitt
 
 * modes
+* The supply detector acts only through the start pulse and acq, not on the
+* preset, so that vc's operating point does not hang on it.
+xl0 en_i bok pre vdd vss dcloop_nand2
+xlp pre preb vdd vss dcloop_inv
 xl1 en_i bok vok rst vdd vss dcloop_nand3
 xl2 rst rstb vdd vss dcloop_inv
-xl5 rst done acq vdd vss dcloop_nor2
-xl6 acq acqb vdd vss dcloop_inv
+xl3 rst done acq vdd vss dcloop_nor2
+xl4 acq acqb vdd vss dcloop_inv
 
-* re-entry: a large error at the end of a timer run restarts the timer
-* The restart is a pulse from the rising edge of err AND done, so that the
-* operating point does not hang on err: it always finds the loop in track.
-* A lasting error then restarts the timer at the end of each run.
-xl7 err done trigb vdd vss dcloop_nand2
-xl8 trigb trig vdd vss dcloop_inv
-* ~60 ns delay
-xd1 trigd1 trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2 trigd1 trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3 vss trigd1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xd4 trigd1 trigd vdd vss dcloop_inv
-xl9 trigb trigd pulse vdd vss dcloop_nor2
-xl3 rst pulse restartb vdd vss dcloop_nor2
-xl4 restartb restart vdd vss dcloop_inv
+* start pulses, ~20 ns each: 60 fF into a node held at vss by ~300 kohm
+* the end of a reset
+xps1 rstb pk1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xps2 pk1 vdd vss vss dcloop_nlong w=1
+* re-entry: a large error at the end of a timer run; a lasting error
+* starts the timer again at the end of each run
+xl5 err done trigb vdd vss dcloop_nand2
+xl6 trigb trig vdd vss dcloop_inv
+xps3 trig pk2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xps4 pk2 vdd vss vss dcloop_nlong w=1
+xps5 pk1 pk2 pg vdd vss dcloop_nor2
 
 .ends dcloop

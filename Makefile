@@ -8,7 +8,7 @@ BENCHES := ac noise offset openloop openloop_noib loop supply headroom headroom_
 
 all: build
 
-STIMULI := data
+STIMULI := data ambient_step
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) build/kit/sc_hd_buf_1.spice layout model

@@ -20,14 +20,15 @@ vtt vgt vct dc 0 ac 1
 xdutt pdt vct vgt outpt outnt rxdt en ireft vdd 0 regainlift_dcopen
 xloadst outpt outnt rxdt vdd 0 pin_loads
 
-* acquire: the mode node forced high
+* acquire: the timer node and the mode node forced high, as early in a run
 iseta 0 nrefa dc 20u
 xrefa nrefa irefa 0 bench_mirror
 xpda pda ja 0 photodiode cd={cd}
 ipda ja 0 dc 0
 vta vga vca dc 0 ac 1
 xduta pda vca vga outpa outna rxda en irefa vdd 0 regainlift_dcopen
-vforce xduta.xnodes.xloop.acq 0 {vdd}
+vforce xduta.xnodes.xloop.tm 0 {vdd}
+vmode xduta.xnodes.xloop.acq 0 {vdd}
 xloadsa outpa outna rxda vdd 0 pin_loads
 
 .control

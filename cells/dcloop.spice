@@ -7,6 +7,11 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dcloop_inv
 
+.subckt dcloop_inv_slow in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dcloop_inv_slow
+
 .subckt dcloop_nand2 a b out vdd vss
 xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -136,19 +141,33 @@ xtn2a tm2 tn1 vss vss dcloop_nlong3 w=1.2
 xtn2b vc tn1 tm2 vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * acquire transconductor, ~9 uS, on only while acq is high
-xab1 ab1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xab2 ab2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* Each tail is a vbn copy over a fade device on tf, which follows tm one
+* threshold down: near the end of a run G_int falls about a decade a
+* microsecond, so vc keeps the mean of what the data did to it rather than
+* its value at the last edge.
+xab1 ab1 vbn af1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xab2 ab2 vbn af2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xaf1 af1 tf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaf2 af2 tf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xas1 at1 acq ab1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xas2 at2 acq ab2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa1 ad1 s1_p at1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa2 ad2 s1_n at2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadeg at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=66
-xal1 ad1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xal2 ad2 ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xao1 an1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xao2 ao ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xan1 an1 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xan2 ao an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* loads and mirrors as self-cascodes, so that the systematic offset does not
+* hang on vc
+xal1a al1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xal1b ad1 ad1 al1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xal2a al2 ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xal2b ad2 ad2 al2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xao1a ao1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xao1b an1 ad1 ao1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xao2a ao2 ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xao2b ao ad2 ao2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xan1a am1 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xan1b an1 an1 am1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xan2a am2 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xan2b ao an1 am2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xaon ao acq vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xaop ao acqb vc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off: mirror gates to their rails
@@ -200,31 +219,44 @@ xsin s2b vok vdd vss dcloop_inv
 xfr1 s1_p fp vss sky130_fd_pr__res_high_po w=0.35 l=455
 xfr2 s1_n fn vss sky130_fd_pr__res_high_po w=0.35 l=455
 xfc fp fn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* window comparator
-xwt wt vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xw1 wd1 fp wt vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw2 wd2 fn wt vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* window comparator, 0.25 to 0.36 V on fp - fn (four corners, dc sweep)
+* Two 2 uA tails joined by 180 kohm: a side takes 3 of the 4 uA once
+* fp - fn is ~0.3 V, set mostly by the resistor and I_ref, so a 1 us
+* burst of full-scale error does not reach it (~0.17 V).
+xwt1 wt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xwt2 wt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xwr wt1 wt2 vss sky130_fd_pr__res_high_po w=0.35 l=180
+xw1 wd1 fp wt1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xw2 wd2 fn wt2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwl1 wd1 wd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwl2 wd2 wd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwo1 wx1 wd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwo2 wx2 wd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* each output against 0.75 of the tail
-xws1 wx1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xws2 wx2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* each output against 3 uA
+xws1 wx1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xws2 wx2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xwb1 wx1 wy1 vdd vss dcloop_schmitt
 xwb2 wx2 wy2 vdd vss dcloop_schmitt
 * err high when either side is past its threshold
 xwe wy1 wy2 err vdd vss dcloop_nand2
 
-* timer: ~10 us of acquisition after each start pulse
-* A start pulse charges tm to vdd and an ~80 nA sink discharges it. The
+* timer: ~12 us of acquisition after each start pulse
+* A start pulse charges tm to vdd and a ~120 nA sink discharges it. The
 * pulses come through capacitors, so tm has no DC path but the sink: the
 * operating point always finds the timer done and the loop in track, or in
 * reset.
-xtm1 tm pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtm2 tm vbn vss vss dcloop_nlong w=1.6
+xtm1 tm pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtm2 tm vbn vss vss dcloop_nlong w=2.4
 xtm3 vss tm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtm4 tm done vdd vss dcloop_schmitt
+* fade gate: tm less a follower's V_GS, so the fade comes well before done
+xff vdd tm tf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfs tf vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* done once tm is about one threshold above vss, after the fade at every
+* corner: a ratioed inverter, then a Schmitt trigger
+xdn tmb tm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp tmb tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtm4 tmb doneb vdd vss dcloop_schmitt
+xtm5 doneb done vdd vss dcloop_inv
 
 * modes
 * The supply detector acts only through the start pulse and acq, not on the
@@ -239,13 +271,18 @@ xl4 acq acqb vdd vss dcloop_inv
 * start pulses, ~20 ns each: 60 fF into a node held at vss by ~300 kohm
 * the end of a reset
 xps1 rstb pk1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xps2 pk1 vdd vss vss dcloop_nlong w=1
+xps2 pk1 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 * re-entry: a large error at the end of a timer run; a lasting error
 * starts the timer again at the end of each run
-xl5 err done trigb vdd vss dcloop_nand2
+* done reaches this gate ~100 ns late, so that the pulse is not cut short
+* as the timer it starts takes done low
+xdl1 done dlb vdd vss dcloop_inv_slow
+xdl2 vss dlb vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdl3 dlb dld vdd vss dcloop_inv
+xl5 err dld trigb vdd vss dcloop_nand2
 xl6 trigb trig vdd vss dcloop_inv
 xps3 trig pk2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xps4 pk2 vdd vss vss dcloop_nlong w=1
+xps4 pk2 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 xps5 pk1 pk2 pg vdd vss dcloop_nor2
 
 .ends dcloop

@@ -162,6 +162,11 @@ STIMULI = {
     "data": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges: one period of lead, then two judged",
         count=3 * 127, judge_from=127),
+    "ambient_step": Stimulus(
+        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges; ambient light from 0 to 100 uA over 1 us from 2.1 us",
+        count=1100, event_ns=2100.0,
+        extra=("* ambient light, drawn out of the photodiode's junction",
+               "iamb j 0 pwl(0 0 2.1u 0 3.1u 100u)")),
 }
 
 

@@ -1,0 +1,21 @@
+* ambient_step: PRBS7 at 10 uA, then ambient light from 0 to 100 uA over 1 us; rxd record
+.param cd=2p
+.include $ROOT/benches/frontend.inc
+.include $ROOT/benches/ambient_step.inc
+* data photocurrent, 10 uA per volt of the bit source
+gpd j 0 bits 0 10u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save rxd xdut.xopen.xnodes.xloop.acq xdut.xopen.vc outp outn xdut.xopen.xnodes.xloop.tm
+tran 1n 22.2u 0 1n
+let acq = v(xdut.xopen.xnodes.xloop.acq)
+let vc = v(xdut.xopen.vc)
+let od = v(outp) - v(outn)
+wrdata rxd.txt rxd
+let tm = v(xdut.xopen.xnodes.xloop.tm)
+wrdata probe.txt acq vc od tm
+.endc
+.end

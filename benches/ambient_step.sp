@@ -9,13 +9,8 @@ gpd j 0 bits 0 10u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rxd xdut.xopen.xnodes.xloop.acq xdut.xopen.vc outp outn xdut.xopen.xnodes.xloop.tm
+save rxd
 tran 1n 22.2u 0 1n
-let acq = v(xdut.xopen.xnodes.xloop.acq)
-let vc = v(xdut.xopen.vc)
-let od = v(outp) - v(outn)
 wrdata rxd.txt rxd
-let tm = v(xdut.xopen.xnodes.xloop.tm)
-wrdata probe.txt acq vc od tm
 .endc
 .end

@@ -75,33 +75,31 @@ x3 n2 g s b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2
 xen1 en enb vdd vss dcloop_inv
 xen2 enb en_i vdd vss dcloop_inv
 
-* pedestal reference: vb_ib low-passed, no DC current
-* vb_ib carries 20 uA in a 30/6 lvt unit, so a 3/6 unit on r carries 2 uA.
-xrr vb_ib r vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcr1 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcr2 vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrup r en_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pedestal, 2 uA into in_d: a tenth of the vb_ib unit (30/6 at 20 uA),
+* V_ov ~0.3 V and long L for low noise
+xped ped vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* pedestal, 2 uA into in_d: V_ov ~0.3 V and long L for low noise
-xped ped r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* integrator: ~20 pF MIM from vc to vb_ib
+* C_int hangs from vb_ib, so vc follows the bias as vdd and the reference
+* ramp, and the fine injector keeps its copy of I_ped with no work for the
+* loop. The acquire transconductor drives both plates, so its current does
+* not flow into vb_ib.
+xci1 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci2 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci3 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci4 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* integrator: ~20 pF MIM from vc to vdd
-xci1 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci2 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci3 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci4 vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* preset: vc to vb_ib until en is high and the bias is up, so the fine
-* injector starts at I_ped. vdd - vc then holds as vdd ramps.
-xpsn vc pre vb_ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* preset: C_int shorted until en is high and the bias is up, so the fine
+* injector starts at I_ped, whatever vb_ib is doing
+xpsn vc pre vb_ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fine injector: a copy of the pedestal unit on vg
 xfine inj vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * coarse injector
 * Four replicas of the fine unit on vg against a threshold of nine pedestal
-* units on r: the excess flows once the fine injector carries 4.5 uA, above
+* units on vb_ib: the excess flows once the fine injector carries 4.5 uA, above
 * the dark offsets' 3 sigma, whatever the corner. The coarse device carries
 * six times the excess.
 xrep1 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -110,7 +108,7 @@ xrep3 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 
 xrep4 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xna1 na na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xna2 cg na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xth cg r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=6 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xth cg vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=6 ad=7.83 as=7.83 pd=54.58 ps=54.58
 * holds cg's pole above the loop's crossing while the excess is small
 xrp vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=300
 xcd cg cg vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.5 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
@@ -141,19 +139,20 @@ xtn2a tm2 tn1 vss vss dcloop_nlong3 w=1.2
 xtn2b vc tn1 tm2 vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * acquire transconductor, ~9 uS, on only while acq is high
+* 10 uA tails: vc slews at 0.5 V/us
 * Each tail is a vbn copy over a fade device on tf, which follows tm one
 * threshold down: near the end of a run G_int falls about a decade a
 * microsecond, so vc keeps the mean of what the data did to it rather than
 * its value at the last edge.
-xab1 ab1 vbn af1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xab2 ab2 vbn af2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xab1 ab1 vbn af1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xab2 ab2 vbn af2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xaf1 af1 tf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xaf2 af2 tf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xas1 at1 acq ab1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xas2 at2 acq ab2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa1 ad1 s1_p at1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa2 ad2 s1_n at2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadeg at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=66
+xadeg at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 * loads and mirrors as self-cascodes, so that the systematic offset does not
 * hang on vc
 xal1a al1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -168,12 +167,24 @@ xan1a am1 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xan1b an1 an1 am1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xan2a am2 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xan2b ao an1 am2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the same into vb_ib, the other way round: C_int's far plate
+xao3a ao3 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xao3b ar ad1 ao3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xao4a ao4 ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xao4b an2 ad2 ao4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xan3a am3 an2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xan3b an2 an2 am3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xan4a am4 an2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xan4b ar an2 am4 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xarn ar acq vb_ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarp ar acqb vb_ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xaon ao acq vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xaop ao acqb vc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off: mirror gates to their rails
 xau1 ad1 acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xau2 ad2 acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xad1 an1 acqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xad2 an2 acqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias detector: bk falls once vbn carries current
 * Its settled state is low, where the operating point's gmin steps start.
@@ -268,10 +279,10 @@ xl2 rst rstb vdd vss dcloop_inv
 xl3 rst done acq vdd vss dcloop_nor2
 xl4 acq acqb vdd vss dcloop_inv
 
-* start pulses, ~20 ns each: 60 fF into a node held at vss by ~300 kohm
+* start pulses, ~50 ns each: 120 fF into a node held at vss by ~450 kohm
 * the end of a reset
-xps1 rstb pk1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xps2 pk1 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+xps1 rstb pk1 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xps2 pk1 vss vss sky130_fd_pr__res_high_po w=0.35 l=450
 * re-entry: a large error at the end of a timer run; a lasting error
 * starts the timer again at the end of each run
 * done reaches this gate ~100 ns late, so that the pulse is not cut short
@@ -281,8 +292,8 @@ xdl2 vss dlb vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps
 xdl3 dlb dld vdd vss dcloop_inv
 xl5 err dld trigb vdd vss dcloop_nand2
 xl6 trigb trig vdd vss dcloop_inv
-xps3 trig pk2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xps4 pk2 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+xps3 trig pk2 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xps4 pk2 vss vss sky130_fd_pr__res_high_po w=0.35 l=450
 xps5 pk1 pk2 pg vdd vss dcloop_nor2
 
 .ends dcloop

@@ -198,7 +198,10 @@ xbk4 bk bok vdd vss dcloop_schmitt
 * resistors, the larger with R3 in its emitter. Their emitters cross where
 * the tap is near the bandgap voltage, so vdd is 1.47 to 1.51 V at every
 * corner and temperature (detector alone, dc sweep).
-xsr0 vdd st vss sky130_fd_pr__res_high_po w=0.35 l=34
+* off with en low: the divider and the diodes would draw ~16 uA; hvt for
+* its leakage at fast
+xse vdds enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsr0 vdds st vss sky130_fd_pr__res_high_po w=0.35 l=34
 xsrb st vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xsr1 st sa vss sky130_fd_pr__res_high_po w=0.35 l=90
 xsr2 st sb vss sky130_fd_pr__res_high_po w=0.35 l=90

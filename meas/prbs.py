@@ -181,6 +181,11 @@ STIMULI = {
     "ramp": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, from 10 us before the end of a 1 ms supply ramp",
         count=1670, delay_ns=989900.0, event_ns=1e6),
+    "ambient_step": Stimulus(
+        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges; ambient light from 0 to 100 uA over 1 us from 2.1 us",
+        count=1100, event_ns=2100.0,
+        extra=("* ambient light, drawn out of the photodiode's junction",
+               "iamb j 0 pwl(0 0 2.1u 0 3.1u 100u)")),
 }
 
 

@@ -1,0 +1,17 @@
+* eye_ambient: 2^7-1 PRBS at 50 Mb/s, 0/10 uA on 100 uA of ambient light, differential output record
+.param cd=2p
+.include $ROOT/benches/frontend.inc
+.include $ROOT/benches/prbs7.inc
+iamb j 0 dc 100u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 0.25n 5.2u 0 0.25n
+linearize
+let vdiff = v(outp) - v(outn)
+wrdata prbs.txt vdiff
+.endc
+.end

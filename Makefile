@@ -2,11 +2,11 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs overload startup \
-  supply_off psrr rxd rxd_dark sigdet chain_noise
+  supply_off psrr rxd rxd_dark sigdet chain_noise wake ramp fhp dcloop_loop eye_ambient ambient_step model
 CORE_BENCHES := headroom_tia offset_noloop
 
 .PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch curves curves-model clean \
-  records records-sensitivity records-ambient records-prbs15
+  records records-sensitivity records-ambient records-prbs15 records-receiver
 
 all: build
 
@@ -151,6 +151,14 @@ record_cards = $(or $(CARDS),$(foreach corner,tt slow slow_hot fast,\
   $(corner)=$(1)/cards/spec/model/$(corner)_cd_2p/model_params.inc))
 
 records: records-sensitivity records-ambient records-prbs15
+
+# the receiver's records outside CI, on transistors with the TIA pair
+# extracted: the ambient step at the corners other than tt
+records-receiver: build
+	@rm -rf build/records/receiver
+	signoff sim signoff/regainlift.toml ambient_step --corner slow,slow_hot,fast -j 3 \
+	  --out build/records/receiver/ambient_step
+	@cat build/records/receiver/ambient_step/spec/table.md
 
 # sensitivity against the noise bench's input noise, extracted core
 records-sensitivity: build

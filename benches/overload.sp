@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 0.1n 3.7u 0 0.25n
+tran 0.1n 3.7u 0 0.5n
 linearize
 let vdiff = v(outp) - v(outn)
 wrdata overload.txt vdiff

@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rxd
-tran 0.1n 23.2u 0 0.5n
+tran 0.1n 23.2u 0 1n
 linearize
 wrdata rxd.txt rxd
 .endc

@@ -2,8 +2,8 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs overload startup \
-  supply_off psrr rxd rxd_dark sigdet chain_noise wake ramp fhp dcloop_loop eye_ambient ambient_step model
-CORE_BENCHES := headroom_tia offset_noloop
+  supply_off psrr rxd sigdet chain_noise ramp fhp dcloop_loop eye_ambient ambient_step model
+CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake
 
 .PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch curves curves-model clean \
   records records-sensitivity records-ambient records-prbs15 records-receiver
@@ -81,6 +81,7 @@ test: pytest signoff
 
 # every bench once at the typical corner, without mismatch samples: the TIA
 # pair extracted, and on its schematic for the benches that probe its devices
+# or whose rows that run holds
 tt: build
 	@for bench in $(BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt --samples 0 -j 4 --out build/tt/$$bench; done
 	@for bench in $(CORE_BENCHES); do signoff sim signoff/regainlift.toml $$bench --corner tt --samples 0 -D core=schematic --out build/tt/$$bench; done

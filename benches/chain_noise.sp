@@ -35,11 +35,11 @@ echo "zt_kohm = $&zt_kohm"
 set in_rms = "$&in_rms_na"
 set zt = "$&zt_mid"
 
-* residual offset at outp - outn from a settled transient
+* residual offset at outp - outn at the settled operating point (the loop's
+* integrator carries no current there)
 save outp outn
-tran 10n 2u
-let out_diff = v(outp) - v(outn)
-meas tran vos avg out_diff from=1u to=2u
+op
+let vos = v(outp) - v(outn)
 let vos_mv = vos * 1e3
 echo "vos_mv = $&vos_mv"
 

@@ -112,11 +112,12 @@ xr4n5 r4n4 s4_n vss sky130_fd_pr__res_high_po w=1 l=8
 * capacitor brings the pole of s4 down to those of o1, s2 and s3 (110 to
 * 175 MHz over the corners, la alone): four near-equal poles cut the noise
 * bandwidth more than two low ones. MOS gate capacitance, not MIM, since
-* MIM falls with the resistors at fast.
+* MIM falls with the resistors at fast. 6/2: at 3.5/2 the chain noise was
+* 31.0 nA at fast on the receiver, 29.2 at 5.5/2 (chain_noise, fast).
 
 
-xcs4p vss s4_p vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xcs4n vss s4_n vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcs4p vss s4_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcs4n vss s4_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * differential to CMOS: symmetric OTA, push-pull into dec
 * dec rises when s4_p > s4_n, that is with light

@@ -13,7 +13,8 @@ extracted from its layout, the other blocks on their schematics) for the
 rows that the specification judges after extraction, run S (``-D
 core=schematic``) for offset, A0, supply current and the core headroom, and
 run L (``signoff run signoff/tia_pair.toml``) for the layout itself.
-Findings L1 onward come from drawing the TIA pair.
+Findings L1 onward come from drawing the TIA pair, and N1 to N5 from the
+review of the receiver (offset loop, limiting amplifier, power-down).
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +177,51 @@ Findings L1 onward come from drawing the TIA pair.
      - planted fault tests/cases/faults/lvs_cascode_gate.patch, caught by
        lvs in run L
      - met: caught (run L)
+   * - N1
+     - A loop G_int of 1 to 3 uS puts f_HP far above 50 kHz at 100 uA of
+       ambient light, where the coarse injector's g_m is 0.5 to 1 mS, and
+       a 30x acquire cannot then meet start-up
+     - critical
+     - G_int sized from the f_HP row at 100 uA (tens of nS) into a 20 pF
+       MIM C_int; V_c preset to a replica injector while the timer is in
+       reset; acquisition raises G_int about 100x in the dark
+     - fhp rows (dark and 100 uA), dcloop_pm rows (track and acquire),
+       startup row
+     - STATE_N1
+   * - N2
+     - A bias-derived acquire timer ends acquisition in the middle of a
+       slow supply ramp, and the track loop then lags the pedestal
+     - major
+     - the timer stays in reset until the bias is up and vdd is above
+       about 1.5 V, and acquisition is re-entered while the filtered loop
+       error is large
+     - startup row (1 us and 100 us ramps, late reference); ramp_1ms record;
+       ambient_step row
+     - STATE_N2
+   * - N3
+     - With en high and no light, the stages after the loop's sense point
+       drive their offsets and the input noise to a rail, and rxd chatters
+     - major
+     - a signal detector holds rxd low below about 0.2 uA peak, with
+       hysteresis, without moving the decision threshold
+     - rxd_dark row at every corner and rxd_dark_mismatch (30 samples at
+       fast); sigdet_assert row
+     - STATE_N3
+   * - N4
+     - With en low the photocurrent would flow from vdd through R_D and R_F
+     - major
+     - PMOS header from vdd to the TIA pair's supply, open while en is low,
+       under 10 mV at the pair's full current; a clamp holds pd at vss
+       while en is low
+     - idd_off rows, dark and at 100 uA, at tt and fast; core_headroom row
+       with the header in place
+     - STATE_N4
+   * - N5
+     - The 0.5 uA sensitivity is overspent at fast: a +-5 mV residual offset
+       is 0.19 uA, and a wide injector in weak inversion adds 4.7 nA
+     - major
+     - residual offset +-2 mV; the fine injector and the pedestal in strong
+       inversion; the coarse injector off in the dark
+     - residual_offset, chain_noise, sensitivity and sensitivity_mismatch
+       rows; noise row
+     - STATE_N5

@@ -22,6 +22,11 @@ def read_gain(path, mode):
     return table["frequency"], table[f"{prefix}_re"] + 1j * table[f"{prefix}_im"]
 
 
+def wrap_margin(margin):
+    """A phase margin brought into (-180, 180] deg."""
+    return 180.0 - ((180.0 - margin) % 360.0)
+
+
 def margins(folder):
     """{(mode, light): (margin deg, unity-gain Hz)} of every case; fails if one can't be read."""
     result = {}
@@ -31,7 +36,10 @@ def margins(folder):
             margin, unity, _ = phase_margin(freq, gain)
         except ValueError as error:
             raise ValueError(f"{mode}, {light}: {error}") from None
-        result[(mode, light)] = (margin, unity)
+        # The phase at the crossing counts only modulo 360 deg: an open
+        # loop whose phase has risen on its way there (a right-half-plane
+        # pole inside the broken loop) would otherwise read above 180 deg.
+        result[(mode, light)] = (wrap_margin(margin), unity)
     return result
 
 

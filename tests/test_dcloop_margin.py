@@ -69,3 +69,11 @@ def test_garbled_table_fails(tmp_path, monkeypatch):
     (tmp_path / "loop_track_dark.txt").write_text("frequency tt_re tt_im\n1 2 x\n3 4 5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dcloop_margin.main() == 1
+
+
+def test_margin_read_modulo_360():
+    from meas.dcloop_margin import wrap_margin
+    # a phase that rose to +208 deg at the crossing is -152 deg: 28 deg left
+    assert abs(wrap_margin(388.0) - 28.0) < 1e-9
+    assert abs(wrap_margin(61.4) - 61.4) < 1e-9
+    assert abs(wrap_margin(-10.0) + 10.0) < 1e-9

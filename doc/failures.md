@@ -37,3 +37,71 @@ schematic runs at the corner named.
 | la | chain_noise deck stopped with "RHS invalid" after its transient | figures of the ac plot are not visible from the transient plot | the noise and gain figures are carried in shell variables |
 | la | Chain input noise over 30 nA: 36.1 (tt), 41.1 (fast), 33.4 (slow_hot), 30.5 nA (slow) with the la at 101 MHz at tt (dev top, chain_noise) | the front end's input noise density rises with frequency (M1 noise across C_T), and the chain's noise bandwidth is 67 to 81 MHz | attempt 2: a 2.8 um MIM across stage 4's outputs, la 73 MHz at slow_hot: 33.4, 38.6, 30.5, 27.7 nA. Attempt 3 (kept): no capacitor, larger stage 3 and 4 pairs, la 74 MHz at slow_hot: 33.4, 38.2, 31.0, 28.0 nA. Not met: the la bandwidth row (>= 70 MHz at slow_hot) leaves the chain's noise bandwidth near 70 MHz at tt and fast, since the la's bandwidth follows the resistor corner (slow_hot 74, fast 102 MHz) |
 | la | la input offset 3 sigma 2.65 mV at tt and 3.4 mV at fast against 2 mV (dev top with an ideal loop, 30 samples, sigma 0.88 and 1.12 mV) | Pelgrom: nfet_01v8_lvt has 5.5 mV um a device, so sigma 0.67 mV needs W*L >= 135 um^2 a device, and the input capacitance of 0.3 pF allows ~80 um^2 | attempt 1: 48/0.8 plain pair, 0.27 pF, sigma 1.2 mV (estimate); attempt 2: 100/0.8 with cascode and degeneration (kept), 0.29 pF at fast, sigma 0.88 mV. Meeting 2 mV needs ~0.5 pF at each input, which the buffers' 0.5 pF budget does not allow |
+
+The offset loop, first round (receiver with the first-cut la; dcloop_loop, fhp, eye_ambient and op runs on the schematic core):
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| dcloop | The operating point of the whole receiver did not converge (gmin and source stepping failed) once the acquire logic was in place; the transient fallback left the loop unsettled (s1 off balance by 3 mV, timer half charged) | the error detector restarted the timer through a DC path, so every Newton step could flip the mode and move vc | the restart is a pulse from the rising edge of (err AND done) through a 60 ns RC delay: the operating point no longer depends on err, and a lasting error still restarts the timer at the end of each run |
+| dcloop | Loop gain read 40 kHz in track in the dark, 100x the hand figure (dcloop_loop, tt, dev top) | the bench's two DUT copies shared one bench reference, so each bias bank got half of I_ref | one bench reference for each copy |
+| dcloop | Track transconductor with ~1 nA outputs in 12-piece stacks (L = 240 um): phase margin -8 deg at 100 uA (dcloop_loop, tt) | channel transit of the 240 um stacks at 1 nA puts a pole near 1 kHz, under the 15 kHz crossing at 100 uA | outputs single 10/20 devices, mirrored ~1:800 from short wide loads that carry the current; margin 63 deg at 100 uA |
+| dcloop | 25 mV systematic offset at s1 with the 1:240 stacked mirrors (tt, op) | the pfet stack and the nfet stack divided by 143 and 282: their ratios are not W/L | both sides alike up to the outputs; side 1 turned round in a 1:1 nfet mirror at ~1 nA |
+| dcloop | False operating point at fast: vc at 0 V, stage 1 saturated, 150 uA injected in the dark | side 1 turned round at full current in a short lvt copy of its load: at low current the copy's ratio collapsed (DIBL at 1.5 V against 0.25 V on the load), so a cut-off side gave as much output as a saturated one | the turn-round moved after the division, so both sides are alike up to their long outputs and the transfer stays monotonic |
+| dcloop | Coarse device leaked 0.5 uA in the dark at fast (85 C), 0.6 nA of added noise at tt | pfet_01v8_lvt W = 40 L = 0.5 at V_GS = 0 with V_th 0.23 V at ff, 85 C | coarse device and its diode pfet_01v8: 0.2 pA at fast |
+| dcloop | Operating point aborted at slow ("Pclm is not positive") | the kit's nfet_01v8 bin at W = 0.42 um, L = 20 um has a negative Pclm at ss | the bias detector's pull-down stack at W = 1 um |
+| dcloop | Loop held in reset at slow: vc tied to r, 100 uA not injected | supply detector (vdd/2.6 against an nfet threshold) tripped at ~1.7 V at ss, -40 C | divider vdd/2.2; trips below 1.62 V at slow, but only ~1.2 V at tt and lower at fast (not the ~1.5 V asked; open) |
+| dcloop | 100 uA not reached at slow (57 uA, stage 1 saturated) | the pull-ups of the soft turn-on (100 kohm on ca and cg) took 12 of the 20 uA of the chain, and the regular-Vt coarse device needs cg near 0.2 V at ss, -40 C | threshold 7 uA with 300 kohm pull-ups and a 1:3 nfet mirror: 90 uA coarse plus 10 uA fine at vc = 0.17 V (slow, op) |
+| dcloop | Attempt at the acquire margin at 100 uA: 21.9 deg at 11.6 MHz after the coarse chain was strengthened for slow (dcloop_loop, tt); 51.3 deg before it | the injectors' g_m spreads ~130x from the dark to 100 uA, and acquisition must reach tau <= 2 us in the dark, so at 100 uA the acquire crossing lands near 12 MHz, among the front end's and the coarse chain's poles | not fixed: a G_int that falls as the coarse injector takes over, or a slower coarse servo, are the candidates |
+| dcloop | Systematic offset at s1 of -4.6 mV (tt) and -10.5 mV (fast), -1.0 and -3.5 mV at outp - outn (op, dev top) | the 1:1 nfet mirror at ~1 nA sees V_DS of 0.3 V on its diode and vc (0.9 to 1.25 V) on its output, and the two pfet outputs see 1.5 V and 0.9 V: ~7 % and ~4 % at L = 20 um in weak inversion | not fixed: cascodes that hold both sides of each mirror at the same V_DS |
+| dcloop | fhp at slow with 100 uA: Z_T -7 dBohm, the operating point did not converge (gmin and source stepping failed) | at slow 100 uA needs vc = 0.17 V, at the edge of the coarse chain's range, and Newton from the dark solution does not reach it | not fixed; a plain ngspice op from scratch finds vc = 0.17 V |
+| dcloop | eye_ambient fell from 155.9 mV (cell of commit 12e762b) to -42.4 mV at tt after the last coarse-chain and transconductor changes; -43.6 mV with acquisition forced off, -104.9 mV with the coarse device back on lvt; the dark PRBS eye is 280.6 mV and fhp at 100 uA is 3.0 kHz on the same cell | not found: the output jumps +0.46 V on the first 10 uA step and swings back to -0.12 V within 20 ns while the light stays on, so a fast large-signal effect at 100 uA, not the kHz loop; the suspects are the 300 kohm pull-ups and the 1:3 mirror of the coarse chain, whose nodes are slow at small excess currents | open |
+
+The offset loop, second round (as above, with the la's second round):
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| dcloop | Coarse pfet_01v8 (W = 40, L = 0.5 or 1, also hvt) on vg beside the lvt fine device: it carried 0.8 to 13 uA where the fine device carried 3.4 uA (four corners, dc sweep of single devices) | W/L of 40 to 80 against 0.5: the Vth step between the types (~0.45 V) is smaller than the fine device's V_ov at the dark offsets' 3 sigma plus the coarse device's weak-inversion tail; at slow the window between 3.4 uA on the fine device and vg at 0.15 V is only ~0.35 V | coarse device driven from a chain: four fine-unit replicas on vg against nine pedestal units on vb_ib, the excess mirrored 1:6; the threshold sits on the I_b rail, which the la does not load, so no shared rail has gain into pd |
+| dcloop | Track transconductor with a resistor-loaded preamplifier (gain 5.7 designed, 3.8 measured) ahead of a nA output stage: outputs at 35 to 60 pA, turnaround ratio 1.3 to 1.5 | G_int was divided between the stages, so the output stage ran at tens of pA, where leakage and the solver's current tolerance are tens of percent | no preamplifier; weak-inversion pair at 0.5 uA a side into self-cascoded 1:550 outputs at ~1 nA; systematic offset at s1 -0.30, 0.00, -0.17, -0.60 mV (tt, slow, slow_hot, fast, op, whole receiver) |
+| dcloop | Operating point of the whole receiver failed at every corner with the loop closed (gmin and source stepping failed; the transient op left the loop in acquire) | the timer and the restart logic had DC paths: under gmin steps the weakly held timer and restart nodes sat at vss, which meant acquire, and the mode flipped as gmin fell | start pulses through capacitors onto nodes held at vss; the timer node discharged by its sink, so that vss means done; bias detector whose settled state is low; the supply detector kept off the preset; every operating point from 0 to 110 uA converges at the four corners |
+| dcloop | Supply detector comparator: vok rose 40 to 60 mV of vdd after the bandgap crossing | the pull-up that holds the output high without bias (0.42/20 pfet on vss, ~0.6 uA) was as strong as the tail | pull-up from vb_ib through two 0.42/20 lvt devices (~40 nA), wider pair, a second gain stage; vok rises at 1.49 to 1.56 V (four corners, dc sweep) |
+| dcloop | Operating point aborted at slow ("Pclm is not positive") | pfet_01v8 at W = 0.42 um, L = 20 um has a negative Pclm at ss, as the nfet | pull-ups of that size on pfet_01v8_lvt, which is clean at ss |
+| dcloop | Re-entry never happened on the ambient step (eye record: vc unmoved for 30 us) | the restart pulse node was held at vss by a 100 um long nfet whose channel capacitance (~0.85 pF) swallowed the 60 fF kick (0.09 V) | 450 kohm poly to vss and 120 fF |
+| dcloop | A 1 us, 1 mA burst started an acquisition and the overload eye fell to -70 mV (ovl probe bench, tt) | window comparator at ~0.1 V on fp - fn; the filtered burst reaches 0.166 V | two 2 uA tails joined by 180 kohm: 0.25 to 0.36 V at the four corners; overload eye 317.6 mV and no acquisition |
+| dcloop | After the ambient step the loop left acquisition with od at -0.3 V and re-entered it every run (ambient_step, tt) | at 100 uA the acquire crossover (~7 MHz) lies in the data's band, so vc followed each run of bits and acquisition ended at the value of the last one | the acquire tails fade as the timer nears its end (a decade a microsecond), so vc keeps the mean; done now follows the fade |
+| dcloop | The restart pulse was cut to ~1 ns and tm reached only 1.3 V | the pulse came from err AND done, and the timer it started took done low at once | done reaches the gate through a ~100 ns slow inverter |
+| dcloop | Startup row missed: settle_a 130 us, settle_b 31 us (tt, schematic) | vc was preset to vb_ib while vb_ib (loaded by C_int) was still settling, the acquisition then spent its run slewing and faded out short; with the reference ramping with the supply, the fine injector's held V_SG no longer matched I_ped after acquisition | C_int hangs from vb_ib and the preset shorts it, so vc follows the bias and the reference with no work for the loop; the acquire transconductor drives both plates so that its current stays off vb_ib |
+
+The limiting amplifier, second round (la alone with an ideal loop, and the receiver with the loop's first cut):
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| la | rxd toggled in the dark in 3 of 30 mismatch samples at tt (4 to 20 short pulses in 5 us; rxd_dark, receiver with the loop's first cut) | the detector's hysteresis halved its threshold while det was high, and the static offset at s3 (sigma ~22 mV from stages 2 and 3, which the loop does not null) plus the noise kept the rectifier above the halved threshold; in those runs the operating point had failed and fallen back on a transient one that started det high, so it never released | the rectifier is AC coupled to s3 (1 pF MIM, 0.5 Mohm, 0.5 us), so static offsets never reach it, and the hysteresis moved from the threshold voltage into the current comparison at di (assert at 1.5x the reference side, release at 1x); with det high the dark now sees noise alone |
+| la | Detector hysteresis at fast read as almost nil (assert 0.2339, deassert 0.2323 uA; sigdet on the receiver, first round) | the deassert level was read from the last rxd edge; with -3 mV at outp - outn from the loop's first cut, the decision stopped toggling on the falling ramp before the detector released (the la alone shows 1.9x at fast) | the sigdet bench records det as well, and the hysteresis is read from det |
+| la | The la's own bandwidth on the receiver was 59.7 (tt), 50.6 (slow_hot), 71.0 (fast), 51.0 MHz (slow) against 87, 74, 102 and 76 MHz for the la alone (la_ac dev bench, outp - outn to s4) | the offset loop's sense inputs (its transconductor pairs and error filter) load each s1 with ~0.13 pF, against the 30 fF allowed for in the la alone | 50 kohm in series from the la's stage 1 outputs to the s1 ports; the loop draws no DC current there, and its load stays off the signal path above ~25 MHz |
+| la | la input offset 3 sigma 2.65 mV at tt (sigma 0.82 mV, la alone with an ideal loop, 30 samples) against the 2 mV for the whole residual offset | the nfet_01v8_lvt pair (5.46 mV um in the kit's mismatch model) at 80 um^2 | nfet_01v8 pair (3.36 mV um) 200/0.5 with a 200/1 tail: sigma 0.47 mV (tt and fast), |mean| + 3 sigma 1.57 mV at fast, 0.35 to 0.41 pF at each input; the bench capacitor falls to 0.08 pF. A wider nfet_01v8 pair (150/1, 230/0.5) costs 0.45 to 0.59 pF, and more degeneration (g_m R_S ~1.5) drops A1 to 2.2 at fast, under the loop's 3 |
+| la | With the detector AC coupled, its assert level spread from 0.134 (slow) to 0.455 uA (fast) against 0.1 to 0.4 (sigdet on the receiver) | the coupling took away the help that the loop's -3 mV at fast had given the old DC-coupled rectifier, and two things follow temperature at the hot corners: the gain to s3 (g_m/I_D in stages 1 to 3, 53x at slow against 26x at fast from the la input) and the rectifier's n U_T when its threshold is a current ratio; the comparison at di was also soft, since its 2/4 sinks sat in triode at low di | stages 2 and 3 degenerated to g_m R_S ~2.5 on pairs in weak inversion (A2 A3 spread 1.22x, was 1.49x); the threshold is a voltage again (0.4 unit, ~12 mV) with hysteresis by a switch that shorts half of it, and a Schmitt trigger on di bridges the 0.5 us until the coupling follows; 8/4 sinks; rectifier 14/0.7 and mirrors 32/4 for ~15 % spread of the assert level over mismatch |
+| la | The first switched-threshold detector released 5 to 30 ns after it asserted at tt (la alone, ramped PRBS) | the switch's gate swing kicked vref through its C_gs, and with the hysteresis waiting on the coupling (0.5 us) di hovered at the inverter's threshold with the pattern's ripple | 0.4 pF MIM from vdd on vref and vcmd, and a Schmitt trigger on di |
+| la | Chain noise 31.9 (tt) and 36.9 nA (fast) once the loop's load was kept off s1 (la_ac dev bench, la 72 MHz at tt, 88 at fast) | the front end's input noise rises with frequency, and the la's poles were spread (s1 and s3 near 150 MHz, s2 and s4 near 450 MHz), so its skirt let through the noise above the band | gate capacitors for four near-equal poles; la 46 (tt), 39 (slow_hot), 55 MHz (fast) on the receiver, chain noise 24.5, 22.8 and 28.7 nA |
+| la | The la's own bandwidth (>= 70 MHz at slow_hot) and the chain noise (<= 30 nA at every corner) cannot both be met: best 39.3 MHz at slow_hot with 28.7 nA at fast (la_ac, receiver, first-cut loop) | the la's poles are poly R times gate capacitance, and res_high_po spans 277 to 370 ohm/sq from fast to slow_hot, so the la is 1.35 to 1.40x faster at fast; with the front end's measured noise density (fe_noise dev bench), 29 nA at fast allows the la at most 60 (its present shape), 65 (four equal poles), 67 (second-order Butterworth) or 73 MHz (fourth-order Butterworth), and 29 nA at slow_hot at most 67, 68, 70 or 74 MHz | attempt 1 (first round): no band limit, la 74 MHz at slow_hot alone, 38.2 nA at fast. Attempt 2: loop's load isolated, no band limit, 88 MHz at fast on the receiver, 36.9 nA. Attempt 3 (kept): four near-equal poles, 55 MHz at fast, 28.7 nA, la 39.3 MHz at slow_hot. Meeting both needs a response near fourth-order Butterworth whose corner moves less than 5 % between slow_hot and fast, which a resistor-loaded la cannot give; the noise row is kept |
+| benches | rxd at fast, 10 uA, read 0.189 UI of edge error, and at slow with 100 uA of ambient rxd never moved (rxd, receiver with the loop's first cut) | the deck's operating point failed in ngspice's hsa mode (Newton, gmin and source stepping all failed) and the transient operating point left the loop in acquire: at slow the outputs sat 390 mV apart for the whole record, at fast the acquiring loop followed the data; the same decks without hsa converge and give 0.0024 UI and 0 errors; with an ideal stand-in for the loop the operating point converges in hsa mode as well, and the first round's 0.164 UI at fast came from the same failure | open: in the loop's first cut; the la's benches start from the operating point as the plan asks |
+| benches | Shorter records tried for run time: the sigdet ramp at 6 us in place of 8 us (0.5 uA peak) moved the assert level by up to 13 % (0.134 to 0.152 uA at slow) and saved ~8 % of the time; rxd at a 0.5 ns maximum step in place of 0.25 ns changed the edge error by up to 0.028 UI (0.0234 to 0.0515 UI, slow_hot, 1 uA) and saved ~25 % | the detector's integration lag and the PRBS phase under the ramp set the assert level; the edge times are quantised by the step | not taken: the figures must stay the same |
+
+Run time of the receiver's benches (whole receiver, 336 MOS devices of
+which 182 are in dcloop; ngspice spends about three quarters of a transient
+in device evaluation, about 0.9 ms a Newton iteration):
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| benches | The sign-off of the whole receiver, four corners and the mismatch rows, came to an estimated 28 min of eight cores, over the 20 min aimed at for CI (bench times at tt on the receiver with the loop's second round) | transients of 5 to 23 us at maximum steps of 0.25 to 0.5 ns on the whole receiver: 20,000 accepted points and 75,000 iterations for the PRBS eye; the dark record is bound by its noise source's 2 ns breakpoints rather than by the step | attempt 1: KLU as the linear solver, 9 % less (the load, not the factorisation, dominates), not taken. Attempt 2 (taken): maximum step 0.5 ns for the PRBS, ambient and overload eyes (eye at tt 321.0, 319.6 mV at 0.5 and at 1 ns) and 1 ns for the wake and signal-detector records (assert 0.2003, 0.1989 uA at tt); the rxd bench stays at 0.25 ns, where its edge error moves with the step. Attempt 3 (taken): the ambient step at the corners other than tt, a record, runs outside CI (`make records-receiver`); the dark record at 1 and 2 ns gave the same 0 edges but only 5 % less time, not taken |
+
+The whole receiver in the sign-off (runs E and S of 2026-12-23, first full
+run with the loop's and the la's second rounds; the figures before each fix
+are from that run, the fixes' figures from `signoff sim` of the bench named):
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| dcloop | Start-up missed at fast: 19.05 us (run E) and 13.92 us (run S) against 10 us, late reference; tt 6.1, slow 8.5 us | during the whole acquisition both outputs sat 10 to 13 mV above their final values: vb_ib was 7 mV low (start-up deck cut to case c, fast, schematic). The acquire transconductor's second output, into C_int's far plate on vb_ib, left its mirrors' systematic imbalance (~1 uA: the PMOS copies into the NMOS diodes see twice the V_SD of those into vc and vb_ib, compounded through both mirrors) in the reference diode; the output's switch also kicked vb_ib at the end of acquisition | attempt 1: the second output removed: start-up 5.93 us at fast (case c alone 5.9 us), but the acquire loop at 100 uA became conditionally stable (open-loop gain 2090 at DC with a right-half-plane pole near 300 Hz, 1.42 at -180 deg; the margin script read 388 deg; dcloop_loop, tt). Attempt 2: the second output at 1/2 and 1/4 of its width: the same loop gain. Attempt 3: the second output 8 % and 15 % wider to cancel the imbalance: start-up 12.38 and 19.74 us at fast. Attempt 4: no second output, and C_int's far plate on its own replica of the I_b gate (vbr: half of xm3 on a vbn sink) with 40 pF of MOS gate to vss: loop margins 58.4 to 65.3 deg at the four corners (dcloop_loop), but start-up 10.14 us at fast and 15.97 us at slow_hot, since vbr, released with the preset, still slewed its 40 pF after the late reference. Attempt 5: vbr also tied to vb_ib during the preset: 19.12 us at fast and 18.93 us at slow_hot (100 us ramp, late reference). Kept: attempt 1, which meets the locked start-up row; the acquire loop's margin at 100 uA stays open in signoff/pending (dcloop_pm, read modulo 360 deg: 22 to 28 deg) |
+| benches | Residual offset missed at tt: mean -0.11 mV, 3 sigma 3.75 mV (run E), while slow, slow_hot and fast gave sigma 0.50 to 0.56 mV | two of the 30 samples at tt read -3.66 and +4.68 mV: their operating point had failed in ngspice's hsa mode (gmin and source stepping) and fallen back on a transient op, which leaves the loop, whose track time constant is ~600 us, far from its settled state; the bench averaged a 1 us transient from there. The same decks without hsa converged and read -0.47 and -0.21 mV | `rshunt=1e12` for every simulation of the receiver (1 pA a volt against the loop's ~1 nA track outputs): the five samples that fell back at tt converge and read -0.31 to 0.21 mV; itl1, gminsteps and srcsteps alone did not help. The offset and chain_noise benches read the operating point itself, which is the loop's settled state |
+| la | Chain noise 31.0 nA at fast against 30 nA (run E; 22.7 to 27.0 at the other corners) | the la's last pole, which its band limit sets, was placed with the loop's first round | s4's gate capacitors 3.5/2 to 6/2: 29.2 nA at 5.5/2, 28.7 nA at 6/2 (chain_noise, fast) |
+| benches | The loop's planted fault caught nothing: the f_HP bench stopped at tt ("out of interval", then an undefined vector), so the row gave no value there, while slow, slow_hot and fast read 547 to 697 kHz | with the loop's feedback positive the dark response has no -3 dB crossing below 1 MHz at tt | the fault is aimed at eye_ambient, which the patched copy misses at all four corners (-0.64 to -0.02 mV, `signoff sim` of eye_ambient on the patched copy) |
+| benches | The post-amplifier swap caught nothing: the model bench's fit stopped at three corners ("g_m has no phase lag in the band") | on the receiver the swap also turns the offset loop's feedback round | the fault is aimed at eye_tt on the transistors (-270.2 mV at tt on the patched copy); doc/model.md |

@@ -69,6 +69,27 @@ $SIGNOFF_NETLIST, so the TIA pair is the extracted one in the main run
 The fitted card is left in the run folder as model_params.inc, and the two
 Z_T records as ac_transistors.txt and ac_model.txt.
 
+## What the model leaves out
+
+The model is the front end alone: the two TIAs, the post-amplifier and the
+buffers from pd to outp and outn. It does not yet hold the blocks that make
+the front end a receiver:
+
+- the offset-cancellation loop (dcloop): no low corner f_HP, no removal of
+  ambient light at pd, no acquisition or timer. A DC photocurrent in the
+  model moves its outputs as it would move the front end without the loop;
+- the limiting amplifier with rxd and the signal detector: the model has no
+  rxd pin;
+- the header and power-down: the model has no en pin and no off state.
+
+The transistor side of the model bench is the whole receiver
+(regainlift_nodes with en high, the loop in place and settled, rxd and the
+outputs loaded as on the product), so the fitted blocks are those of the
+product; the model's Z_T is compared with the receiver's above the loop's
+low corner (bw_err_pct). Records that need the loop or the la (ambient
+steps, lamp flicker, rxd over long codes) run on transistors for now; the
+model gains the loop and the la later (architecture, section 9.6).
+
 ## Model against transistors
 
 Run `signoff sim signoff/regainlift.toml model --corner tt,slow,slow_hot,fast -j 3`
@@ -119,7 +140,14 @@ that rise.
 ## The post-amplifier fault
 
 tests/cases/faults/postamp_swap.patch swaps the post-amplifier's output ports
-on its subcircuit line. The fit carries the negative gain into the model
-(a_pa = -3.17 at tt) and the model's eye goes to -286 mV, so the faults check
-finds model_eye failing (signoff run signoff/regainlift.toml --only faults,
-2026-12-23).
+on its subcircuit line. On the front end alone, the fit carried the negative
+gain into the model (a_pa = -3.17 at tt) and the model's eye went to
+-286 mV, so the faults check found model_eye failing (signoff run
+signoff/regainlift.toml --only faults, 2026-12-23, before the offset loop
+was added). On the receiver the swap also turns the offset loop's feedback
+round, and the model bench's fit stops at three corners of four ("g_m has
+no phase lag in the band", faults check of run E, 2026-12-23): a bench that
+stops catches nothing. The fault is now aimed at eye_tt on the transistors
+(eye -270.2 mV at tt, `signoff sim` of the prbs bench on the patched copy,
+2026-12-23); the model's own sign check waits until the model holds the
+loop.

@@ -13,6 +13,15 @@ of a 2^15-1 PRBS. The model is driven through the photodiode bench model
 | `make records-ambient` | Z_T at 1 MHz and the 0/10 uA PRBS7 eye on a DC of 0 to 50 uA in 2.5 uA steps | 21 ac, 21 transients | the ambient bench at tt, DC 0, 10, 25 and 50 uA |
 | `make records-prbs15` | 2^15-1 PRBS eye at 50 Mb/s, 0/10 uA, beside the PRBS7 eye of the same card | one transient of 656 us, one of 5.2 us | none |
 
+These three records were made on the front end before the offset loop, the
+limiting amplifier and the header were added, and the model still leaves
+them out (doc/model.md). On the receiver, the loop removes a DC photocurrent
+at pd, so the ambient record's transistor points (records/ambient.sp now
+drives the whole receiver) no longer follow the model's curve; the
+receiver's own figures with ambient light are the rows eye_ambient,
+rxd_errors_ambient and ambient_step and the record `make records-receiver`
+(the ambient step at slow, slow_hot and fast), all on transistors.
+
 `make records` runs all three. Each record is written as a table into
 build/records/RECORD/RECORD.md, and the sensitivity and ambient records also
 redraw their plots in doc/.

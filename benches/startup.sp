@@ -5,6 +5,12 @@
 .include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
+* Gear integration: with the trapezoidal rule this deck of five receivers
+* made a 60 ns runt on the loop's timer (done) in case d at tt, with the TIA
+* pair extracted, and a 22 mV kick on both outputs; case d alone under the
+* trapezoidal rule, and the whole deck under gear, show a clean edge
+* (doc/failures.md)
+.option method=gear
 
 * settled copy: its operating point gives the final values
 vdd0 vdd0 0 {vdd}

@@ -1,10 +1,13 @@
 # RegainLift datasheet
 
-RegainLift is a 50 Mb/s receiver front end for the infrared data port of a
-SKY130 microcontroller: photodiode current in, differential voltage out. It
-gives at least 88 dBohm of differential transimpedance and 94 MHz of
-bandwidth with a 2 pF photodiode at every corner of the specification, from
-one 1.62 to 1.98 V supply over -40 to 85 C, on 2.1 mA at the typical corner.
+RegainLift is a 50 Mb/s infrared receiver for the data port of a SKY130
+microcontroller: photodiode current in, a CMOS bit stream rxd out, with the
+analog front end's differential voltage outp - outn brought out beside it.
+It removes up to 100 uA of ambient light at the photodiode pin, holds rxd
+low in the dark, and has a power-down pin en. It runs from one 1.62 to
+1.98 V supply over -40 to 85 C. Every figure here is from simulation of
+schematic transistors, with the TIA pair extracted from its layout where
+marked; nothing has been built.
 
 ## Contents of the IP
 
@@ -24,50 +27,76 @@ one 1.62 to 1.98 V supply over -40 to 85 C, on 2.1 mA at the typical corner.
   each output, each sized to drive 0.5 pF.
 - **Bias bank**, fed by the reference current on `iref`: the I_b gate and
   cascode gate, the cascode gate vcn of M1 (a replica that follows M1's
-  current over supply, process and temperature) and the gate of the
-  post-amplifier's tail and the buffers' sources.
+  current over supply, process and temperature), the gate of the
+  post-amplifier's tail and the buffers' sources, and the NMOS rail vbn
+  from which the la and the loop copy their currents.
+
+- **Offset-cancellation loop (dcloop)**, which also removes ambient light.
+  It senses the la's first stage, integrates on a 20 pF MIM hung from the
+  I_b gate, and drives a fine injector (a copy of a 2 uA pedestal, for the
+  dark offsets) and a coarse injector (off below about 4.5 uA, for ambient
+  light) from vdd into pd; the pedestal goes into the dummy TIA. A
+  transconductor of ~30 nS tracks; a second of ~9 uS acquires for about
+  12 us after power-up, after en rises, and after a large lasting error, and
+  fades out at the end so that vc keeps the mean of the data. The timer
+  never ends acquisition while vdd is under about 1.5 V (bandgap-referenced
+  detector) or the bias is not up.
+- **Limiting amplifier (la)**: four degenerated, resistor-loaded
+  differential stages on an nfet_01v8 input pair, gate capacitors that set
+  four near-equal poles as the chain's band limit, a differential-to-CMOS
+  OTA and an inverter driving rxd. A signal detector, an AC-coupled
+  rectifier on stage 3 with a comparator whose threshold halves once it has
+  asserted, gates rxd without touching the decision path.
+- **Header**: a pfet_01v8_hvt switch (1000/0.15 um) from vdd to the TIA
+  pair's supply, open while en is low, 4.8 to 5.6 mV across it at the pair's
+  full current, and a clamp of pd to vss while en is low.
+- **Power-down** in the bias bank: with en low a transmission gate cuts
+  iref, and every PMOS gate goes to vdd and every NMOS gate to vss; the la
+  holds rxd low and the loop's timer is reset.
 
 The TIA pair (main and dummy TIA with the MIM replica) is drawn and
-extracted. The bias bank, post-amplifier and buffers exist as schematics;
-they are not laid out.
+extracted. The header, bias bank, post-amplifier, buffers, la and loop
+exist as schematics; they are not laid out.
 
 ```
-                         +-------------------+      +--------------+     +--------+
-  pd o-------------------+ main TIA          | out_m|inp       outp+---->| buffer +----o outp
-  photodiode cathode     |  M1 + cascode,    +----->|              |     +--------+
-                         |  R_D, R_F, I_b    |      | post-        |
-                         |                   |      | amplifier    |     +--------+
-                         | dummy TIA         | out_d|  gain ~3.2   |     | buffer +----o outn
-                         |  + 2 pF MIM       +----->|inn       outn+---->|        |
-                         |  replica          |      |              |     +---+----+
-                         +---------+---------+      +------+-------+         |
-                                   ^ vb_ib, vc_ib, vcn     ^ vb_pa           ^ vb_pa
-                                   |                       |                 |
-                         +---------+-----------------------+-----------------+
-  iref o---------------->| bias bank                                         |
-  20 uA sunk             +---------------------------------------------------+
+                 +--------+ vdd_tia
+      en o------>| header |--------+
+                 +--------+        v
+   pd o--------------+-------+------------+    +-----------+     +--------+
+   photodiode        |       | tia_pair   |--->|  postamp  |---->| buffer |--+--o outp
+   cathode           |       | main TIA   |    |  gain ~3  |     +--------+  |
+                     |       | dummy TIA  |--->|           |---->| buffer |--|--o outn
+                     |       | + 2 pF MIM |    +-----------+     +--------+  |  |
+                     |       +------------+                                   |  |
+                     |  inj     ^ in_d (pedestal)     s1_p, s1_n   +--------v--v---+
+                     +------+   |           +-----------------------|  la           |---o rxd
+                            |   |           |                      |  4 stages,    |
+                        +---+---+-----------v---+                  |  detector     |
+                        | dcloop: integrator,   |                  +---------------+
+                        | injectors, timer      |
+                        +-----------------------+
+                                 ^ vb_ib, vbn
+   iref o---------------->+------+---------------------------------------------+
+   20 uA sunk             | bias: I_b gates, vcn, vb_pa, vbn; en cuts it all   |
+                          +----------------------------------------------------+
 ```
 
-Light draws current out of `pd`, raises the main TIA's output and raises
-outp - outn.
+Light draws current out of `pd`, raises the main TIA's output, raises
+outp - outn and takes rxd high.
 
 ## Pins
 
-Top level: `regainlift pd outp outn iref vdd vss`.
+Top level: `.subckt regainlift pd outp outn rxd en iref vdd vss`.
 
 | pin | direction | type | level |
 |---|---|---|---|
-| pd | input | analog, current | photodiode cathode, anode on vss. Held near M1's V_GS: 0.73 to 0.82 V over the corners. Signal current flows out of the pin, 0 to 10 uA |
-| outp | output | analog, voltage | buffer output, about 0.64 to 0.89 V dark over the corners; rises with light |
-| outn | output | analog, voltage | as outp; falls with light. outp - outn moves about 33 mV per uA at tt (Z_T 90.3 dBohm) |
-| iref | input | analog, bias current | 20 uA to be sunk from the pin. The pin is the gate and drain of a PMOS diode to vdd and sits at 0.61 V (slow) to 1.22 V (fast) |
+| pd | input | analog, current | photodiode cathode, anode on vss. Held near M1's V_GS (about 0.73 to 0.82 V) while en is high, and near vss by the header's clamp while en is low. Signal current flows out of the pin; ambient light up to 100 uA DC is removed by the offset loop |
+| outp, outn | output | analog, voltage | buffer outputs, 0.64 to 0.89 V dark over the corners; outp - outn rises with light. Each output is specified into 0.5 pF, which includes the la's input |
+| rxd | output | CMOS, vdd levels | high while light is received; held low while the signal detector has not asserted and while en is low. Loaded in every bench by a kit sky130_fd_sc_hd__buf_1 input and 20 fF |
+| en | input | CMOS, vdd levels | high: receiver on. Low: header open, reference path cut, every bias at its rail, rxd low, the loop's timer in reset. Buffered inside each block |
+| iref | input | analog, bias current | 20 uA to be sunk from the pin; 0.61 V (slow) to 1.22 V (fast) |
 | vdd | supply | power | 1.62 to 1.98 V |
 | vss | supply | ground | 0 V; photodiode anode and substrate |
-
-The pd and output levels are the operating points in the model bench's
-blocks.log, with the TIA pair extracted (run M below: pd 0.729 to 0.819 V,
-outputs 0.636 to 0.892 V). The iref levels are from the operating point
-table of the design notes (`.op` on schematic transistors, 2026-12-23).
 
 ## Operating conditions
 
@@ -75,11 +104,14 @@ table of the design notes (`.op` on schematic transistors, 2026-12-23).
 |---|---|---|---|---|---|
 | supply, vdd | 1.62 | 1.8 | 1.98 | V | |
 | temperature | -40 | 27 | 85 | C | |
-| photodiode capacitance, pd to vss | 1 | 2 | 3 | pF | wiring included; 50 ohm series resistance in the bench model |
-| photocurrent, on level | | 10 | | uA | off level 0; 2 ns edges, NRZ |
+| photodiode capacitance, pd to vss | 1 | 2 | 3 | pF | wiring included; 50 ohm series resistance in the bench model; the receiver's rows are at 2 pF |
+| photocurrent, on level | 1 | 10 | 100 | uA | off level 0; 2 ns edges, NRZ; rxd rows at 1, 10 and 100 uA |
+| ambient (DC) photocurrent | 0 | | 100 | uA | removed by the offset loop; the rows hold 10 uA of data on 100 uA |
 | data rate | | 50 | | Mb/s | |
-| reference current into the sink on iref | | 20 | | uA | I_b follows it |
-| load on each of outp, outn | | | 0.5 | pF | capacitive, to vss; no resistive load |
+| reference current into the sink on iref | | 20 | | uA | every current of the IP follows it |
+| en | | | | | CMOS at vdd levels; high for operation |
+| load on each of outp, outn | | | 0.5 | pF | the la's input included; capacitive, to vss |
+| load on rxd | | | | | one sky130_fd_sc_hd__buf_1 input and 20 fF in every bench |
 
 The four corners of the specification, at which every figure below is
 given:

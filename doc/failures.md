@@ -105,3 +105,4 @@ are from that run, the fixes' figures from `signoff sim` of the bench named):
 | la | Chain noise 31.0 nA at fast against 30 nA (run E; 22.7 to 27.0 at the other corners) | the la's last pole, which its band limit sets, was placed with the loop's first round | s4's gate capacitors 3.5/2 to 6/2: 29.2 nA at 5.5/2, 28.7 nA at 6/2 (chain_noise, fast) |
 | benches | The loop's planted fault caught nothing: the f_HP bench stopped at tt ("out of interval", then an undefined vector), so the row gave no value there, while slow, slow_hot and fast read 547 to 697 kHz | with the loop's feedback positive the dark response has no -3 dB crossing below 1 MHz at tt | the fault is aimed at eye_ambient, which the patched copy misses at all four corners (-0.64 to -0.02 mV, `signoff sim` of eye_ambient on the patched copy) |
 | benches | The post-amplifier swap caught nothing: the model bench's fit stopped at three corners ("g_m has no phase lag in the band") | on the receiver the swap also turns the offset loop's feedback round | the fault is aimed at eye_tt on the transistors (-270.2 mV at tt on the patched copy); doc/model.md |
+| benches | Start-up 16.13 us at tt in run E (case d: 100 us ramp, late reference); 7.0, 7.25 and 5.91 us at slow, slow_hot and fast, and 6.07 us at tt in run S (.ci/run, 2026-12-23) | a 60 ns runt on the loop's timer output (done high, acq low and back) at 116.0 us kicked vbn up 7 mV and vb_pa down 7 mV, and both outputs 22 mV up for 150 ns; the same netlist with case d alone, and the whole deck with gear integration, show done rising cleanly at 116.4 us with no kick, so the runt is taken for the trapezoidal rule's ringing on the timer's Schmitt trigger in the five-receiver deck | the start-up deck integrates with gear: 6.06 us at tt in run E's netlist (case d 6.06 us) |

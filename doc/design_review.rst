@@ -35,16 +35,20 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        parameters from four-port block runs, with the coupling between the
        two cores (doc/model.md)
      - model_bw row
-     - met: bw_err_pct -1.5 to -2.1 % over the four corners, run E
+     - met: model_bw -0.27 to +1.04 % over the four corners on the
+       receiver, run E (-1.5 to -2.1 % on the front end before the loop)
    * - R2
      - A post-amplifier load at half length moves the model eye only from
        285 to 215 mV, so the planted fault fails nothing
      - major
      - planted fault swaps the post-amplifier outputs inside its cell, which
        the model carries into a negative eye
-     - faults check with the model_eye row
-     - met: the faults check of run E finds model_eye failing, the model
-       eye at -286 mV (tt)
+     - faults check with the model_eye row, then with eye_tt
+     - met on the front end alone (model eye -286 mV, run E before the
+       loop); on the receiver the swap turns the offset loop round and the
+       model bench's fit stops, so the fault is aimed at eye_tt on the
+       transistors and caught there (run E, 2026-12-23); the model's sign
+       check waits for the model to hold the loop (doc/model.md)
    * - R3
      - Once tia_pair is drawn, offset, a0 and idd, set on schematic
        transistors, would only be judged extracted
@@ -60,7 +64,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
      - major
      - corner slow_hot
      - every row at slow_hot
-     - met: bw 94.4 MHz there (run E)
+     - met: bw 92.8 MHz there on the receiver (run E)
    * - R5
      - The crossings ran only the shortest bench, whose row is at slow only;
        ff, 85 C, res high puts out_m near 0.22 V
@@ -75,7 +79,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
      - minor
      - print -mean(I(VDD))
      - idd row
-     - met: idd 2.13 mA at tt (run S)
+     - met: idd 2.64 mA at tt for the whole receiver (run S)
    * - R7
      - The start-up row passed a circuit stuck at a rail: settling measured
        against the run's own end, and an ideal reference sink pulls iref
@@ -84,7 +88,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
      - final values from .op; ramps of 1 and 100 us; reference with the
        supply and 5 us late; reference through an nfet mirror
      - startup row; tests/test_settle.py
-     - met: 5.4 us worst (run E); a stuck output reports a time past the
+     - met: 7.25 us worst on the receiver (runs E and S); a stuck output reports a time past the
        run (test)
    * - R8
      - Post-amplifier pair and tail saturation at slow was claimed but
@@ -92,7 +96,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
      - major
      - headroom bench, dark and at 10 uA
      - headroom row; core_headroom and source_headroom project rows
-     - met: 166 mV at slow (run E); core_headroom 125 mV at slow_hot
+     - met: 212 mV at slow (run E); core_headroom 105 mV at slow_hot
        (run S) and source_headroom 453 mV at slow (run E)
    * - R9
      - A0 is r_o-limited in this kit: a plain stage gives about 6 to 10 at
@@ -100,7 +104,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
      - major
      - nfet_01v8 cascode on M1, after a sweep
      - char/nfet_sweep.sp; a0 and a0_without_ib rows
-     - met: a0 16.9 at slow; 13.7 with I_b off (run S); 16.9 on the drawn
+     - met: a0 17.1 at slow; 13.7 with I_b off (run S); 16.9 on the drawn
        pair alone (run L)
    * - R10
      - pfet_01v8 has \|V_th\| about 1.16 V at ss, -40 C, so a pfet_01v8
@@ -115,7 +119,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
      - major
      - the cascode keeps L short and removes most of the Miller term
      - bw row at every corner, extracted
-     - met: 94.4 MHz worst, at slow_hot, with the pair extracted (run E)
+     - met: 92.8 MHz worst, at slow_hot, with the pair extracted (run E)
    * - R12
      - M1's flicker noise through C_T does not die out by 35 MHz; its share
        was unknown
@@ -145,7 +149,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        core on its schematic only; the rest stays in benches/headroom.sp
      - core_headroom (schematic-core run), headroom and source_headroom
        (both runs)
-     - met: 125 mV (run S), 166 mV and 453 mV (run E) worst
+     - met: 105 mV (run S), 212 mV and 456 mV (run E) worst
    * - C2
      - The bench photodiode had no junction. A 1 mA burst drove pd to about
        -12 V at tt, and outp - outn read -570 mV (overload bench without
@@ -155,7 +159,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        no capacitance of its own
      - overload bench and its eye_overload row; ac, noise and prbs
        unchanged at tt
-     - met: eye_overload 244 mV worst (fast, run E); ac, noise and prbs at
+     - met: eye_overload 255 mV worst (fast, run E); ac, noise and prbs at
        tt (``signoff sim``) read the same with the junction as without it
    * - L1
      - The interleaved resistor units couple: 18.8 fF between the inner
@@ -187,7 +191,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        reset; acquisition raises G_int about 100x in the dark
      - fhp rows (dark and 100 uA), dcloop_pm rows (track and acquire),
        startup row
-     - STATE_N1
+     - met for f_HP (4.6 to 6.9 kHz at 100 uA, under 0.32 kHz dark) and start-up (7.25 us worst in runs E and S); open for the acquire margin at 100 uA: 16.0 to 28.1 deg against 45, conditionally stable (signoff/pending, doc/failures.md), run E
    * - N2
      - A bias-derived acquire timer ends acquisition in the middle of a
        slow supply ramp, and the track loop then lags the pedestal
@@ -197,7 +201,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        error is large
      - startup row (1 us and 100 us ramps, late reference); ramp_1ms record;
        ambient_step row
-     - STATE_N2
+     - met: start-up rows in runs E and S with the timer held by the supply and bias detectors; rxd right on every bit 0 us after a 1 ms ramp (tt); ambient step recovered in 5.64 us (tt), run E
    * - N3
      - With en high and no light, the stages after the loop's sense point
        drive their offsets and the input noise to a rail, and rxd chatters
@@ -206,7 +210,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        hysteresis, without moving the decision threshold
      - rxd_dark row at every corner and rxd_dark_mismatch (30 samples at
        fast); sigdet_assert row
-     - STATE_N3
+     - met: no rxd edge in 5 us of the dark at four corners and over 30 samples at fast (run S); detector asserts at 0.134 to 0.325 uA (run E)
    * - N4
      - With en low the photocurrent would flow from vdd through R_D and R_F
      - major
@@ -215,7 +219,7 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        while en is low
      - idd_off rows, dark and at 100 uA, at tt and fast; core_headroom row
        with the header in place
-     - STATE_N4
+     - met: 0.022 uA at tt and 5.22 uA at fast with en low, dark and at 100 uA; core headroom 105 mV with the header (run S), run E for the currents
    * - N5
      - The 0.5 uA sensitivity is overspent at fast: a +-5 mV residual offset
        is 0.19 uA, and a wide injector in weak inversion adds 4.7 nA
@@ -224,4 +228,4 @@ review of the receiver (offset loop, limiting amplifier, power-down).
        inversion; the coarse injector off in the dark
      - residual_offset, chain_noise, sensitivity and sensitivity_mismatch
        rows; noise row
-     - STATE_N5
+     - met: residual offset -1.74 to 1.37 mV (tt, 30 samples), chain noise 28.7 nA, sensitivity 0.412 uA (0.458 uA over 30 samples at fast), run E

@@ -1,114 +1,168 @@
 # RegainLift
 
-RegainLift is the 50 Mb/s receiver front end for the infrared data port of a
-SKY130 microcontroller. It turns a photodiode current into a differential
-voltage with at least 82 dBohm and 35 MHz at every corner, from one 1.62 to
-1.98 V supply over -40 to 85 C.
+RegainLift is the 50 Mb/s infrared receiver of a SKY130 microcontroller:
+photodiode current in, a CMOS bit stream `rxd` out, high while light is
+received. It runs from one 1.62 to 1.98 V supply over -40 to 85 C, removes
+ambient light of up to 100 uA at the photodiode pin, and has a power-down
+pin `en`. Its analog front end (at least 82 dBohm and 35 MHz at every
+corner) is brought out as the differential voltage outp - outn.
 
-Its TIA is the level-shifting shunt-feedback stage: a cascoded PMOS source
-injects a constant I_b into the input end of R_F, so the output sits
-I_b * R_F (about 245 mV) below the gate of M1. R_D can then take a larger drop,
-which raises the open-loop gain A0 at 1.62 V, slow, cold, and it leaves the
-PMOS post-amplifier's pair and tail room to stay saturated there. A second,
-identical TIA loaded by a MIM replica of the diode capacitance gives the
-reference for the single-to-differential conversion.
+The front end's TIA is the level-shifting shunt-feedback stage: a cascoded
+PMOS source injects a constant I_b into the input end of R_F, so the output
+sits I_b * R_F (about 245 mV) below the gate of M1. R_D can then take a
+larger drop, which raises the open-loop gain A0 at 1.62 V, slow, cold, and
+it leaves the PMOS post-amplifier's pair and tail room to stay saturated
+there. A second, identical TIA loaded by a MIM replica of the diode
+capacitance gives the reference for the single-to-differential conversion.
+
+Around the front end:
+
+- **dcloop**, the offset-cancellation loop. It senses the limiting
+  amplifier's first stage (s1_p - s1_n), integrates it on a 20 pF MIM, and
+  drives a fine injector (a copy of the 2 uA pedestal, for the dark
+  offsets) and a coarse injector (off below about 4.5 uA, for ambient light)
+  from vdd into pd; the pedestal goes into the dummy TIA's input. A timer
+  gives about 12 us of fast acquisition after power-up and after a large
+  lasting error, and never ends it while the supply (bandgap-referenced
+  detector, about 1.5 V) or the bias is still coming up. The low corner of
+  Z_T stays under 50 kHz.
+- **la**, the limiting amplifier: four resistor-loaded differential stages
+  on an nfet_01v8 input pair, a differential-to-CMOS stage and an inverter
+  driving rxd, and a signal detector that holds rxd low until the signal
+  at pd exceeds about 0.2 uA peak, with hysteresis, without moving the
+  decision threshold.
+- **header**, the PMOS switch from vdd to the TIA pair's supply, open with
+  en low, and a clamp that holds pd at vss while off.
+- **bias**, fed by the reference current on `iref`; with en low it cuts the
+  reference path and takes every gate to its rail.
 
 ```
-            photodiode (bench model)                       0.5 pF     0.5 pF
-            Cd 1..3 pF, 50 ohm                                |          |
-   pd -----------+                +-----------+          +--------+
-                 |  in_m    out_m |inp    outn|--------->| buffer |---> outn
-         +-------+--------+------>|  postamp  |          +--------+
-         | tia_pair       |       |           |          +--------+
-         |  main TIA      | out_d |inn    outp|--------->| buffer |---> outp
-         |  dummy TIA     +------>+-----------+          +--------+
-         |  + MIM Cd      |              ^ vb_pa            ^ vb_pa
-         +-------+--------+              |                  |
-   vb_ib vc_ib vcn ^           +---------+------------------+
-                   +-----------|  bias  <---- iref (bench reference, 20 uA)
-                               +---------+
+                 +--------+ vdd_tia
+      en o------>| header |--------+
+                 +--------+        v
+   pd o--------------+-------+------------+    +-----------+     +--------+
+   photodiode        |       | tia_pair   |--->|  postamp  |---->| buffer |--+--o outp
+   cathode           |       | main TIA   |    |  gain ~3  |     +--------+  |
+                     |       | dummy TIA  |--->|           |---->| buffer |--|--o outn
+                     |       | + 2 pF MIM |    +-----------+     +--------+  |  |
+                     |       +------------+                                   |  |
+                     |  inj     ^ in_d (pedestal)     s1_p, s1_n   +--------v--v---+
+                     +------+   |           +-----------------------|  la           |---o rxd
+                            |   |           |                      |  4 stages,    |
+                        +---+---+-----------v---+                  |  detector     |
+                        | dcloop: integrator,   |                  +---------------+
+                        | injectors, timer      |
+                        +-----------------------+
+                                 ^ vb_ib, vbn
+   iref o---------------->+------+---------------------------------------------+
+   20 uA sunk             | bias: I_b gates, vcn, vb_pa, vbn; en cuts it all   |
+                          +----------------------------------------------------+
 ```
 
-Light draws current out of `pd`, raises the main TIA's output and raises
-outp - outn.
+Light draws current out of `pd`, raises the main TIA's output, raises
+outp - outn and takes rxd high.
 
-![tia_pair layout](doc/tia_pair_layout.png)
+## Pins
 
-The TIA pair as drawn in Magic (`make layout`), the one block that is laid
-out and extracted: the NMOS row of M1 and cascode fingers, the resistor row
-of R_D and R_F units and the PMOS I_b rows, each in common centroid, with the
-MIM replica beside them (doc/layout.md).
+Top level: `.subckt regainlift pd outp outn rxd en iref vdd vss`.
+
+| pin | direction | type | level |
+|---|---|---|---|
+| pd | input | analog, current | photodiode cathode, anode on vss. Held near M1's V_GS (about 0.73 to 0.82 V) while en is high, and near vss by the header's clamp while en is low. Signal current flows out of the pin; ambient light up to 100 uA DC is removed by the offset loop |
+| outp, outn | output | analog, voltage | buffer outputs, 0.64 to 0.89 V dark over the corners; outp - outn rises with light. Each output is specified into 0.5 pF, which includes the la's input |
+| rxd | output | CMOS, vdd levels | high while light is received; held low while the signal detector has not asserted and while en is low. Loaded in every bench by a kit sky130_fd_sc_hd__buf_1 input and 20 fF |
+| en | input | CMOS, vdd levels | high: receiver on. Low: header open, reference path cut, every bias at its rail, rxd low, the loop's timer in reset. Buffered inside each block |
+| iref | input | analog, bias current | 20 uA to be sunk from the pin; 0.61 V (slow) to 1.22 V (fast) |
+| vdd | supply | power | 1.62 to 1.98 V |
+| vss | supply | ground | 0 V; photodiode anode and substrate |
+
 
 ## Results
 
-The sign-off runs twice, with the TIA pair extracted from its layout and with
-it on its schematic. The blocks around it are schematic in both runs. Each
-figure is the worst over the corners where its row applies: tt (1.8 V, 27 C),
-slow (ss, 1.62 V, -40 C, resistors and capacitors high), slow_hot (the same
-at 85 C) and fast (ff, 1.98 V, 85 C, low).
+The sign-off runs twice, with the TIA pair extracted from its layout (run
+E) and with it on its schematic (run S). All other blocks are on their
+schematics in both runs, with estimated wire loads between them. Each
+figure is the worst over the corners where its row applies: tt (1.8 V,
+27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), slow_hot
+(the same at 85 C) and fast (ff, 1.98 V, 85 C, low). The figures are from
+the runs of `.ci/run` on a clean clone of 2026-12-23 (commit 9bcbcf0). signoff's own tables call
+a run with any schematic cell in it "met on the schematic"; the source
+column says what was simulated.
 
-| run | command | date | TIA pair |
-|---|---|---|---|
-| E | `signoff run signoff/regainlift.toml` | 2026-12-23 | extracted from its layout, capacitance only |
-| S | `signoff run signoff/regainlift.toml -D core=schematic` | 2026-12-23 | schematic |
-| L | `signoff run signoff/tia_pair.toml` | 2026-12-23 | drawn: DRC, LVS, extraction, A0 of the pair alone |
+| run | command | TIA pair |
+|---|---|---|
+| E | `signoff run signoff/regainlift.toml` | extracted from its layout, capacitance only |
+| S | `signoff run signoff/regainlift.toml -D core=schematic` | schematic |
+| L | `signoff run signoff/tia_pair.toml` | drawn: DRC, LVS, extraction, A0 of the pair alone |
 
-The specification judges offset, A0 and supply current on schematic
-transistors, so run S holds them; it judges the other binding rows after
-extraction, and run E holds those. In both runs the bias bank,
-post-amplifier and buffers are on their schematics: only the TIA pair is
-drawn. signoff's own tables call a run with any schematic cell in it "met on
-the schematic"; the source column below says what each run simulated. With a layout to extract, the pair's
-schematic carries no estimated wire loads of its own (the extraction gives
-in_m 6 fF and in_d 105 fF to vss); the wires between blocks keep their
-estimates in cells/regainlift.spice in both runs.
+Locked rows, met in both runs unless marked (worst of run E / run S):
 
-| row | limit | worst | where | source |
+| row | limit | run E | run S | where (E) |
 |---|---|---|---|---|
-| differential transimpedance, 1 MHz, 2 pF | >= 82 dBohm | 88.3 dBohm | fast | TIA pair extracted, run E |
-| -3 dB bandwidth, 2 pF | >= 35 MHz | 94.4 MHz | slow_hot | TIA pair extracted, run E |
-| input noise, 100 kHz to 35 MHz, by .noise | <= 30 nA rms | 17.6 nA | fast | TIA pair extracted, run E |
-| TIA offset, main - dummy, mean +- 3 sigma of 30 samples | within +-15 mV | -9.3 mV | slow | schematic, run S |
-| open-loop gain A0 | >= 10 | 16.9 | slow | schematic, run S |
-| phase margin, 1 and 3 pF, main loop | >= 50 deg | 62.3 deg | slow, 1 pF | TIA pair extracted, run E |
-| phase margin, dummy loop | >= 50 deg | 75.6 deg | tt, 1 pF | TIA pair extracted, run E |
-| supply current | <= 5 mA | 2.13 mA | tt | schematic, run S |
-| post-amplifier pair and tail headroom | >= 0 mV | 166 mV | slow | TIA pair extracted, run E |
-| TIA core headroom: M1, cascode, I_b stacks (project row) | >= 50 mV | 125 mV | slow_hot | schematic, run S only |
-| follower sources and reference mirror headroom (project row) | >= 50 mV | 453 mV | slow | TIA pair extracted, run E |
-| eye, PRBS7 at 50 Mb/s, 10 uA, tt | >= 80 mV | 292 mV | tt | TIA pair extracted, run E |
-| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 244 mV | fast | TIA pair extracted, run E |
-| eye after a 1 mA, 1 us burst, from its second bit (project row) | >= 80 mV | 244 mV | fast | TIA pair extracted, run E |
-| start-up settling | <= 10 us | 5.4 us | slow_hot | TIA pair extracted, run E |
-| A0 of the pair alone, kit-device bias and loads (project row) | >= 10 | 16.9 | slow | extracted, run L |
-| model bandwidth less the transistors' | within +-10 % | -2.1 % | slow_hot | model against TIA pair extracted, run E |
-| model eye, PRBS7 at 50 Mb/s, 10 uA, noiseless (project row) | >= 80 mV | 240 mV | fast | model, run E |
-| A0 with I_b off (record) | >= 10 | 13.7 | slow | schematic, run S |
-| bandwidth at tt (stretch) | >= 45 MHz | 114 MHz | tt | TIA pair extracted, run E |
-| noise at tt (stretch) | <= 24 nA rms | 16.1 nA | tt | TIA pair extracted, run E |
+| differential transimpedance, 1 MHz, 2 pF | >= 82 dBohm | 88.3 | 88.3 | fast |
+| -3 dB bandwidth, 2 pF | >= 35 MHz | 92.8 | 87.3 | slow_hot |
+| input noise, 100 kHz to 35 MHz, by .noise | <= 30 nA rms | 17.9 | 17.8 | fast |
+| TIA offset, main - dummy, mean +- 3 sigma of 30 samples, as the loop leaves it | within +-15 mV | -7.0 | -5.8 | fast |
+| open-loop gain A0 | >= 10 | 17.1 | 17.1 | slow |
+| phase margin, 1 and 3 pF, main loop | >= 50 deg | 62.3 | 66.3 | slow, 1 pF |
+| phase margin, dummy loop | >= 50 deg | 75.3 | 77.0 | slow |
+| supply current of the whole receiver | <= 5 mA | 2.64 | 2.64 | tt |
+| post-amplifier pair and tail headroom | >= 0 mV | 212 | 214 | slow |
+| eye, PRBS7 at 50 Mb/s, 10 uA, tt | >= 80 mV | 321 | 321 | tt |
+| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 257 | 257 | fast |
+| start-up settling, both ramps and the late reference | <= 10 us | 7.25 | 7.25 | slow_hot |
+| model bandwidth less the transistors' | within +-10 % | 1.04 | 0.94 | fast |
 
-With the release bars (`--release`, nothing may be open), each of the three
-runs ended in `SIGNOFF PASS` on 2026-12-23: `signoff run
-signoff/tia_pair.toml --release`, `signoff run signoff/regainlift.toml
---release` and `signoff run signoff/regainlift.toml -D core=schematic
---release`. signoff/pending is empty.
+Project rows (run E unless marked; figures at the worst corner):
 
-Every figure at each of the four corners, with the pins, the curves and the
-integration notes, is in the [datasheet](doc/datasheet.md). The Verilog-A
-model, its fit to the blocks and its comparison with the transistors are in
-doc/model.md.
+| row | limit | worst | where | run |
+|---|---|---|---|---|
+| TIA core headroom: M1, cascode, I_b stacks, header in place | >= 50 mV | 105 | slow_hot | S |
+| follower sources and reference mirror headroom | >= 50 mV | 456 | slow | E |
+| eye after a 1 mA, 1 us burst, from its second bit | >= 80 mV | 255 | fast | E |
+| model eye, noiseless | >= 80 mV | 240 | fast | E |
+| eye at outp - outn, 10 uA PRBS7 on 100 uA of DC | >= 80 mV | 255 | fast | E |
+| f_HP, low -3 dB corner of Z_T, dark and 100 uA | <= 50 kHz | 6.86 | slow | E |
+| offset loop phase margin, track and acquire, dark and 100 uA | >= 45 deg | **16.0, unmet** | slow (acquire, 100 uA) | E |
+| residual offset outp - outn, mean +- 3 sigma of 30 samples | within +-2 mV | -1.74 | tt | E |
+| rxd bit errors, two PRBS7 periods, 1, 10 and 100 uA, and 10 uA on 100 uA | 0 | 0 | every corner | E |
+| rxd edge error, peak to peak, 10 uA | <= 0.2 UI | 0.026 | slow | E |
+| rxd edges in 5 us of the dark with input noise | 0 | 0 | every corner, and 30 samples at fast | S |
+| signal detector assert level | 0.1 to 0.4 uA peak | 0.134 to 0.325 | slow, fast | E |
+| input noise over the chain's own band | <= 30 nA rms | 28.7 | fast | E |
+| sensitivity, BER 1e-12 | <= 0.5 uA | 0.412 (0.458 over 30 samples at fast) | fast | E |
+| supply current with en low, dark and 100 uA | <= 1 uA tt, <= 10 uA fast | 0.022, 5.22 | tt, fast | E |
+| wake, en rising to error-free rxd | <= 20 us | 4.34 | slow_hot | S |
+| ambient step 0 to 100 uA in 1 us, rxd error-free again | <= 100 us (tt) | 5.64 | tt | E |
+| records: supply current (aim 3 mA) | | 2.64 mA | tt | E |
+| records: TIA offset without the loop | | -9.8 mV | tt | S |
+| records: supply rejection at 1 and 10 MHz | aim 20 dB | 40.8, 20.9 dB | slow_hot | E |
+| records: rxd after a 1 ms supply ramp | aim 20 us | 0 us | tt | E |
 
-Run L also finds the layout clean in DRC (the kit's KLayout deck and
-Magic's full rules) and in LVS, and catches its planted LVS fault
-(doc/layout.md). The TIA core headroom reads the core's own devices, which
-extraction renumbers, so only run S measures it. Everything not yet met or
-not yet built would stand in `signoff/pending`, with its reason.
+The planted faults are caught: the loop's transconductor inputs swapped
+(eye on 100 uA of DC missed at all four corners) and the post-amplifier's
+outputs swapped (eye at tt negative) in run E, the I_b width in run S, and
+the drawn pair's LVS fault in run L.
+
+What is not met stands in `signoff/pending`, which `.ci/run` prints: the
+offset loop's phase margin in acquire at 100 uA of ambient light (16.0 to
+28.1 deg against 45; the loop is conditionally stable there), after five
+recorded attempts. Run E therefore ends in `SIGNOFF OPEN`, runs S and L in
+`SIGNOFF PASS`.
+Every failure met on the way, with the attempts at each missed row, is in
+doc/failures.md; the design review's findings, with the test or run that
+covers each, are in doc/design_review.rst.
+
+`.ci/run` on a clean clone with an empty HOME took 47 min (2812 s) on this
+project's 8-core machine (2026-12-23), against 20 min aimed at: signoff runs
+a configuration's benches one after another, and the whole receiver's
+transients (5 to 130 us of 336 MOS devices) take 1 to 12 min a run. The
+attempts at shortening it are in doc/failures.md.
 
 ## Use
 
-The kit (sky130A) must lie under `PDK_ROOT`. Simulate the front end at the
-typical corner, with the TIA pair on its schematic, and print every bench's
-figures:
+The kit (sky130A) must lie under `PDK_ROOT`. Simulate every bench of the
+receiver once at the typical corner and print its figures:
 
     make tt
 
@@ -117,61 +171,55 @@ Run the tests, then the sign-off on every configuration:
     make test
 
 `make test` runs the pytest cases, then `signoff run` on each configuration
-in `signoff/`: signoff/tia_pair.toml judges the drawn pair (DRC, LVS,
-extraction, its A0 row and its planted LVS fault), and
-signoff/regainlift.toml runs twice. The first run simulates the TIA pair
-extracted from build/layout/tia_pair.gds, which `make build` draws. The
-second, `signoff run signoff/regainlift.toml -D core=schematic`, puts the
-pair back on its schematic for the rows that the specification sets there,
-the core headroom row and the planted I_b width fault. The first run also
-holds the model bench and the planted post-amplifier swap fault, which the
-model's eye catches. `make test` fails if any run fails.
+in `signoff/`, side by side: signoff/tia_pair.toml judges the drawn pair
+(DRC, LVS, extraction, its A0 row and its planted LVS fault), and
+signoff/regainlift.toml runs twice, with the TIA pair extracted from
+build/layout/tia_pair.gds (which `make build` draws) and, with `-D
+core=schematic`, on its schematic. `make test` fails if any run fails.
 
 The sign-off is `signoff`, a tool that the project needs and does not ship
 (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-Other targets: `make build` regenerates the PRBS and overload stimuli from
-their generator, draws the layout (`make layout`, Magic) and compiles the
-Verilog-A model (`make model`, OpenVAF, into build/model/);
-`make curves` and `make curves-model` run the benches behind the datasheet's
-curves and redraw its PNGs with doc/curves.py; `make records` runs the long
-records on the Verilog-A model, each at the four corners with the model
-fitted by the model bench (eye against photocurrent, transimpedance and eye
-against ambient DC photocurrent, the 2^15-1 PRBS eye; doc/records.md);
-`make layout-png PYTHON_EXE=$PYTHON_EXE` redraws doc/tia_pair_layout.png
-with KLayout's Python module; `make char` runs the device characterisation decks of
-`char/`. `make crossings` runs the crossing corners outside CI (figures in
-doc/crossings.md). `make mismatch` runs the offset with 300 mismatch samples
-at slow and fast (figures in doc/mismatch.md).
+Other targets: `make build` regenerates the stimuli from their generators,
+copies the kit's buffer for rxd's load, draws the layout (`make layout`,
+Magic) and compiles the Verilog-A model (`make model`, OpenVAF);
+`make records-receiver` runs the ambient step at slow, slow_hot and fast,
+outside CI; `make curves`, `make curves-model`, `make records`, `make char`,
+`make crossings` and `make mismatch` run the front end's longer runs
+outside CI (doc/datasheet.md, doc/records.md, doc/crossings.md,
+doc/mismatch.md); `make layout-png PYTHON_EXE=$PYTHON_EXE` redraws
+doc/tia_pair_layout.png.
 
-Tools: ngspice 45, OpenVAF (for the model), Magic, Netgen and KLayout (for
-the layout, its DRC and LVS), Python 3 with numpy, scipy, pytest and
-matplotlib (`requirements.txt`), GNU make
-and patch, and `signoff`. `.ci/run` checks that the tools are there,
-installs the Python packages and runs `make test`. On a clean clone with an
-empty HOME it took 1 min 51 s on this project's 8-core machine (2026-12-23):
-the pytest cases, the drawn pair's sign-off with its LVS fault, and the two
-runs of signoff/regainlift.toml with the model bench, the I_b width fault and
-the post-amplifier swap fault.
+Tools: ngspice 45, OpenVAF, Magic, Netgen and KLayout, Python 3 with numpy,
+scipy, pytest and matplotlib (`requirements.txt`), GNU make and patch, and
+`signoff`. `.ci/run` checks that the tools are there, installs the Python
+packages and runs `make test`.
+
+![tia_pair layout](doc/tia_pair_layout.png)
+
+The TIA pair as drawn in Magic (`make layout`), the one block that is laid
+out and extracted (doc/layout.md).
 
 ## Blocks
 
-One block a file in `cells/`, hand-written SPICE.
+One block a file in `cells/`, hand-written SPICE with the reason for each
+size beside the device. Only the TIA pair is drawn.
 
 | cell | ports | contents |
 |---|---|---|
-| tia_pair | in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd vss | two `tia` subcircuits (M1 with its cascode, R_D, R_F, cascoded I_b source) and the dummy's 2 pF MIM replica |
-| bias | iref vb_ib vc_ib vcn vb_pa vdd vss | I_b reference diode, wide-swing cascode gate, M1 replica for vcn fed through six R_D (twelve resistor units), vb_pa diode |
+| tia_pair | in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd vss | two `tia` subcircuits (M1 with its cascode, R_D, R_F, cascoded I_b source) and the dummy's 2 pF MIM replica; drawn and extracted |
+| header | en pd vdd vdd_tia vss | en buffer, 1000/0.15 pfet_01v8_hvt switch from vdd to the TIA pair's supply (4.8 to 5.6 mV across it), clamp of pd to vss while en is low |
+| bias | iref en vb_ib vc_ib vcn vb_pa vbn vdd vss | I_b reference diode behind a transmission gate on en, wide-swing cascode gate, M1 replica for vcn fed through six R_D, vb_pa diode, the NMOS rail vbn for the la and the loop, power-down clamps on every gate |
 | postamp | inp inn outp outn vb_pa vdd vss | pfet_01v8_lvt pair, PMOS tail on vb_pa, res_high_po loads |
 | buffer | in out vb_pa vdd vss | pfet_01v8_lvt source follower, body on its source, PMOS source on vb_pa |
-| regainlift_nodes | in_m fb_m out_m in_d fb_d out_d pa_p pa_n outp outn iref vdd vss | the blocks wired, both loops open at the R_F input ends, wire loads, the nets between blocks brought out for the model bench |
-| regainlift_open | in_m fb_m in_d fb_d outp outn iref vdd vss | regainlift_nodes with the nets between blocks inside |
-| regainlift | pd outp outn iref vdd vss | the product |
-
-In and fb of each TIA are tied in the product; they are separate ports only
-so that the loop benches can open the loop.
+| la | inp inn s1_p s1_n rxd en vb_pa vbn vdd vss | four degenerated resistor-loaded stages (nfet_01v8 input pair 220/0.5), band-limit gate capacitors, differential-to-CMOS OTA and rxd inverter, AC-coupled rectifier and comparator with switched hysteresis (the signal detector), stage 1 outputs to the loop behind 50 kohm |
+| dcloop | s1_p s1_n inj ped vc vg en vb_ib vb_pa vbn vdd vss | track (~30 nS) and acquire (~9 uS, faded out) transconductors into a 20 pF MIM C_int on vb_ib, fine and coarse injectors into pd, the 2 uA pedestal into in_d, the preset, a bandgap-referenced supply detector, a bias detector, the error window and the acquisition timer |
+| regainlift_nodes | in_m fb_m out_m in_d fb_d out_d pa_p pa_n outp outn vc vg rxd en iref vdd vss | the blocks wired, the TIA loops open at the R_F input ends and the offset loop open between vc and vg, estimated wire loads, the nets between blocks brought out for the model and loop benches |
+| regainlift_open | in_m fb_m in_d fb_d outp outn rxd en iref vdd vss | regainlift_nodes with the offset loop closed |
+| regainlift_dcopen | pd vc vg outp outn rxd en iref vdd vss | the TIA loops closed, the offset loop open (its loop-gain bench) |
+| regainlift | pd outp outn rxd en iref vdd vss | the product |
 
 ## Files
 
@@ -179,13 +227,12 @@ so that the loop benches can open the loop.
 |---|---|
 | cells/ | the circuit |
 | layout/ | the Magic script that draws tia_pair, and the script that draws its picture |
-| benches/ | ngspice decks, one a bench, the photodiode model, the reference mirror, the PRBS and overload stimuli |
-| model/ | the Verilog-A model and its bench, which fits it to the blocks at each corner |
-| meas/ | measurements that run after a deck (eye, overload eye, loop gain, start-up settling), the model's parameter fit and the stimulus generator |
-| tests/ | pytest cases for meas/, model/bench.py and doc/curves.py |
+| benches/ | ngspice decks, one a bench; the photodiode model, the reference mirror, the pin loads (0.5 pF on each output, the kit's buffer and 20 fF on rxd); the PRBS, overload, wake, ramp, ambient-step, signal-detector and dark-noise stimuli, generated by meas/prbs.py and meas/rxd_stimulus.py |
+| model/ | the Verilog-A model of the front end and its bench, which fits it to the blocks at each corner |
+| meas/ | measurements that run after a deck (eye, overload eye, loop gains, start-up settling, rxd errors, edges and recovery, the signal detector's levels), the model's parameter fit and the stimulus generators |
+| tests/ | pytest cases for meas/, model/ and doc/curves.py |
 | tests/cases/ | test inputs that the project writes itself: the planted faults (circuit and layout) in tests/cases/faults/ |
-| char/ | device characterisation decks behind the sizing (doc/design.md) |
-| crossings/ | the configuration for the crossing runs, outside CI |
-| records/ | the model decks of the long records and the configuration of their transistor cross-check, outside CI |
+| char/ | device characterisation decks behind the TIA sizing (doc/design.md) |
+| crossings/, records/ | configurations and decks of the runs outside CI |
 | signoff/ | the sign-off configuration with its two TIA core variants (core-extracted.toml, core-schematic.toml), the drawn pair's configuration (tia_pair.toml), the locked limits and the pending list |
-| doc/ | the datasheet and its curves (generated by doc/curves.py), design notes, the model, design failures, the design review |
+| doc/ | the datasheet and its curves, design notes, the model, design failures, the design review |

@@ -125,65 +125,73 @@ given:
 
 ## Results at the four corners
 
-Every figure in this section was simulated with ngspice by `signoff sim` on 2026-12-23 and
-read from the spec/values.csv and spec/table.md that each run leaves. Its
-source column says what was simulated:
-
-- **extracted**: the TIA pair extracted from its layout (capacitance only),
-  the bias bank, post-amplifier and buffers on their schematics (signoff's
-  own tables call this "met on the schematic", because some cells are
-  schematic);
-- **schematic**: every block on its schematic;
-- **model**: the Verilog-A model.
+Every figure in this section was simulated with ngspice by the sign-off
+runs of `.ci/run` on a clean clone (2026-12-23). The start-up figures are
+from the run of commit 9bcbcf0 (start-up deck on gear integration); the
+others from the run of commit fbf33a4, whose circuit and benches differ
+from 9bcbcf0 only in the start-up deck. Each was read from the
+spec/values.csv that the run leaves:
 
 | run | command | simulated |
 |---|---|---|
-| E | `signoff sim signoff/regainlift.toml ac noise loop prbs overload startup headroom --corner tt,slow,slow_hot,fast -j 2 --out build/datasheet/extracted` | extracted |
-| S | `signoff sim signoff/regainlift.toml offset openloop openloop_noib supply headroom_tia --corner tt,slow,slow_hot,fast -j 2 -D core=schematic --out build/datasheet/schematic` | schematic |
-| M | `signoff sim signoff/regainlift.toml model --corner tt,slow,slow_hot,fast -j 3` (also run by `make curves-model`) | model, fitted to the extracted blocks, against extracted |
-| C | `make curves`; its ac run is `signoff sim signoff/regainlift.toml ac --corner tt,slow,slow_hot,fast --at cd=1p,2p,3p --out build/curves/ac -j 2` | extracted |
+| E | `signoff run signoff/regainlift.toml` | the TIA pair extracted from its layout (capacitance only), every other block on its schematic |
+| S | `signoff run signoff/regainlift.toml -D core=schematic` | every block on its schematic |
 
-The specification judges offset, A0 and supply current on schematic
-transistors, so run S gives them; the others come from run E or C. With
-`--corner`, rows that the specification sets at one corner only (A0 and the
-post-amplifier headroom at slow, the supply current at tt) are printed at
-all four; the limit column names the corner where the limit applies.
+Each run prints the rows it holds; where the specification sets a row at
+one corner only, the other corners are blank. Mismatch rows give the mean
+less and plus three sigma of 30 samples.
 
-| quantity | limit | tt | slow | slow_hot | fast | unit | source |
+| quantity | limit | tt | slow | slow_hot | fast | unit | run |
 |---|---|---|---|---|---|---|---|
-| differential transimpedance Z_T at 1 MHz, 2 pF | >= 82 | 90.3 | 91.5 | 91.6 | 88.3 | dBohm | extracted, run E |
-| Z_T at 1 MHz, 1 pF and 3 pF | | 90.3, 90.3 | 91.5, 91.5 | 91.6, 91.6 | 88.3, 88.3 | dBohm | extracted, run C |
-| -3 dB bandwidth, 2 pF | >= 35 | 113.8 | 113.6 | 94.4 | 105.1 | MHz | extracted, run E |
-| -3 dB bandwidth, 1 pF | | 206.7 | 207.0 | 167.9 | 198.8 | MHz | extracted, run C |
-| -3 dB bandwidth, 3 pF | | 71.8 | 71.5 | 60.4 | 66.0 | MHz | extracted, run C |
-| peaking above Z_T at 1 MHz, 1 pF | | 0.41 | 0.54 | 0.49 | 0.12 | dB | extracted, run C |
-| input noise, 100 kHz to 35 MHz, 2 pF, by .noise | <= 30 | 16.1 | 14.5 | 16.8 | 17.6 | nA rms | extracted, run E |
-| TIA offset, main - dummy, mean - 3 sigma and mean + 3 sigma of 30 samples | within +-15 | -8.7, +7.6 | -9.3, +8.0 | -9.1, +7.8 | -8.6, +7.4 | mV | schematic, run S |
-| output offset, outp - outn, dark: least and greatest of the same 30 samples; sigma | | -30.5, +15.8; 10.3 | -30.5, +16.1; 10.7 | -31.2, +16.4; 10.7 | -28.9, +14.3; 9.6 | mV | schematic, run S |
-| open-loop gain A0 of the main TIA core | >= 10 at slow | 15.44 | 16.91 | 14.70 | 12.87 | V/V | schematic, run S |
-| A0 with I_b off (record, gates nothing) | | 13.47 | 13.72 | 12.26 | 12.11 | V/V | schematic, run S |
-| phase margin of the main loop, 1 pF and 3 pF | >= 50 | 64.7, 82.6 | 62.3, 81.3 | 64.3, 82.2 | 69.6, 85.4 | deg | extracted, run E |
-| phase margin of the dummy loop, 1 pF and 3 pF benches | >= 50 | 75.6, 75.6 | 75.8, 75.8 | 77.2, 77.2 | 77.5, 77.5 | deg | extracted, run E |
-| supply current, reference branch included | <= 5 at tt | 2.13 | 1.64 | 1.79 | 2.66 | mA | schematic, run S |
-| inner eye, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF | >= 80 | 292.4 | 298.3 | 335.0 | 244.0 | mV | extracted, run E |
-| inner eye from the second bit after a 1 mA, 1 us burst | >= 80 | 292.4 | 298.3 | 335.0 | 244.0 | mV | extracted, run E |
-| start-up: end of the supply ramp to both outputs within 5 mV of final | <= 10 | 5.34 | 5.32 | 5.37 | 5.35 | us | extracted, run E |
-| post-amplifier pair and tail, least V_DS - V_DSsat, dark and at 10 uA | >= 0 at slow | 454 | 166 | 328 | 434 | mV | extracted, run E |
-| TIA core, least V_DS - V_DSsat of M1, cascode and I_b stacks | >= 50 | 151 | 126 | 125 | 129 | mV | schematic, run S |
-| follower sources and bench reference mirror, least V_DS - V_DSsat | >= 50 | 704 | 453 | 457 | 989 | mV | extracted, run E |
-| model bandwidth less the transistors' (model_bw) | within +-10 | -1.70 | -1.80 | -2.06 | -1.48 | % | model against extracted, run M |
-| inner eye of the model, noiseless, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF (model_eye) | >= 80 | 286.0 | 294.0 | 326.6 | 239.9 | mV | model, run M |
+| differential transimpedance Z_T at 1 MHz, 2 pF | >= 82 | 90.35 | 91.60 | 91.60 | 88.32 | dBohm | E |
+| -3 dB bandwidth, 2 pF | >= 35 | 111.8 | 112.3 | 92.8 | 101.7 | MHz | E |
+| -3 dB bandwidth, 2 pF, pair on its schematic | >= 35 | 103.8 | 103.9 | 87.3 | 95.3 | MHz | S |
+| input noise, 100 kHz to 35 MHz, 2 pF, by .noise | <= 30 | 16.35 | 14.79 | 17.06 | 17.86 | nA rms | E |
+| TIA offset, main - dummy, as the loop leaves it | within +-15 | -6.5, +6.4 | -6.3, +6.2 | -6.7, +6.5 | -7.0, +6.7 | mV | E |
+| TIA offset, main - dummy, pair on its schematic | within +-15 | -5.4, +4.1 | -5.2, +3.9 | -5.5, +4.3 | -5.8, +4.4 | mV | S |
+| TIA offset with the loop left out (record) | | -9.8, +9.3 | | | | mV | S |
+| open-loop gain A0 of the main TIA core | >= 10 at slow | | 17.07 | | | V/V | E |
+| phase margin of the main loop, 1 pF and 3 pF | >= 50 | 64.8, 82.8 | 62.3, 81.3 | 64.4, 82.4 | 69.8, 85.5 | deg | E |
+| phase margin of the dummy loop | >= 50 | 75.3 | 75.3 | 76.8 | 77.5 | deg | E |
+| supply current of the whole receiver, en high | <= 5 (aim 3) at tt | 2.64 | | | | mA | E, S |
+| inner eye, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF | >= 80 | 321.0 | 360.3 | 369.2 | 256.8 | mV | E |
+| inner eye after a 1 mA, 1 us burst | >= 80 | 319.2 | 358.6 | 368.2 | 254.6 | mV | E |
+| inner eye, 10 uA on 100 uA of DC | >= 80 | 319.0 | 357.8 | 366.3 | 255.3 | mV | E |
+| start-up, both ramps and the late reference | <= 10 | 6.06 | 7.00 | 7.25 | 5.90 | us | E |
+| post-amplifier pair and tail, least V_DS - V_DSsat | >= 0 at slow | | 212 | | | mV | E |
+| TIA core, least V_DS - V_DSsat, header in place | >= 50 | 149 | 124 | 105 | 114 | mV | S |
+| follower sources and reference mirror | >= 50 | 724 | 456 | 504 | 999 | mV | E |
+| f_HP, low -3 dB corner of Z_T, worse of dark and 100 uA | <= 50 | 6.69 | 6.86 | 4.57 | 5.53 | kHz | E |
+| offset loop phase margin, least of track and acquire, dark and 100 uA | >= 45 | 22.0 | 16.0 | 18.4 | 28.1 | deg | E, unmet (acquire at 100 uA) |
+| residual offset outp - outn, 30 samples | within +-2 | -1.74, +1.37 | | | | mV | E |
+| rxd bit errors at 1, 10 and 100 uA, and 10 uA on 100 uA | 0 | 0 | 0 | 0 | 0 | bits | E |
+| rxd edge error, peak to peak, 10 uA | <= 0.2 | 0.013 | 0.026 | 0.015 | 0.014 | UI | E |
+| rxd edges in 5 us of the dark (and 30 samples at fast) | 0 | 0 | 0 | 0 | 0 (0) | edges | S |
+| signal detector assert level | 0.1 to 0.4 | 0.199 | 0.134 | 0.203 | 0.325 | uA peak | E |
+| input noise over the chain's band | <= 30 | 24.9 | 21.0 | 23.4 | 28.7 | nA rms | E |
+| sensitivity, BER 1e-12 (over 30 samples at fast) | <= 0.5 | 0.353 | 0.295 | 0.330 | 0.412 (0.458) | uA | E |
+| supply current with en low, dark and at 100 uA | <= 1 at tt, <= 10 at fast | 0.022, 0.022 | | | 5.19, 5.22 | uA | E |
+| wake, en rising to error-free rxd | <= 20 | 3.46 | 1.80 | 4.34 | 1.66 | us | S |
+| ambient step 0 to 100 uA in 1 us, to error-free rxd | <= 100 at tt | 5.64 | | | | us | E |
+| rxd after a 1 ms supply ramp (record) | aim 20 | 0 | | | | us | E |
+| supply rejection, 1 MHz and 10 MHz (record) | aim 20 | 46.4, 26.5 | 41.4, 21.5 | 40.8, 20.9 | 54.2, 34.2 | dB | E |
+| model bandwidth less the transistors' | within +-10 | 0.37 | 0.17 | -0.27 | 1.04 | % | E |
+| inner eye of the model, noiseless | >= 80 | 286.6 | 295.5 | 327.3 | 240.2 | mV | E |
 
 The inner eye is the lowest sample of a sent one less the highest sample of
-a sent zero, at the best sampling delay, from the 17th bit of two periods of
-the sequence. The output offset line is the bench's second figure (vout_mv),
-printed by run S beside the TIA offset; the specification sets no limit on
-it. The stretch targets are met: bandwidth at tt 113.8 MHz (>= 45 MHz) and
-noise at tt 16.1 nA rms (<= 24 nA rms).
+a sent zero, at the best sampling delay. rxd is judged against the bit grid
+after a fixed delay, from the settled loop, over two PRBS7 periods after
+25 bits that let the signal detector assert. The supply rejection is vdd
+ripple over the ripple it leaves on outp - outn, dark. The stretch targets
+of the front end are met: bandwidth at tt 111.8 MHz (>= 45 MHz) and noise
+at tt 16.35 nA rms (<= 24 nA rms).
 
 ## Curves
 
-The PNGs in this section are generated files: `make curves` runs the three
+The curves below were made on the front end alone, before the offset loop,
+the la and the header were added (they are not yet redrawn on the
+receiver; the receiver's Z_T now also has its low corner f_HP, 4.6 to
+6.9 kHz). The PNGs in this section are generated files: `make curves` runs the three
 `signoff sim` commands that make their records (run C) and then
 `python3 doc/curves.py transistors build/curves doc`, which draws them. Each
 picture's footer names the netlists that its run simulated, its bench and
@@ -244,71 +252,79 @@ NMOS mirror output: the benches use an nfet_01v8 pair of 4/1 um. The pin
 sits between 0.61 V (slow) and 1.22 V (fast), so the sink must stay
 saturated down to about 0.6 V; the bench mirror keeps at least 453 mV above
 saturation (the follower sources and reference mirror row). I_b, and with
-it the TIA's level shift, the post-amplifier tail and the buffer currents,
-scale with this current: I_b is 19.3 to 20.5 uA over the corners for 20 uA
-in (design notes, section Operating point). A 10 kohm resistor inside the bias bank filters the reference's noise
-together with the I_b gates (corner near 4 MHz).
+it the TIA's level shift, the post-amplifier tail, the buffer currents and
+every current of the la and the loop, scale with this current. With en low
+a transmission gate cuts the pin from the bias bank, so the sink then
+carries nothing.
 
 **Photodiode pin.** Connect the photodiode's cathode to `pd` and its anode
-to vss. The pin holds the diode reverse biased by 0.73 to 0.82 V. Keep the
-total capacitance on `pd`, diode and wiring, within 1 to 3 pF: the
-bandwidth is about 207, 114 and 72 MHz at tt with 1, 2 and 3 pF, and the
-main loop's phase margin is at least 62 deg at 1 pF and 81 deg at 3 pF. The dummy
-TIA's replica is fixed at 2 pF. Keep the `pd` wire short and shielded from
-the outputs: the drawn input wire adds only 6 fF, and any coupling from
-outp or outn to pd is feedback that no bench here covers. After a
-photocurrent burst of 1 mA for 1 us, the eye from the second bit on is
-244 mV at worst, the same as without the burst; the bench photodiode's
-junction clamps its node during the burst, and the first bit after it may
-be lost.
+to vss. While en is high the pin holds the diode reverse biased by 0.73 to
+0.82 V; while en is low the header's clamp holds pd near vss (-38 to
+-57 mV at 100 uA of light), so the photocurrent flows from vss and not
+from vdd. Keep the total capacitance on `pd`, diode and wiring, within 1 to
+3 pF. The loop's injectors add less than 50 fF to it. Keep the `pd` wire
+short and shielded from the outputs and from rxd: any coupling from them to
+pd is feedback that no bench here covers.
 
-**Ambient light.** The front end is DC coupled, so a DC photocurrent from
-ambient light offsets the main TIA against the dummy and compresses the
-post-amplifier. On the model fitted at each corner (doc/records.md, run R2
-of `make records`, 2026-12-23), the 0/10 uA eye stays above 80 mV up to
-10.6 uA of DC at slow and 15.2 uA at tt; the transistors at tt give 148 mV
-at 10 uA and 10.7 mV at 25 uA. Keep the DC photocurrent below about 10 uA
-with an optical filter, or remove it before the pin, until the
-offset-cancellation loop is added.
+**Ambient light.** The offset loop takes the DC part of the photocurrent
+at pd: up to 100 uA of ambient light with a 10 uA signal at every corner
+(rows eye_ambient and rxd_errors_ambient). The price is a low corner f_HP
+of Z_T, 4.6 to 6.9 kHz at 100 uA and under 0.32 kHz in the dark, so a long run of equal bits droops: a 7-bit run of PRBS7
+loses at most 1 - exp(-2 pi f_HP 140 ns), under 0.6 %. After a step of
+ambient light from 0 to 100 uA in 1 us during data, rxd is right again
+5.64 us after the step began (tt). A code with long runs or a strong DC
+imbalance (a 25 % duty code, say) and lamp flicker have not been simulated.
 
-**Sensitivity.** With the input noise of the noise bench (14.5 to
-17.6 nA rms over the corners, extracted), an error rate of 1e-12 needs a
-one level of 204 to 246 nA on the model (doc/records.md, run R2); the
-model's eye grows up to a one level of 50 uA and stays open to 100 uA.
+**rxd.** rxd is high while light is received, after a delay of about
+17 ns. It is held low until the signal detector asserts, at 0.134 (slow) to 0.325 uA (fast)
+peak at pd, and it releases at about half that level. Between bursts, in
+the dark, rxd stays low: no edge in 5 us of the dark with input noise, at
+every corner and over 30 mismatch samples at fast. The first bits of a
+burst, before the detector asserts (about 90 ns at 0.5 uA), are lost.
 
-**Loads.** Each output is a PMOS source follower on about 190 uA at tt and
-is specified into 0.5 pF to vss. The outputs are DC coupled, with a common
-mode of about 0.64 to 0.89 V dark; a resistive load has not been simulated.
+**Power-down.** en low opens the header, cuts the reference path, takes
+every bias to its rail and holds rxd low: 0.022 uA at tt and 5.2 uA at fast, dark and at 100 uA of light. From en rising with
+10 uA of PRBS7 already on pd, rxd is right on every bit after 4.34 us (slow_hot) at the
+latest. en is a CMOS input at vdd levels, buffered inside each block; do
+not leave it floating.
 
-**Supply.** One supply, 1.62 to 1.98 V, 1.64 to 2.66 mA over the corners.
-Supply rejection has not been measured; give the block a quiet analog
-supply with its own decoupling, which the IP does not include.
+**Supply.** One supply, 1.62 to 1.98 V, 2.64 mA at tt with en high. Supply
+rejection, vdd ripple over the ripple it leaves on outp - outn, dark:
+40.8 dB at 1 MHz and 20.9 dB at 10 MHz (worst corner; record, run E).
+Give the block a quiet analog supply with its own decoupling, which the IP
+does not include.
 
 **Start-up.** The bias bank has no start-up circuit of its own: the
-reference current brings it up. The start-up bench ramps the supply over
-1 us and over 100 us, with the reference rising with the supply or arriving
-5 us after the ramp's end; in every case both outputs are within 5 mV of
-their final values 5.4 us after the ramp's end at the latest, that is
-within 0.4 us of the reference's arrival.
+reference current brings it up. The loop presets its integrator to the
+bias while the supply is below about 1.5 V (bandgap-referenced detector) or
+the bias is not up, then acquires for about 12 us. From the end of a 1 us or
+100 us supply ramp, with the reference rising with the supply or arriving
+5 us after the ramp, both outputs are within 5 mV of their final values
+after 7.25 us (slow_hot) at the latest. After a 1 ms supply ramp, rxd is right on
+every bit 0 us after the ramp's end (tt).
 
-**Offset.** The TIA offset, main minus dummy, stays within +-9.3 mV (mean
-+- 3 sigma), but at the outputs, after the post-amplifier and buffers, the
-untrimmed differential offset spreads with a sigma of about 10 mV (-31 to
-+16 mV over 30 samples), against an eye of 244 mV at worst. The stage
-after the front end must remove it.
+**Offset.** The loop nulls the la's first stage, so what is left at
+outp - outn is the la input pair's offset and the loop's own: -1.74 to +1.37 mV at tt
+(mean and 3 sigma of 30 samples, worst corner). Without the loop, the TIA
+pair's offset alone would be -9.8 to +9.3 mV (run S, tt) (record), and the untrimmed output
+offset had a sigma of about 10 mV.
 
-**Not included.** Offset cancellation (no DC-offset loop and no trim), the
-limiting amplifier or comparator after the front end, power-down (there is
-no enable pin, and removing the reference current is not a specified or
-simulated off state), supply decoupling, and the photodiode itself. The bias bank,
-post-amplifier and buffers are not yet laid out.
+**Sensitivity.** The chain's input noise over its own band (to the la's
+last linear stage) is 21.0 to 28.7 nA rms over the corners, so a bit error rate of 1e-12 needs a peak
+photocurrent of 0.412 uA at fast, 0.458 uA over 30 samples at fast (14 times the noise plus the residual offset referred
+to pd; worst over the corners, and over 30 mismatch samples at fast).
+
+**Not included.** The photodiode, supply decoupling, a trim, a squelch
+output (the signal detector acts on rxd only), and a reference current
+source. Only the TIA pair is laid out: header, bias bank, post-amplifier,
+buffers, la and loop exist as schematics, with estimated wire loads between
+blocks. The receiver has not yet been simulated with every block extracted,
+over the crossing corners, or with long records (PRBS15 baseline wander,
+lamp flicker, a 25 % duty code).
 
 **Model.** A Verilog-A model of the front end (model/regainlift.va, pins
 pd, outp, outn; `make model` compiles it with OpenVAF) is for system
-simulation. It has no supply or reference pins: its parameters hold one
-corner's operating point, and the model bench leaves the fitted card as
-model_params.inc in its run folder (doc/model.md). Its bandwidth is within
-2.1 % of the extracted transistors' and its input noise within 2 %; its
-large-signal limits (M1 turning off, the post-amplifier's tail) are
-estimates. It has no mismatch, so its offset is that of the symmetric
-drawn pair, below 1 nV.
+simulation of the analog path. It leaves out the offset loop, the la, rxd
+and power-down (doc/model.md). Its parameters hold one corner's operating
+point, fitted by the model bench to the receiver's blocks; its bandwidth is
+within 1.1 % of the transistors'.

@@ -153,7 +153,7 @@ Every failure met on the way, with the attempts at each missed row, is in
 doc/failures.md; the design review's findings, with the test or run that
 covers each, are in doc/design_review.rst.
 
-`.ci/run` on a clean clone with an empty HOME took 47 min (2812 s) on this
+`.ci/run` on a clean clone with an empty HOME took 47 min (2798 s, commit 9bcbcf0) on this
 project's 8-core machine (2026-12-23), against 20 min aimed at: signoff runs
 a configuration's benches one after another, and the whole receiver's
 transients (5 to 130 us of 336 MOS devices) take 1 to 12 min a run. The

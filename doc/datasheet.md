@@ -126,11 +126,9 @@ given:
 ## Results at the four corners
 
 Every figure in this section was simulated with ngspice by the sign-off
-runs of `.ci/run` on a clean clone (2026-12-23). The start-up figures are
-from the run of commit 9bcbcf0 (start-up deck on gear integration); the
-others from the run of commit fbf33a4, whose circuit and benches differ
-from 9bcbcf0 only in the start-up deck. Each was read from the
-spec/values.csv that the run leaves:
+runs of `.ci/run` on a clean clone of commit 9bcbcf0 (2026-12-23; every
+figure but start-up is the same in the run of commit fbf33a4) and read from
+the spec/values.csv that each run leaves:
 
 | run | command | simulated |
 |---|---|---|

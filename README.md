@@ -85,9 +85,12 @@ schematics in both runs, with estimated wire loads between them. Each
 figure is the worst over the corners where its row applies: tt (1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), slow_hot
 (the same at 85 C) and fast (ff, 1.98 V, 85 C, low). The figures are from
-the runs of `.ci/run` on a clean clone of 2026-12-23 (commit 9bcbcf0). signoff's own tables call
-a run with any schematic cell in it "met on the schematic"; the source
-column says what was simulated.
+the runs of `.ci/run` on a clean clone of 2026-12-23 (commit 9bcbcf0), all
+on transistors except the model rows (the Verilog-A model against the
+transistors, run E). signoff's own tables call a run with any schematic
+cell in it "met on the schematic"; the run named beside each figure says
+what was simulated: E with the TIA pair extracted, S with it on its
+schematic.
 
 | run | command | TIA pair |
 |---|---|---|

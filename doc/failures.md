@@ -100,7 +100,7 @@ are from that run, the fixes' figures from `signoff sim` of the bench named):
 
 | block | failure | cause | fix |
 |---|---|---|---|
-| dcloop | Start-up missed at fast: 19.05 us (run E) and 13.92 us (run S) against 10 us, late reference; tt 6.1, slow 8.5 us | during the whole acquisition both outputs sat 10 to 13 mV above their final values: vb_ib was 7 mV low (start-up deck cut to case c, fast, schematic). The acquire transconductor's second output, into C_int's far plate on vb_ib, left its mirrors' systematic imbalance (~1 uA: the PMOS copies into the NMOS diodes see twice the V_SD of those into vc and vb_ib, compounded through both mirrors) in the reference diode; the output's switch also kicked vb_ib at the end of acquisition | attempt 1: the second output removed: start-up 5.93 us at fast (case c alone 5.9 us), but the acquire loop at 100 uA became conditionally stable (open-loop gain 2090 at DC with a right-half-plane pole near 300 Hz, 1.42 at -180 deg; the margin script read 388 deg; dcloop_loop, tt). Attempt 2: the second output at 1/2 and 1/4 of its width: the same loop gain. Attempt 3: the second output 8 % and 15 % wider to cancel the imbalance: start-up 12.38 and 19.74 us at fast. Attempt 4: no second output, and C_int's far plate on its own replica of the I_b gate (vbr: half of xm3 on a vbn sink) with 40 pF of MOS gate to vss: loop margins 58.4 to 65.3 deg at the four corners (dcloop_loop), but start-up 10.14 us at fast and 15.97 us at slow_hot, since vbr, released with the preset, still slewed its 40 pF after the late reference. Attempt 5: vbr also tied to vb_ib during the preset: 19.12 us at fast and 18.93 us at slow_hot (100 us ramp, late reference). Kept: attempt 1, which meets the locked start-up row; the acquire loop's margin at 100 uA stays open in signoff/pending (dcloop_pm, read modulo 360 deg: 22 to 28 deg) |
+| dcloop | Start-up missed at fast: 19.05 us (run E) and 13.92 us (run S) against 10 us, late reference; tt 6.1, slow 8.5 us | during the whole acquisition both outputs sat 10 to 13 mV above their final values: vb_ib was 7 mV low (start-up deck cut to case c, fast, schematic). The acquire transconductor's second output, into C_int's far plate on vb_ib, left its mirrors' systematic imbalance (~1 uA: the PMOS copies into the NMOS diodes see twice the V_SD of those into vc and vb_ib, compounded through both mirrors) in the reference diode; the output's switch also kicked vb_ib at the end of acquisition | Attempt 1: the second output removed: start-up 5.93 us at fast (case c alone 5.9 us), but the acquire loop at 100 uA became conditionally stable (open-loop gain 2090 at DC with a right-half-plane pole near 300 Hz, 1.42 at -180 deg; the margin script read 388 deg; dcloop_loop, tt). Attempt 2: the second output at 1/2 and 1/4 of its width: the same conditional stability (margins read 380 to 398 deg before the modulo reading). Attempt 3: the second output 8 % and 15 % wider to cancel the imbalance: start-up 12.38 and 19.74 us at fast. Attempt 4: no second output, and C_int's far plate on its own replica of the I_b gate (vbr: half of xm3 on a vbn sink) with 40 pF of MOS gate to vss: loop margins 58.4 to 65.3 deg at the four corners (dcloop_loop), but start-up 10.14 us at fast and 15.97 us at slow_hot, since vbr, released with the preset, still slewed its 40 pF after the late reference. Attempt 5: vbr also tied to vb_ib during the preset: 19.12 us at fast and 18.93 us at slow_hot (100 us ramp, late reference). Kept: attempt 1, which meets the locked start-up row; the acquire loop's margin at 100 uA stays open in signoff/pending (dcloop_pm, read modulo 360 deg: 16.0 at slow to 28.1 deg at fast, run E) |
 | benches | Residual offset missed at tt: mean -0.11 mV, 3 sigma 3.75 mV (run E), while slow, slow_hot and fast gave sigma 0.50 to 0.56 mV | two of the 30 samples at tt read -3.66 and +4.68 mV: their operating point had failed in ngspice's hsa mode (gmin and source stepping) and fallen back on a transient op, which leaves the loop, whose track time constant is ~600 us, far from its settled state; the bench averaged a 1 us transient from there. The same decks without hsa converged and read -0.47 and -0.21 mV | `rshunt=1e12` for every simulation of the receiver (1 pA a volt against the loop's ~1 nA track outputs): the five samples that fell back at tt converge and read -0.31 to 0.21 mV; itl1, gminsteps and srcsteps alone did not help. The offset and chain_noise benches read the operating point itself, which is the loop's settled state |
 | la | Chain noise 31.0 nA at fast against 30 nA (run E; 22.7 to 27.0 at the other corners) | the la's last pole, which its band limit sets, was placed with the loop's first round | s4's gate capacitors 3.5/2 to 6/2: 29.2 nA at 5.5/2, 28.7 nA at 6/2 (chain_noise, fast) |
 | benches | The loop's planted fault caught nothing: the f_HP bench stopped at tt ("out of interval", then an undefined vector), so the row gave no value there, while slow, slow_hot and fast read 547 to 697 kHz | with the loop's feedback positive the dark response has no -3 dB crossing below 1 MHz at tt | the fault is aimed at eye_ambient, which the patched copy misses at all four corners (-0.64 to -0.02 mV, `signoff sim` of eye_ambient on the patched copy) |

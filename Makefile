@@ -10,7 +10,7 @@ CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake
 
 all: build
 
-STIMULI := data wake ramp ambient_step
+STIMULI := data wake ramp ambient_step frame
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) benches/sigdet_ramp.inc build/kit/sc_hd_buf_1.spice layout model

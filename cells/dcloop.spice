@@ -28,6 +28,15 @@ xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends dcloop_nand3
 
+.subckt dcloop_nor3 a b c out vdd vss
+xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnc out c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dcloop_nor3
+
 .subckt dcloop_nor2 a b out vdd vss
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -45,8 +54,13 @@ xn2 out in y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.4
 xn3 y out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dcloop_schmitt
 
-* One long device as a stack of five 20 um pieces with common gates: the
-* kit's models stop at L = 20 um.
+* One long device as a stack of 20 um pieces with common gates: the kit's
+* models stop at L = 20 um.
+
+.subckt dcloop_nlong2 d g s b w=0.42
+x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+x2 n1 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+.ends dcloop_nlong2
 
 .subckt dcloop_nlong d g s b w=0.42
 x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
@@ -57,123 +71,117 @@ x5 n4 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0
 .ends dcloop_nlong
 
 
-.subckt dcloop_nlong3 d g s b w=0.42
-x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x2 n1 g n2 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x3 n2 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-.ends dcloop_nlong3
 
-.subckt dcloop_plong d g s b w=0.42
-x1 d g n1 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x2 n1 g n2 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x3 n2 g s b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-.ends dcloop_plong
 
-.subckt dcloop s1_p s1_n inj ped vc vg en vb_ib vb_pa vbn vdd vss
+
+.subckt dcloop s1_p s1_n det vc acq en vb_ib vbn vdd vss
 
 * en buffer
 xen1 en enb vdd vss dcloop_inv
 xen2 enb en_i vdd vss dcloop_inv
 
-* pedestal, 2 uA into in_d: a tenth of the vb_ib unit (30/6 at 20 uA),
-* V_ov ~0.3 V and long L for low noise
-xped ped vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
 * integrator: ~20 pF MIM from vc to vb_ib
 * C_int hangs from vb_ib, so vc follows the bias as vdd and the reference
-* ramp, and the fine injector keeps its copy of I_ped with no work for the
-* loop. Only vc is driven: a second acquire output on vb_ib left its
-* mirrors' imbalance (~1 uA) in the reference diode, and vb_ib 7 mV low for
-* the whole acquisition (start-up, fast).
+* ramp, and the injector, which reads vc against vb_ib, keeps its dark
+* current with no work for the loop.
 xci1 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xci2 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xci3 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xci4 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* preset: C_int shorted until en is high and the bias is up, so the fine
-* injector starts at I_ped, whatever vb_ib is doing
+* preset: C_int shorted until en is high and the bias is up, so the
+* injector starts at its dark balance, whatever vb_ib is doing
 xpsn vc pre vb_ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fine injector: a copy of the pedestal unit on vg
-xfine inj vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* coarse injector
-* Four replicas of the fine unit on vg against a threshold of nine pedestal
-* units on vb_ib: the excess flows once the fine injector carries 4.5 uA, above
-* the dark offsets' 3 sigma, whatever the corner. The coarse device carries
-* six times the excess.
-xrep1 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrep2 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrep3 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrep4 na vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna1 na na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna2 cg na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xth cg vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=6 ad=7.83 as=7.83 pd=54.58 ps=54.58
-* holds cg's pole above the loop's crossing while the excess is small
-xrp vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=300
-xcd cg cg vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.5 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
-* L = 0.5 keeps the capacitance at pd small; not lvt, which leaks at fast
-xcoarse inj cg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcup cg en_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* track transconductor, ~30 nS
-* The pair runs in weak inversion at ~0.5 uA a side, and its loads mirror
-* ~1:550 into nA outputs. Each output is a self-cascode, whose lower device
-* sits at ~80 mV, so its current does not hang on vc. Both sides are alike
-* up to the outputs; side 1 turns round in a 1:1 self-cascode at ~1 nA.
-* s1 sees the pair only through 100 kohm
+* transconductor, track ~75 nS, acquire ~0.9 uS
+* One pair and one set of mirrors for both modes, so that both null s1 at
+* the same point: acquisition raises the pair's tail from 1 to ~13 uA. The
+* pair stays near weak inversion, where its offset and the mirrors' ratio
+* errors do not hang on the current. The loads mirror ~1:170 into nA
+* outputs, each a self-cascode whose lower device sits at ~80 mV, so its
+* current does not hang on vc. Both sides are alike up to the outputs, so
+* their systematic errors cancel; side 2 turns round in a 1:1 nfet
+* self-cascode, so vc rises with s1_p - s1_n, as with light. The turn-round
+* at the nA output is the loop's slowest inner node (~15 kHz in track, ~0.2
+* MHz in acquire): two 20 um pieces, not three, keep it above the crossings.
+* s1 sees the pairs only through 100 kohm
 xtip s1_p tgp vss sky130_fd_pr__res_high_po w=0.35 l=100
 xtin s1_n tgn vss sky130_fd_pr__res_high_po w=0.35 l=100
+* track tail, a tenth of the vbn unit
 xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* acquire tail, 12 tenths of the unit, on through acq and faded on tf
+xta1 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
+xta2 ta2 tf ta3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xta3 ta3 acq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtas ta1 acq tt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1 td1 tgp tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xt2 td2 tgn tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtl2 td2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xto1a to1 td1 vdd vdd dcloop_plong w=1.2
-xto1b tn1 td1 to1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xto2a to2 td2 vdd vdd dcloop_plong w=1.2
-xto2b vc td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtn1a tm1 tn1 vss vss dcloop_nlong3 w=1.2
-xtn1b tn1 tn1 tm1 vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtn2a tm2 tn1 vss vss dcloop_nlong3 w=1.2
-xtn2b vc tn1 tm2 vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xto1a to1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xto1b vc td1 to1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xto2a to2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xto2b tn1 td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtn1a tm1 tn1 vss vss dcloop_nlong2 w=1.2
+xtn1b tn1 tn1 tm1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtn2a tm2 tn1 vss vss dcloop_nlong2 w=1.2
+xtn2b vc tn1 tm2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* acquire transconductor, ~9 uS, on only while acq is high
-* 10 uA tails: vc slews at 0.5 V/us
-* Each tail is a vbn copy over a fade device on tf, which follows tm one
-* threshold down: near the end of a run G_int falls about a decade a
-* microsecond, so vc keeps the mean of what the data did to it rather than
-* its value at the last edge.
-xab1 ab1 vbn af1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xab2 ab2 vbn af2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xaf1 af1 tf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xaf2 af2 tf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xas1 at1 acq ab1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xas2 at2 acq ab2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1 ad1 s1_p at1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2 ad2 s1_n at2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadeg at1 at2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-* loads and mirrors as self-cascodes, so that the systematic offset does not
-* hang on vc
-xal1a al1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xal1b ad1 ad1 al1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xal2a al2 ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xal2b ad2 ad2 al2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xao1a ao1 ad1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xao1b an1 ad1 ao1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xao2a ao2 ad2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xao2b ao ad2 ao2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xan1a am1 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xan1b an1 an1 am1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xan2a am2 an1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xan2b ao an1 am2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xaon ao acq vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaop ao acqb vc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* off: mirror gates to their rails
-xau1 ad1 acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xau2 ad2 acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xad1 an1 acqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slew path, acquisition only: up to a few hundred nA either way once s1
+* is beyond ~+-0.3 V, for the ambient step, the wake and large frames
+* A pair degenerated by 200 kohm on two tails of one unit (1.6/4, ~1.7 uA).
+* Each drain draws from a fixed 1.5-unit source and a diode: the diode
+* carries only what the side takes beyond that, so the path is dead inside
+* the band and its offset only moves the band's edges. The band sits above
+* the half swing of a 1 uA frame at s1.
+xsw1t vw1 vbn vx1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsw2t vw2 vbn vx2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsx1 vx1 tf vy1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsx2 vx2 tf vy2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsy1 vy1 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsy2 vy2 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp1 vd1 tgp vw1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp2 vd2 tgn vw2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdeg vw1 vw2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+* fixed sources: three units into two 40/1 diodes, copied by one each, so
+* that every ratio here is a count of equal devices. Wide, in weak
+* inversion: a source carrying less than its share drops only ~30 mV, so
+* the excess diode stays off inside the band even at fast, 85 C.
+xsbn1 vfb vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsbn2 vfb vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsbn3 vfb vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsbp1 vfb vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsbp2 vfb vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsf1 vd1 vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsf2 vd2 vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* excess diodes and their copies: side 1 up into vc, side 2 down
+* lvt diodes keep the pair's drains ~0.15 V above its sources, which sit
+* only ~1 V below vdd; at W/L 1/4 they conduct a few nA at most inside the
+* band at fast, 85 C (2/1 leaked 11 to 16 nA there). The copies into vc
+* are over acq switches of regular Vt: in track their gates sit at the
+* rails, and the stacked off devices leak far less than the track outputs
+* carry (an lvt copy alone leaked enough to move the null by 8 mV).
+xse1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso1 vc vd1 vo1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsv1 vo1 acqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xse2 vd2 vd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso2 vn vd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsno vc vn vo2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsv2 vo2 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start on a frame: det held high for ~1.2 us starts an acquisition, as the
+* end of a reset does. A 1 mA burst of 1 us does not last long enough.
+* 0.5 uA into ~0.6 pF to the Schmitt trigger's upper threshold
+xqd det detb_q vdd vss dcloop_inv
+xqn qn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqp qn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqs q qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqc q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xqr q detb_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqt q qb vdd vss dcloop_schmitt
+xqi qb detq vdd vss dcloop_inv
 
 * bias detector: bk falls once vbn carries current
 * Its settled state is low, where the operating point's gmin steps start.
@@ -286,6 +294,9 @@ xl5 err dld trigb vdd vss dcloop_nand2
 xl6 trigb trig vdd vss dcloop_inv
 xps3 trig pk2 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xps4 pk2 vss vss sky130_fd_pr__res_high_po w=0.35 l=450
-xps5 pk1 pk2 pg vdd vss dcloop_nor2
+* a frame: det qualified
+xps6 detq pk3 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xps7 pk3 vss vss sky130_fd_pr__res_high_po w=0.35 l=450
+xps5 pk1 pk2 pk3 pg vdd vss dcloop_nor3
 
 .ends dcloop

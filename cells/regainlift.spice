@@ -2,7 +2,7 @@
 
 * Every net between the blocks brought out: both TIA loops open at the R_F
 * input ends, and the offset loop open between its integrator (vc) and the
-* injector gates (vg), so that a bench can drive and read them.
+* injector's control input (vg), so that a bench can drive and read them.
 .subckt regainlift_nodes in_m fb_m out_m in_d fb_d out_d pa_p pa_n outp outn vc vg rxd en iref vdd vss
 xhdr en in_m vdd vdd_tia vss header
 xbias iref en vb_ib vc_ib vcn vb_pa vbn vdd vss bias
@@ -10,8 +10,9 @@ xtia in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd_tia vss tia_pair
 xpa out_m out_d pa_p pa_n vb_pa vdd vss postamp
 xbufp pa_p outp vb_pa vdd vss buffer
 xbufn pa_n outn vb_pa vdd vss buffer
-xla outp outn s1_p s1_n rxd en vb_pa vbn vdd vss la
-xloop s1_p s1_n in_m in_d vc vg en vb_ib vb_pa vbn vdd vss dcloop
+xla outp outn s1_p s1_n rxd det en vb_pa vbn vdd vss la
+xloop s1_p s1_n det vc acq en vb_ib vbn vdd vss dcloop
+xinj vg vb_ib acq in_m in_d en vbn vdd vss injector
 
 * wire loads (estimate)
 cw_out_m out_m vss 10f
@@ -30,6 +31,8 @@ cw_s1_n s1_n vss 10f
 cw_inj in_m vss 10f
 cw_ped in_d vss 10f
 cw_en en vss 10f
+cw_det det vss 10f
+cw_acq acq vss 10f
 .ends regainlift_nodes
 
 * Both TIA loops open at the R_F input ends. A bench closes them for DC.

@@ -144,6 +144,7 @@ class Stimulus:
     extra: tuple = ()
     bit_ns: float = BIT_NS
     delay_ns: float = 0.0
+    lead_level: float = None
 
     @property
     def bits(self):
@@ -154,8 +155,9 @@ class Stimulus:
         return self.delay_ns + self.lead_ns
 
     def lines(self):
+        start = PERIOD_MEAN if self.lead_level is None else self.lead_level
         points = pwl_points(self.bits, self.bit_ns, EDGE_NS, self.lead_ns, 1.0, 0.0,
-                            start=PERIOD_MEAN)
+                            start=start)
         lines = pwl_lines("vbits bits 0", points)
         if self.delay_ns:
             lines[-1] += f" td={self.delay_ns:g}n"
@@ -181,6 +183,11 @@ STIMULI = {
     "ramp": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, from 10 us before the end of a 1 ms supply ramp",
         count=1670, delay_ns=989900.0, event_ns=1e6),
+    # a frame as a port receives it: the light at its idle level until the
+    # first bit; 400 bits show a start of up to 5 us and a settled period
+    "frame": Stimulus(
+        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, from the idle level: 200 ns of idle, then 400 bits",
+        count=400, lead_ns=200.0, event_ns=200.0, lead_level=0.0),
     "ambient_step": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges; ambient light from 0 to 100 uA over 1 us from 2.1 us",
         count=1100, event_ns=2100.0,

@@ -112,7 +112,7 @@ xtin s1_n tgn vss sky130_fd_pr__res_high_po w=0.35 l=100
 xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * acquire tail, 12 tenths of the unit, on through acq and faded on tf
 xta1 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
-xta2 ta2 tf ta3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xta2 ta2 tf ta3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xta3 ta3 acq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtas ta1 acq tt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1 td1 tgp tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -137,8 +137,8 @@ xtn2b vc tn1 tm2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * the half swing of a 1 uA frame at s1.
 xsw1t vw1 vbn vx1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsw2t vw2 vbn vx2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsx1 vx1 tf vy1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsx2 vx2 tf vy2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsx1 vx1 tf vy1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsx2 vx2 tf vy2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsy1 vy1 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsy2 vy2 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp1 vd1 tgp vw1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -259,8 +259,11 @@ xwe wy1 wy2 err vdd vss dcloop_nand2
 xtm1 tm pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtm2 tm vbn vss vss dcloop_nlong w=2.4
 xtm3 vss tm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* fade gate: tm less a follower's V_GS, so the fade comes well before done
-xff vdd tm tf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fade gate: tm less an lvt follower's V_GS, into lvt fade devices: the
+* fade runs while tm passes two lvt thresholds, after ~4 us (slow) to ~7 us
+* (tt) of full acquisition and well before done (regular devices faded
+* within 1 us at slow, -40 C)
+xff vdd tm tf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfs tf vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * done once tm is about one threshold above vss, after the fade at every
 * corner: a ratioed inverter, then a Schmitt trigger

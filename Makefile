@@ -6,14 +6,14 @@ BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs over
 CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake
 
 .PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch curves curves-model clean \
-  records records-sensitivity records-ambient records-prbs15 records-receiver
+  records records-sensitivity records-ambient records-prbs15 records-receiver records-la-reset
 
 all: build
 
-STIMULI := data wake ramp ambient_step
+STIMULI := data wake ramp ambient_step frame_end
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) benches/sigdet_ramp.inc build/kit/sc_hd_buf_1.spice layout model
+build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) benches/sigdet_ramp.inc benches/frame_end_noise.inc build/kit/sc_hd_buf_1.spice layout model
 
 # the Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/regainlift.osdi
@@ -47,8 +47,8 @@ benches/overload.inc: meas/prbs.py
 $(STIMULI:%=benches/%.inc): benches/%.inc: meas/prbs.py
 	$(PYTHON) -m meas.prbs --stimulus $* $@
 
-# the signal detector's amplitude ramp and the dark bench's noise
-benches/sigdet_ramp.inc benches/dark_noise.inc &: meas/rxd_stimulus.py meas/prbs.py
+# the signal detector's amplitude ramp, and the noise of the dark and frame_end benches
+benches/sigdet_ramp.inc benches/dark_noise.inc benches/frame_end_noise.inc &: meas/rxd_stimulus.py meas/prbs.py
 	$(PYTHON) -m meas.rxd_stimulus benches
 
 # rxd's load: the kit's buffer, copied out of the kit at build time
@@ -160,6 +160,13 @@ records-receiver: build
 	signoff sim signoff/regainlift.toml ambient_step --corner slow,slow_hot,fast -j 3 \
 	  --out build/records/receiver/ambient_step
 	@cat build/records/receiver/ambient_step/spec/table.md
+
+# the la's end-of-frame reset, la and bias alone: the four corners, and 10
+# mismatch samples at slow and fast (doc/datasheet.md)
+records-la-reset: build
+	@rm -rf build/records/la_reset
+	signoff sim records/regainlift.toml la_reset -j 2 --out build/records/la_reset
+	@cat build/records/la_reset/spec/table.md
 
 # sensitivity against the noise bench's input noise, extracted core
 records-sensitivity: build

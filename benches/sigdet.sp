@@ -24,10 +24,10 @@ bamplitude amplitude 0 v = {ipk} * 1e6 * v(envelope)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save rxd amplitude xdut.xopen.xnodes.xla.det
+save rxd amplitude xdut.xopen.xnodes.det
 tran 0.2n 19.5u 0 1n
 linearize
-let det = v(xdut.xopen.xnodes.xla.det)
+let det = v(xdut.xopen.xnodes.det)
 wrdata sigdet.txt rxd amplitude det
 .endc
 .end

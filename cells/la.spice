@@ -1,6 +1,6 @@
 * la: limiting amplifier, rxd decision and signal detector
 
-.subckt la inp inn s1_p s1_n rxd en vb_pa vbn vdd vss
+.subckt la inp inn s1_p s1_n rxd det en vb_pa vbn vdd vss
 * vb_pa is not used inside; every current here is a copy of the vbn unit
 * (nfet_01v8 8/4 at 10 uA), which the bias bank cuts with en low.
 * Gains and levels below are from the la alone on ideal inputs at its dark
@@ -170,6 +170,8 @@ xdmo di dm2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.5
 xcint di vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * holds di low with en low
 xdoff di enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds di low while the end-of-frame reset (rst, below) is high
+xdrs di rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold reference
 * 10 uA down a string of load units: vref sits 14 units below vdd and vcmd
@@ -211,7 +213,8 @@ xie1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xie2n enx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xie2p enx enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* det from the integrator
+* det from the integrator; det also goes to the loop, which starts an
+* acquisition on it
 * Schmitt trigger, ~0.15 V either side of vdd/2 on di: the switched
 * threshold takes hold only as ap and an follow vcmd (0.5 us), and until
 * then di must integrate back across the window before det can release
@@ -223,6 +226,46 @@ xis2n detb di dy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 xis3n dy detb vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xid2n det detb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xid2p det detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* end-of-frame reset
+* A frame ends with the decision low, and the loop then pulls s1 back to
+* balance over microseconds; the AC-coupled rectifier sees that return, and
+* with the threshold halved while det is high it could hold det until the
+* noise toggles the decision. Once data has stayed low for ~0.4 us (20
+* bits; PRBS and 4PPM runs are at most 9), rst holds di low, and so det,
+* until data rises: the detector must then integrate a real signal up to
+* its assert level again. Data low, not data unchanged: at a frame's start
+* after idle its zeros may all read as ones, and det must still rise.
+* zt is held at vdd while data is high and falls at I/C while it is low;
+* rst = (zt below the trip inverter's ~vdd/2) and not data.
+* data's only load here: one minimum inverter
+xzi1n datab data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzi1p datab data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* takes zt back to vdd from the trip level in ~5 ns, well inside one bit
+xzp zt datab vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four vbn units in series, ~2.2 uA: a quarter unit that copies over the
+* corners as the units do, 128 um^2 for ~1 % matching
+xzs1 zt vbn zs1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzs2 zs1 vbn zs2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzs3 zs2 vbn zs3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzs4 zs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ~0.78 pF for 0.4 us to the trip. The fall to the trip is ~vdd/2, and the
+* MIM is high at slow (1.62 V) and low at fast (1.98 V), so C * vdd / I
+* holds the time to 0.38 (fast) to 0.44 us (slow), 0.37 to 0.46 us over
+* mismatch (la_reset record)
+xzc zt vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+* zt at vss with en low, when vbn does not define it: reset from the start
+xzoff zt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trip inverter, ~vdd/2: L = 0.5 for less crossbar current on the slow ramp
+xzt1n zx zt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzt1p zx zt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rst = zx and datab: data rising releases it at once
+xzn1n rm zx rn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzn2n rn datab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzn1p rm zx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzn2p rm datab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzo1n rst rm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzo1p rst rm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * data from the decision
 xic1n decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

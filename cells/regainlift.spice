@@ -10,7 +10,7 @@ xtia in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd_tia vss tia_pair
 xpa out_m out_d pa_p pa_n vb_pa vdd vss postamp
 xbufp pa_p outp vb_pa vdd vss buffer
 xbufn pa_n outn vb_pa vdd vss buffer
-xla outp outn s1_p s1_n rxd en vb_pa vbn vdd vss la
+xla outp outn s1_p s1_n rxd det en vb_pa vbn vdd vss la
 xloop s1_p s1_n in_m in_d vc vg en vb_ib vb_pa vbn vdd vss dcloop
 
 * wire loads (estimate)
@@ -30,6 +30,7 @@ cw_s1_n s1_n vss 10f
 cw_inj in_m vss 10f
 cw_ped in_d vss 10f
 cw_en en vss 10f
+cw_det det vss 10f
 .ends regainlift_nodes
 
 * Both TIA loops open at the R_F input ends. A bench closes them for DC.

@@ -133,7 +133,9 @@ class Stimulus:
     recovery is measured, settled_bits how many last bits show that it is
     over, and extra holds more bench sources tied to the same time line. A
     delay holds the source at its lead level (PWL td), which keeps the corner
-    times short where the data starts late.
+    times short where the data starts late. The lead holds lead_level, the
+    mean of one period where it is None; tail_ns > 0 ends the data into the
+    dark (0 V), held for tail_ns after the last bit.
     """
     title: str
     count: int
@@ -144,6 +146,8 @@ class Stimulus:
     extra: tuple = ()
     bit_ns: float = BIT_NS
     delay_ns: float = 0.0
+    lead_level: float = None
+    tail_ns: float = 0.0
 
     @property
     def bits(self):
@@ -153,9 +157,19 @@ class Stimulus:
     def t0_ns(self):
         return self.delay_ns + self.lead_ns
 
+    @property
+    def end_ns(self):
+        """End of the last bit."""
+        return self.t0_ns + self.count * self.bit_ns
+
     def lines(self):
-        points = pwl_points(self.bits, self.bit_ns, EDGE_NS, self.lead_ns, 1.0, 0.0,
-                            start=PERIOD_MEAN)
+        start = PERIOD_MEAN if self.lead_level is None else self.lead_level
+        levels = [1.0 if bit else 0.0 for bit in self.bits]
+        if self.tail_ns > 0:
+            levels.append(0.0)
+        points = level_points(levels, self.bit_ns, EDGE_NS, self.lead_ns, start)
+        if self.tail_ns > 0:
+            points[-1] = ((self.lead_ns + self.count * self.bit_ns + self.tail_ns) * 1e-9, 0.0)
         lines = pwl_lines("vbits bits 0", points)
         if self.delay_ns:
             lines[-1] += f" td={self.delay_ns:g}n"
@@ -186,6 +200,12 @@ STIMULI = {
         count=1100, event_ns=2100.0,
         extra=("* ambient light, drawn out of the photodiode's junction",
                "iamb j 0 pwl(0 0 2.1u 0 3.1u 100u)")),
+    # a frame as a port receives it: the dark until the first bit, 300 bits,
+    # then 5.1 us of the dark. With the dark as the lead, the operating point
+    # leaves the loop where the idle does.
+    "frame_end": Stimulus(
+        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges: the dark, a 300-bit frame, then 5.1 us of the dark",
+        count=300, lead_level=0.0, tail_ns=5100.0),
 }
 
 

@@ -10,6 +10,11 @@ $SIGNOFF_VDD, and the sent bits of STIMULUS from meas/prbs.py. Modes:
   edges             rxd_edges, the number of threshold crossings in the record
   recover STIMULUS  rxd_recover_us, the time from the stimulus's event until
                     rxd is right on every bit to the end of the record
+  late STIMULUS     rxd_late_edges, the number of threshold crossings later
+                    than one bit after the end of the stimulus's last bit,
+                    and rxd_last_edge_ns, the time of the last crossing after
+                    the end of the last bit, from that end (0 where there is
+                    none); the record must hold the stimulus's tail
 """
 
 import os
@@ -142,6 +147,25 @@ def recovery(time, volts, bits, t0, ui, threshold, event, settled_bits):
     return max(0.0, start - event)
 
 
+def late_edges(time, volts, threshold, end, ui, until=None):
+    """(count, last): crossings later than end + ui, and the time from end of
+    the last crossing after end, None where there is none.
+
+    end is the end of the last bit. A record that stops before until
+    (end + ui where None) is an error, since it cannot show what came later.
+    """
+    time, volts = _record(time, volts)
+    if until is None:
+        until = end + ui
+    # 1 ps for the rounding of the printed record
+    if time[-1] < max(until, end + ui) - 1e-12:
+        raise ValueError("the record ends before the time after the last bit that it must hold")
+    crossing, _ = edge_times(time, volts, threshold)
+    after = crossing[crossing > end]
+    count = int(np.count_nonzero(after > end + ui))
+    return count, (float(after[-1] - end) if after.size else None)
+
+
 def _threshold():
     text = os.environ.get("SIGNOFF_VDD")
     if text is None:
@@ -150,8 +174,8 @@ def _threshold():
 
 
 def main(argv):
-    usage = "usage: python3 -m meas.rxd errors STIMULUS | edges | recover STIMULUS"
-    if not argv or argv[0] not in ("errors", "edges", "recover") \
+    usage = "usage: python3 -m meas.rxd errors STIMULUS | edges | recover STIMULUS | late STIMULUS"
+    if not argv or argv[0] not in ("errors", "edges", "recover", "late") \
             or len(argv) != (1 if argv[0] == "edges" else 2):
         print(usage, file=sys.stderr)
         return 2
@@ -174,6 +198,11 @@ def main(argv):
             print(f"rxd_errors = {errors}")
             print(f"rxd_delay_ns = {delay * 1e9:.4g}")
             print(f"rxd_edge_ui = {spread / ui:.4g}")
+        elif mode == "late":
+            count, last = late_edges(time, volts, threshold, stimulus.end_ns * 1e-9, ui,
+                                     (stimulus.end_ns + stimulus.tail_ns) * 1e-9)
+            print(f"rxd_late_edges = {count}")
+            print(f"rxd_last_edge_ns = {0.0 if last is None else last * 1e9:.4g}")
         elif mode == "edges":
             crossing, _ = edge_times(time, volts, threshold)
             print(f"rxd_edges = {crossing.size}")

@@ -75,6 +75,12 @@ def sigdet_bits():
     return prbs.prbs7(int(np.ceil((end_ns - T0_NS) / BIT_NS)) + 1)
 
 
+def frame_end_ns():
+    """Length of the frame_end record: its bits and its tail of the dark."""
+    stimulus = prbs.stimulus("frame_end")
+    return stimulus.end_ns + stimulus.tail_ns
+
+
 def noise_points(seed=NOISE_SEED, step_ns=NOISE_STEP_NS, length_ns=NOISE_NS):
     """(time s, volts) of white Gaussian noise whose one-sided density is
     1 V/sqrt(Hz) below 1/(2 step).
@@ -120,6 +126,10 @@ def write_includes(folder):
     (folder / "dark_noise.inc").write_text(include_text(
         f"* white noise on noise, 1 V/sqrt(Hz) one-sided, seed {NOISE_SEED}",
         ("vnoise", "noise", noise_points())))
+    (folder / "frame_end_noise.inc").write_text(include_text(
+        f"* white noise on noise, 1 V/sqrt(Hz) one-sided, seed {NOISE_SEED}, for the"
+        " whole frame_end record",
+        ("vnoise", "noise", noise_points(length_ns=frame_end_ns()))))
 
 
 def main(argv):

@@ -105,3 +105,20 @@ def test_delay_moves_the_bit_grid():
     assert stimulus.t0_ns == pytest.approx(1000.0 + prbs.LEAD_NS)
     assert stimulus.lines()[-1].endswith(" td=1000n")
     assert prbs.Stimulus("plain", count=10).lines()[-1] == "+ )"
+
+
+def test_frame_end_starts_and_ends_in_the_dark():
+    stimulus = prbs.stimulus("frame_end")
+    lines = stimulus.lines()
+    points = [tuple(float(field) for field in line[1:].split())
+              for line in lines if line.startswith("+ ") and line != "+ )"]
+    # the dark until the first bit's edge, which straddles t0
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == pytest.approx(((stimulus.t0_ns - 1) * 1e-9, 0.0))
+    # the last bit is a one; the dark from one edge after its end
+    assert stimulus.bits[-1] == 1
+    end = stimulus.end_ns * 1e-9
+    assert points[-3] == pytest.approx((end - 1e-9, 1.0))
+    assert points[-2] == pytest.approx((end + 1e-9, 0.0))
+    assert points[-1] == pytest.approx((end + stimulus.tail_ns * 1e-9, 0.0))
+    assert stimulus.tail_ns >= 5000

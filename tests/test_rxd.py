@@ -171,3 +171,87 @@ def test_post_script_needs_the_supply(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert rxd.main(["edges"]) == 1
+
+
+
+def frame_end_record(chatter=(), step=0.05e-9):
+    """rxd of the frame_end stimulus received as sent (edges 8 ns late), low
+    through its tail, with a 1 ns high pulse from each time in chatter, and
+    the end of the last bit."""
+    stimulus = prbs.stimulus("frame_end")
+    t0 = stimulus.t0_ns * 1e-9
+    end = stimulus.end_ns * 1e-9
+    time = np.arange(0, end + stimulus.tail_ns * 1e-9 + step, step)
+    volts = np.zeros_like(time)
+    level = 0
+    for k, bit in enumerate(list(stimulus.bits) + [0]):
+        if bit != level:
+            edge = t0 + k * UI + 8e-9
+            volts = volts + (1 if bit else -1) * VDD * np.clip((time - edge) / 0.2e-9 + 0.5, 0, 1)
+            level = bit
+    for start in chatter:
+        volts[(time >= start) & (time < start + 1e-9)] = VDD
+    return time, volts, end
+
+
+END = prbs.stimulus("frame_end").end_ns * 1e-9
+
+
+def test_late_edges_known_answer():
+    time, volts, end = frame_end_record(chatter=(END + 300e-9, END + 2.5e-6))
+    count, last = rxd.late_edges(time, volts, THRESHOLD, end, UI)
+    assert count == 4
+    assert last == pytest.approx(2.5e-6 + 1e-9, abs=0.1e-9)
+
+
+def test_a_clean_frame_end_has_no_late_edge():
+    # the last bit is a one: rxd falls 8 ns after its end, inside the next bit
+    time, volts, end = frame_end_record()
+    count, last = rxd.late_edges(time, volts, THRESHOLD, end, UI)
+    assert count == 0
+    assert last == pytest.approx(8e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("offset, late", [(-0.2e-9, 0), (0.2e-9, 1)])
+def test_an_edge_just_inside_and_just_outside_the_bit(offset, late):
+    # a pulse that ends offset from one bit after the end of the last bit;
+    # its rising edge, 1 ns earlier, lies inside
+    time, volts, end = frame_end_record(chatter=(END + UI - 1e-9 + offset,))
+    count, _ = rxd.late_edges(time, volts, THRESHOLD, end, UI)
+    assert count == late
+
+
+def test_late_edges_need_the_tail():
+    time, volts, end = frame_end_record()
+    cut = time < end + 0.5 * UI
+    with pytest.raises(ValueError):
+        rxd.late_edges(time[cut], volts[cut], THRESHOLD, end, UI)
+    with pytest.raises(ValueError):
+        rxd.late_edges(time, volts, THRESHOLD, end, UI, until=time[-1] + 1e-9)
+
+
+def test_post_script_late_mode(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, volts, end = frame_end_record(chatter=(END + 1e-6,))
+    write(tmp_path, time, volts)
+    assert rxd.main(["late", "frame_end"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["rxd_late_edges"] == "2"
+    assert float(values["rxd_last_edge_ns"]) == pytest.approx(1001, abs=0.1)
+    # the same record cut before the end of the stimulus's tail
+    kept = time < end + 2e-6
+    write(tmp_path, time[kept], volts[kept])
+    assert rxd.main(["late", "frame_end"]) == 1
+
+
+def test_post_script_late_mode_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert rxd.main(["late", "frame_end"]) == 1
+    (tmp_path / "rxd.txt").write_text(" time rxd\n0 0\n1e-9 x\n")
+    assert rxd.main(["late", "frame_end"]) == 1
+    (tmp_path / "rxd.txt").write_text(" time volts\n0 0\n1e-9 0\n2e-9 0\n")
+    assert rxd.main(["late", "frame_end"]) == 1
+    assert rxd.main(["late"]) == 2
+    assert rxd.main(["late", "nostimulus"]) == 1

@@ -70,8 +70,14 @@ def test_noise_refuses_a_record_without_steps():
         rxd_stimulus.noise_points(step_ns=1.0, length_ns=0.5)
 
 
-@pytest.mark.parametrize("name", ["sigdet_ramp.inc", "dark_noise.inc"])
+@pytest.mark.parametrize("name", ["sigdet_ramp.inc", "dark_noise.inc", "frame_end_noise.inc"])
 def test_includes_match_generator(tmp_path, name):
     rxd_stimulus.write_includes(tmp_path)
     committed = (prbs.Path(__file__).resolve().parent.parent / "benches" / name).read_text()
     assert (tmp_path / name).read_text() == committed
+
+
+def test_frame_end_noise_covers_the_record():
+    points = rxd_stimulus.noise_points(length_ns=rxd_stimulus.frame_end_ns())
+    stimulus = prbs.stimulus("frame_end")
+    assert points[-1][0] == pytest.approx((stimulus.end_ns + stimulus.tail_ns) * 1e-9)

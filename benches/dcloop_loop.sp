@@ -1,4 +1,4 @@
-* dcloop_loop: loop gain of the offset-cancellation loop, track and acquire, dark and at 100 uA
+* dcloop_loop: loop gain of the offset loop, track and acquire, at 0, 5, 30 and 100 uA of DC
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
 .include $ROOT/benches/loads.inc
@@ -8,9 +8,9 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* The loop is split between the integrator (vc) and the injectors' gates
-* (vg), which draw no current, so the voltage ratio across the series
-* source is the whole loop gain.
+* The loop is split between the integrator (vc) and the injector's control
+* input (vg), a gate; the injector reads vg against vb_ib, on which C_int
+* hangs, so both sides of the break are read against vb_ib.
 * track: as the timer leaves it once settled
 isett 0 nreft dc 20u
 xreft nreft ireft 0 bench_mirror
@@ -20,7 +20,7 @@ vtt vgt vct dc 0 ac 1
 xdutt pdt vct vgt outpt outnt rxdt en ireft vdd 0 regainlift_dcopen
 xloadst outpt outnt rxdt vdd 0 pin_loads
 
-* acquire: the timer node and the mode node forced high, as early in a run
+* acquire: the timer node and the mode net forced high, as early in a run
 iseta 0 nrefa dc 20u
 xrefa nrefa irefa 0 bench_mirror
 xpda pda ja 0 photodiode cd={cd}
@@ -28,31 +28,31 @@ ipda ja 0 dc 0
 vta vga vca dc 0 ac 1
 xduta pda vca vga outpa outna rxda en irefa vdd 0 regainlift_dcopen
 vforce xduta.xnodes.xloop.tm 0 {vdd}
-vmode xduta.xnodes.xloop.acq 0 {vdd}
+vmode xduta.xnodes.acq 0 {vdd}
 xloadsa outpa outna rxda vdd 0 pin_loads
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vct vgt vca vga
-
-ac dec 20 1 1g
-let tt_re = real(-v(vct) / v(vgt))
-let tt_im = imag(-v(vct) / v(vgt))
-let ta_re = real(-v(vca) / v(vga))
-let ta_im = imag(-v(vca) / v(vga))
-wrdata loop_track_dark.txt tt_re tt_im
-wrdata loop_acquire_dark.txt ta_re ta_im
-
-alter ipdt dc = 100u
-alter ipda dc = 100u
-ac dec 20 1 1g
-let tt_re = real(-v(vct) / v(vgt))
-let tt_im = imag(-v(vct) / v(vgt))
-let ta_re = real(-v(vca) / v(vga))
-let ta_im = imag(-v(vca) / v(vga))
-wrdata loop_track_100u.txt tt_re tt_im
-wrdata loop_acquire_100u.txt ta_re ta_im
+save vct vgt vca vga xdutt.xnodes.vb_ib xduta.xnodes.vb_ib
+foreach level dark 5u 30u 100u
+  if $level eq dark
+    alter ipdt dc = 0
+    alter ipda dc = 0
+  else
+    alter ipdt dc = $level
+    alter ipda dc = $level
+  end
+  ac dec 10 1 100meg
+  let rt = v(xdutt.xnodes.vb_ib)
+  let ra = v(xduta.xnodes.vb_ib)
+  let tt_re = real(-(v(vct) - rt) / (v(vgt) - rt))
+  let tt_im = imag(-(v(vct) - rt) / (v(vgt) - rt))
+  let ta_re = real(-(v(vca) - ra) / (v(vga) - ra))
+  let ta_im = imag(-(v(vca) - ra) / (v(vga) - ra))
+  wrdata loop_track_{$level}.txt tt_re tt_im
+  wrdata loop_acquire_{$level}.txt ta_re ta_im
+end
 .endc
 .end

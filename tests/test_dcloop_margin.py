@@ -31,16 +31,16 @@ def write_all(folder, poles):
 
 
 def test_known_margins(tmp_path):
-    poles = [1e9, 10e3, 1e6, 1e5]
+    poles = [1e9, 10e3, 1e6, 1e5, 3e4, 1e9, 1e9, 1e9]
     write_all(tmp_path, poles)
     result = dcloop_margin.margins(tmp_path)
     for case, pole in zip(dcloop_margin.CASES, poles):
         margin, _ = result[case]
         assert margin == pytest.approx(expected(10e3, pole), abs=1.5)
-    assert result[("track", "100u")][0] == pytest.approx(51.8, abs=1.0)
+    assert result[("track", "5u")][0] == pytest.approx(51.8, abs=1.0)
 
 
-@pytest.mark.parametrize("poles", [[1e9, 1e9, 1e9, 10e3], [10e3, 1e9, 1e9, 1e9]])
+@pytest.mark.parametrize("poles", [[1e9] * 7 + [10e3], [10e3] + [1e9] * 7, [1e9] * 3 + [10e3] + [1e9] * 4])
 def test_least_margin_is_printed_whichever_case_holds_it(tmp_path, monkeypatch, capsys, poles):
     write_all(tmp_path, poles)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -51,21 +51,21 @@ def test_least_margin_is_printed_whichever_case_holds_it(tmp_path, monkeypatch, 
 
 
 def test_positive_feedback_fails(tmp_path, monkeypatch):
-    write_all(tmp_path, [1e9] * 4)
+    write_all(tmp_path, [1e9] * 8)
     write(tmp_path, "track", "dark", -gain(10e3, 1e9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dcloop_margin.main() == 1
 
 
 def test_missing_case_fails(tmp_path, monkeypatch):
-    write_all(tmp_path, [1e9] * 4)
+    write_all(tmp_path, [1e9] * 8)
     (tmp_path / "loop_acquire_100u.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dcloop_margin.main() == 1
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch):
-    write_all(tmp_path, [1e9] * 4)
+    write_all(tmp_path, [1e9] * 8)
     (tmp_path / "loop_track_dark.txt").write_text("frequency tt_re tt_im\n1 2 x\n3 4 5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dcloop_margin.main() == 1
@@ -77,3 +77,13 @@ def test_margin_read_modulo_360():
     assert abs(wrap_margin(388.0) - 28.0) < 1e-9
     assert abs(wrap_margin(61.4) - 61.4) < 1e-9
     assert abs(wrap_margin(-10.0) + 10.0) < 1e-9
+
+
+def test_acquire_ratio_is_the_crossing_at_100u_over_the_dark(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path, [1e9] * 8)
+    write(tmp_path, "acquire", "dark", gain(10e3, 1e9))
+    write(tmp_path, "acquire", "100u", gain(30e3, 1e9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dcloop_margin.main() == 0
+    out = capsys.readouterr().out
+    assert float(out.split("acquire_ratio = ")[1].split()[0]) == pytest.approx(3.0, rel=0.02)

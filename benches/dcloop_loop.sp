@@ -36,13 +36,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vct vgt vca vga xdutt.xnodes.vb_ib xduta.xnodes.vb_ib
-foreach level dark 5u 30u 100u
-  if $level eq dark
-    alter ipdt dc = 0
-    alter ipda dc = 0
-  else
-    alter ipdt dc = $level
-    alter ipda dc = $level
+* files by ambient level: dark, amb5, amb30, amb100 (uA)
+foreach level 0 5 30 100
+  alter ipdt dc = $level * 1e-6
+  alter ipda dc = $level * 1e-6
+  set name = amb{$level}
+  if $level eq 0
+    set name = dark
   end
   ac dec 10 1 100meg
   let rt = v(xdutt.xnodes.vb_ib)
@@ -51,8 +51,8 @@ foreach level dark 5u 30u 100u
   let tt_im = imag(-(v(vct) - rt) / (v(vgt) - rt))
   let ta_re = real(-(v(vca) - ra) / (v(vga) - ra))
   let ta_im = imag(-(v(vca) - ra) / (v(vga) - ra))
-  wrdata loop_track_{$level}.txt tt_re tt_im
-  wrdata loop_acquire_{$level}.txt ta_re ta_im
+  wrdata loop_track_{$name}.txt tt_re tt_im
+  wrdata loop_acquire_{$name}.txt ta_re ta_im
 end
 .endc
 .end

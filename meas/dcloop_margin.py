@@ -1,6 +1,6 @@
 """Phase margins of the offset-cancellation loop from the dcloop_loop bench.
 
-Post script: reads loop_{track,acquire}_{dark,5u,30u,100u}.txt in
+Post script: reads loop_{track,acquire}_{dark,amb5,amb30,amb100}.txt in
 $SIGNOFF_DIR, each the loop gain T at one level of DC photocurrent as real
 and imaginary parts, and prints each case's margin and unity-gain
 frequency, pm_deg, the least margin, and acquire_ratio, the acquire
@@ -15,7 +15,7 @@ import numpy as np
 from meas.loopgain import phase_margin
 from meas.waveform import WaveformError, read_table
 
-LEVELS = ["dark", "5u", "30u", "100u"]
+LEVELS = ["dark", "amb5", "amb30", "amb100"]
 CASES = [(mode, light) for mode in ("track", "acquire") for light in LEVELS]
 
 
@@ -57,7 +57,7 @@ def main():
         print(f"pm_{mode}_{light}_deg = {margin:.4g}")
         print(f"ugf_{mode}_{light}_khz = {unity / 1e3:.4g}")
     print(f"pm_deg = {min(margin for margin, _ in result.values()):.4g}")
-    ratio = result[("acquire", "100u")][1] / result[("acquire", "dark")][1]
+    ratio = result[("acquire", "amb100")][1] / result[("acquire", "dark")][1]
     print(f"acquire_ratio = {ratio:.4g}")
     return 0
 

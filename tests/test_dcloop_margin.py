@@ -37,7 +37,7 @@ def test_known_margins(tmp_path):
     for case, pole in zip(dcloop_margin.CASES, poles):
         margin, _ = result[case]
         assert margin == pytest.approx(expected(10e3, pole), abs=1.5)
-    assert result[("track", "5u")][0] == pytest.approx(51.8, abs=1.0)
+    assert result[("track", "amb5")][0] == pytest.approx(51.8, abs=1.0)
 
 
 @pytest.mark.parametrize("poles", [[1e9] * 7 + [10e3], [10e3] + [1e9] * 7, [1e9] * 3 + [10e3] + [1e9] * 4])
@@ -59,7 +59,7 @@ def test_positive_feedback_fails(tmp_path, monkeypatch):
 
 def test_missing_case_fails(tmp_path, monkeypatch):
     write_all(tmp_path, [1e9] * 8)
-    (tmp_path / "loop_acquire_100u.txt").unlink()
+    (tmp_path / "loop_acquire_amb100.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dcloop_margin.main() == 1
 
@@ -82,7 +82,7 @@ def test_margin_read_modulo_360():
 def test_acquire_ratio_is_the_crossing_at_100u_over_the_dark(tmp_path, monkeypatch, capsys):
     write_all(tmp_path, [1e9] * 8)
     write(tmp_path, "acquire", "dark", gain(10e3, 1e9))
-    write(tmp_path, "acquire", "100u", gain(30e3, 1e9))
+    write(tmp_path, "acquire", "amb100", gain(30e3, 1e9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dcloop_margin.main() == 0
     out = capsys.readouterr().out

@@ -74,37 +74,41 @@ x5 n4 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0
 
 
 
-.subckt dcloop s1_p s1_n det vc acq en vb_ib vbn vdd vss
+.subckt dcloop s1_p s1_n det vc vr acq en vb_ib vbn vdd vss
 
 * en buffer
 xen1 en enb vdd vss dcloop_inv
 xen2 enb en_i vdd vss dcloop_inv
 
-* integrator: ~20 pF MIM from vc to vb_ib
-* C_int hangs from vb_ib, so vc follows the bias as vdd and the reference
-* ramp, and the injector, which reads vc against vb_ib, keeps its dark
-* current with no work for the loop.
-xci1 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci2 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci3 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xci4 vc vb_ib sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* integrator: ~20 pF MIM floating between vc and vr, which the injector
+* reads; ~5 pF of gate from each plate to vss holds their common mode
+* Each side of the transconductor sources into one plate, and matched sinks
+* that carry only the common mode pull both down alike, so the signal path
+* has no turn-round: a 1:1 nfet turn-round at the nA output put a doublet
+* at 11 kHz in track and 110 kHz in acquire, and acquisition overshot the
+* frame's mean and rang after its end.
+xci1 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci2 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci3 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xci4 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcm1 vss vc vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcm2 vss vr vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* preset: C_int shorted until en is high and the bias is up, so the
-* injector starts at its dark balance, whatever vb_ib is doing
-xpsn vc pre vb_ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* preset: C_int shorted and both plates on vb_ib until en is high and the
+* bias is up, so the injector starts at its dark balance
+xpsn vc pre vr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsp vc preb vr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xprn vr pre vb_ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprp vr preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* transconductor, track ~75 nS, acquire ~0.9 uS
+* transconductor, track ~150 nS, acquire ~1.5 uS into the floating C_int
 * One pair and one set of mirrors for both modes, so that both null s1 at
 * the same point: acquisition raises the pair's tail from 1 to ~13 uA. The
 * pair stays near weak inversion, where its offset and the mirrors' ratio
-* errors do not hang on the current. The loads mirror ~1:170 into nA
-* outputs, each a self-cascode whose lower device sits at ~80 mV, so its
-* current does not hang on vc. Both sides are alike up to the outputs, so
-* their systematic errors cancel; side 2 turns round in a 1:1 nfet
-* self-cascode, so vc rises with s1_p - s1_n, as with light. The turn-round
-* at the nA output is the loop's slowest inner node (~15 kHz in track, ~0.2
-* MHz in acquire): two 20 um pieces, not three, keep it above the crossings.
+* errors do not hang on the current. The loads mirror ~1:83 into nA
+* outputs, each a self-cascode whose lower device sits at ~0.1 V, so its
+* current does not hang on the plate's voltage. vc rises against vr with
+* s1_p - s1_n, as with light.
 * s1 sees the pairs only through 100 kohm
 xtip s1_p tgp vss sky130_fd_pr__res_high_po w=0.35 l=100
 xtin s1_n tgn vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -119,14 +123,34 @@ xt1 td1 tgp tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=
 xt2 td2 tgn tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtl2 td2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xto1a to1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xto1a to1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xto1b vc td1 to1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xto2a to2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xto2b tn1 td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn1a tm1 tn1 vss vss dcloop_nlong2 w=1.2
-xtn1b tn1 tn1 tm1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn2a tm2 tn1 vss vss dcloop_nlong2 w=1.2
-xtn2b vc tn1 tm2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xto2a to2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xto2b vr td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* common-mode sinks and their servo
+* A pfet pair on a copy of the transconductor's tail, so that its reach
+* follows the mode and the fade, compares the plates' mean with vb_ib; the
+* vb_ib half feeds the sinks' nfet diode, which at balance carries half the
+* tail, a side's current, and the sinks copy it 1:83 as the outputs do.
+* Plates high turn more into the diode and pull both down alike.
+xct1 cr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xca1 ca1 vbn ca2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
+xca2 ca2 tf ca3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xca3 ca3 acq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcas ca1 acq cr1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcrd cr1 cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcrs cts cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcq1 vss vc cts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcq2 vss vr cts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcq3 cn vb_ib cts vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the sinks' diode matches the pfet loads' 40/4 at the same current, the
+* sinks the outputs' 2.4/20 and 4/2
+xcn cn cn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcs1a cs1 cn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcs1b vc cn cs1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs2a cs2 cn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcs2b vr cn cs2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slew path, acquisition only: up to a few hundred nA either way once s1
 * is beyond ~+-0.3 V, for the ambient step, the wake and large frames
@@ -155,21 +179,29 @@ xsbp1 vfb vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80
 xsbp2 vfb vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsf1 vd1 vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsf2 vd2 vfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* excess diodes and their copies: side 1 up into vc, side 2 down
+* excess diodes and their copies: side 1 into vc and out of vr, side 2
+* into vr and out of vc, so that the slew moves the plates apart and not
+* their common mode
 * lvt diodes keep the pair's drains ~0.15 V above its sources, which sit
 * only ~1 V below vdd; at W/L 1/4 they conduct a few nA at most inside the
-* band at fast, 85 C (2/1 leaked 11 to 16 nA there). The copies into vc
-* are over acq switches of regular Vt: in track their gates sit at the
-* rails, and the stacked off devices leak far less than the track outputs
-* carry (an lvt copy alone leaked enough to move the null by 8 mV).
+* band at fast, 85 C (2/1 leaked 11 to 16 nA there). The copies onto the
+* plates are over acq switches of regular Vt: in track their gates sit at
+* the rails, and the stacked off devices leak far less than the track
+* outputs carry (an lvt copy alone leaked enough to move the null by 8 mV).
 xse1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xso1 vc vd1 vo1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsv1 vo1 acqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsm1 vn1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn1 vn1 vn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsk1 vr vn1 vq1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu1 vq1 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse2 vd2 vd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xso2 vn vd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsno vc vn vo2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsv2 vo2 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso2 vr vd2 vo2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsv2 vo2 acqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsm2 vn2 vd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn2 vn2 vn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsk2 vc vn2 vq2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu2 vq2 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start on a frame: det held high for ~1.2 us starts an acquisition, as the
 * end of a reset does. A 1 mA burst of 1 us does not last long enough.

@@ -9,8 +9,8 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 * The loop is split between the integrator (vc) and the injector's control
-* input (vg), a gate; the injector reads vg against vb_ib, on which C_int
-* hangs, so both sides of the break are read against vb_ib.
+* input (vg), a gate; the injector reads vg against vr, C_int's other
+* plate, so both sides of the break are read against vr.
 * track: as the timer leaves it once settled
 isett 0 nreft dc 20u
 xreft nreft ireft 0 bench_mirror
@@ -35,7 +35,7 @@ xloadsa outpa outna rxda vdd 0 pin_loads
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vct vgt vca vga xdutt.xnodes.vb_ib xduta.xnodes.vb_ib
+save vct vgt vca vga xdutt.xnodes.vr xduta.xnodes.vr
 * files by ambient level: dark, amb5, amb30, amb100 (uA)
 foreach level 0 5 30 100
   alter ipdt dc = $level * 1e-6
@@ -45,8 +45,8 @@ foreach level 0 5 30 100
     set name = dark
   end
   ac dec 10 1 100meg
-  let rt = v(xdutt.xnodes.vb_ib)
-  let ra = v(xduta.xnodes.vb_ib)
+  let rt = v(xdutt.xnodes.vr)
+  let ra = v(xduta.xnodes.vr)
   let tt_re = real(-(v(vct) - rt) / (v(vgt) - rt))
   let tt_im = imag(-(v(vct) - rt) / (v(vgt) - rt))
   let ta_re = real(-(v(vca) - ra) / (v(vga) - ra))

@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rxd
-tran 1n 22.2u 0 1n
+tran 1n 28.2u 0 1n
 wrdata rxd.txt rxd
 .endc
 .end

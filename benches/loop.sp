@@ -11,6 +11,9 @@ iset 0 nref dc 20u
 xref nref iref 0 bench_mirror
 
 * each probe: series source from the R_F end (fb) to the gate (in), current into fb
+* The sweeps start at 1 MHz: below it the offset loop, which crosses at
+* 10 to 15 kHz in track with its injector's low-pass near 150 kHz, adds its
+* own turn to what the probe reads, far below the TIA's crossing.
 xpd in_m j 0 photodiode cd={cd}
 ipd j 0 dc 0
 vtm in_m fb_m dc 0 ac 0
@@ -27,7 +30,7 @@ set wr_vecnames
 save in_m fb_m in_d fb_d vtm#branch vtd#branch
 
 alter @vtm[acmag] = 1
-ac dec 40 100k 5g
+ac dec 40 1meg 5g
 let tv = -v(fb_m) / v(in_m)
 let tv_re = real(tv)
 let tv_im = imag(tv)
@@ -35,7 +38,7 @@ wrdata loop_main_v.txt tv_re tv_im
 
 alter @vtm[acmag] = 0
 alter @itm[acmag] = 1
-ac dec 40 100k 5g
+ac dec 40 1meg 5g
 let iright = -i(vtm)
 let ti = (1 - iright) / iright
 let ti_re = real(ti)
@@ -44,7 +47,7 @@ wrdata loop_main_i.txt ti_re ti_im
 
 alter @itm[acmag] = 0
 alter @vtd[acmag] = 1
-ac dec 40 100k 5g
+ac dec 40 1meg 5g
 let tv = -v(fb_d) / v(in_d)
 let tv_re = real(tv)
 let tv_im = imag(tv)
@@ -52,7 +55,7 @@ wrdata loop_dummy_v.txt tv_re tv_im
 
 alter @vtd[acmag] = 0
 alter @itd[acmag] = 1
-ac dec 40 100k 5g
+ac dec 40 1meg 5g
 let iright = -i(vtd)
 let ti = (1 - iright) / iright
 let ti_re = real(ti)

@@ -200,9 +200,11 @@ STIMULI = {
     "frame": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, from the idle level: 200 ns of idle, then 400 bits",
         count=400, lead_ns=200.0, event_ns=200.0, lead_level=0.0),
+    # the loop slews ~0.4 V across C_int in ~20 us at tt; 1400 bits leave a
+    # settled period after it
     "ambient_step": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges; ambient light from 0 to 100 uA over 1 us from 2.1 us",
-        count=1100, event_ns=2100.0,
+        count=1400, event_ns=2100.0,
         extra=("* ambient light, drawn out of the photodiode's junction",
                "iamb j 0 pwl(0 0 2.1u 0 3.1u 100u)")),
     # a frame as a port receives it: the dark until the first bit, 300 bits,

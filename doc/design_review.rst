@@ -14,7 +14,8 @@ rows that the specification judges after extraction, run S (``-D
 core=schematic``) for offset, A0, supply current and the core headroom, and
 run L (``signoff run signoff/tia_pair.toml``) for the layout itself.
 Findings L1 onward come from drawing the TIA pair, and N1 to N5 from the
-review of the receiver (offset loop, limiting amplifier, power-down).
+review of the receiver (offset loop, limiting amplifier, power-down); P2
+from the review of frames that start after idle and end into it.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +230,27 @@ review of the receiver (offset loop, limiting amplifier, power-down).
      - residual_offset, chain_noise, sensitivity and sensitivity_mismatch
        rows; noise row
      - met: residual offset -1.74 to 1.37 mV (tt, 30 samples), chain noise 28.7 nA, sensitivity 0.412 uA (0.458 uA over 30 samples at fast), run E
+   * - P2
+     - A frame that ends inside its acquisition holds det high while the
+       loop pulls s1 back through balance, so rxd passes noise after the
+       last bit (300-bit frame at 1 uA into the dark; det releases near
+       s1 ~2 mV, where stage 1's noise and stage 2's offset toggle the
+       decision)
+     - major
+     - once the decision has stayed low for about 0.4 us, the signal
+       detector's integrator is held low until the decision rises, so rxd
+       is low through det; low, not unchanged, so that a frame whose zeros
+       read as ones at its start after idle still raises det
+     - frame_end bench (late rxd edges, 1 uA frame from the dark into the
+       dark, with input noise); la_reset record (reset time, four corners
+       and 10 samples at slow and fast)
+     - reset 0.377 to 0.436 us over the corners, 0.374 to 0.458 us over
+       mismatch (la and bias alone); frame_end open until the loop
+       acquires on det: with today's loop a frame from the dark is never
+       acquired, and rxd passes noise for 1.35 us after it (tt). The reset
+       holds det low through the loop's return only if the return ends
+       within about 2 mV at the la input (8 mV at s1) of the decision
+       threshold at slow, 4 mV at tt and 6 mV at fast (tau 1 us, la and bias
+       alone, la_return dev bench);
+       past that, the swing of s3 that the coupling stores while the reset
+       holds raises det again once the decision rises (doc/failures.md)

@@ -134,6 +134,7 @@ the spec/values.csv that each run leaves:
 |---|---|---|
 | E | `signoff run signoff/regainlift.toml` | the TIA pair extracted from its layout (capacitance only), every other block on its schematic |
 | S | `signoff run signoff/regainlift.toml -D core=schematic` | every block on its schematic |
+| la | `make records-la-reset`, outside CI | the la and the bias bank alone on their schematics, ideal inputs; the end-of-frame reset rows only |
 
 Each run prints the rows it holds; where the specification sets a row at
 one corner only, the other corners are blank. Mismatch rows give the mean
@@ -166,6 +167,8 @@ less and plus three sigma of 30 samples.
 | rxd edge error, peak to peak, 10 uA | <= 0.2 | 0.013 | 0.026 | 0.015 | 0.014 | UI | E |
 | rxd edges in 5 us of the dark (and 30 samples at fast) | 0 | 0 | 0 | 0 | 0 (0) | edges | S |
 | signal detector assert level | 0.1 to 0.4 | 0.199 | 0.134 | 0.203 | 0.325 | uA peak | E |
+| end-of-frame reset: decision low to detector reset (least to greatest of 10 samples at slow and fast; record) | 0.3 to 0.5 | 0.397 | 0.436 (0.433 to 0.458) | 0.408 | 0.377 (0.374 to 0.395) | us | la |
+| shortest run of zeros that resets the detector (10 samples at slow and fast; record) | | 20 | 22 (22 to 23) | 21 | 19 (19 to 20) | bits | la |
 | input noise over the chain's band | <= 30 | 24.9 | 21.0 | 23.4 | 28.7 | nA rms | E |
 | sensitivity, BER 1e-12 (over 30 samples at fast) | <= 0.5 | 0.353 | 0.295 | 0.330 | 0.412 (0.458) | uA | E |
 | supply current with en low, dark and at 100 uA | <= 1 at tt, <= 10 at fast | 0.022, 0.022 | | | 5.19, 5.22 | uA | E |
@@ -279,6 +282,18 @@ peak at pd, and it releases at about half that level. Between bursts, in
 the dark, rxd stays low: no edge in 5 us of the dark with input noise, at
 every corner and over 30 mismatch samples at fast. The first bits of a
 burst, before the detector asserts (about 90 ns at 0.5 uA), are lost.
+
+A frame ends with the decision low. Once it has stayed low for 0.38 us
+(fast) to 0.44 us (slow), 0.37 to 0.46 us over mismatch, the signal
+detector is reset and held so until the decision rises, which releases it
+at once; rxd is then low while the offset loop returns to the idle, and the
+detector must see a signal at its assert level again before rxd follows
+the light. rxd therefore passes runs of up to 18 zeros at every corner
+(PRBS runs are at most 9 bits, a 4PPM code leaves at most 6 empty slots);
+a run of 19 (fast) to 23 (slow) zeros or more resets the detector, and the
+bits after it are lost until it asserts again. A run of ones never resets
+it. The figures of run la are from the la and the bias bank alone on ideal inputs
+(`make records-la-reset`).
 
 **Power-down.** en low opens the header, cuts the reference path, takes
 every bias to its rail and holds rxd low: 0.022 uA at tt and 5.2 uA at fast, dark and at 100 uA of light. From en rising with

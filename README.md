@@ -191,7 +191,9 @@ Other targets: `make build` regenerates the stimuli from their generators,
 copies the kit's buffer for rxd's load, draws the layout (`make layout`,
 Magic) and compiles the Verilog-A model (`make model`, OpenVAF);
 `make records-receiver` runs the ambient step at slow, slow_hot and fast,
-outside CI; `make curves`, `make curves-model`, `make records`, `make char`,
+outside CI; `make records-la-reset` times the la's end-of-frame reset (the
+la and bias alone, four corners and 10 mismatch samples at slow and fast);
+`make curves`, `make curves-model`, `make records`, `make char`,
 `make crossings` and `make mismatch` run the front end's longer runs
 outside CI (doc/datasheet.md, doc/records.md, doc/crossings.md,
 doc/mismatch.md); `make layout-png PYTHON_EXE=$PYTHON_EXE` redraws

@@ -115,7 +115,7 @@ and bias alone):
 |---|---|---|---|
 | benches | The first frame_end deck, without input noise, showed no late rxd edge on the la without the reset either (dev variant: lead at the frame's mean, loop timer forced high, tt) | after the frame the decision stays low until s1 is back near balance; without noise it toggles there only if s1 crosses stage 2's offset, so a noiseless record cannot show rxd passing noise | white input noise over the whole record, of the density that rxd_dark takes from .noise (3.50 pA/rtHz at tt), from an 11.2 us record of the same generator |
 | benches | The dev variants did not show the fault at tt and fast: without the reset, det fell by itself 0.77 us (tt) and 0.63 us (fast) after the last bit, before the decision toggled; with it, 0.42 and 0.39 us after | stages 2 and 3 limit while s1 is more than ~10 mV from balance, so the coupling sees one step that decays in 0.5 us, and the forced acquisition brings s1 near balance only after ~3 us (tt); at fast its own null holds s1 at -8 mV, so the decision never toggles | none in the la: the reset does not hang on how the loop brings s1 back; the frame_end row judges it once the loop acquires on det |
-| la | Dev variant at slow, with the reset: 36 late rxd edges, the last 2.83 us after the last bit; det fell 0.47 us after the last bit, rose again 1.74 us after it and held for 1.1 us | the forced acquisition's own null holds s1 at +14 mV at slow, so the loop brought s1 past balance at ~25 mV/us; s3 swung through its linear range while the reset held, the coupling stored the swing (0.1 V across ap, an), and once data rose and released the reset the detector took the stored step for a signal. The la and bias alone (la_return dev bench: s1 brought back from -40 mV with tau 1 us to a final offset past the decision threshold, noiseless): det stays low up to 2 mV at the la input (~8 mV at s1) at slow and slow_hot, 4 mV at tt and 6 mV at fast, and rises from 2.5, 5 and 8 mV | not fixed in the la: the redesigned loop has one null, where stage 2's offset (~1 mV sigma at s1) is the final offset; the tolerance above goes to the loop as a limit on where its return ends. Attempt 1: ap and an shorted through the whole reset: 6 mV at slow, but the reset holds at the operating point in the dark (data low at all four corners), so the coupling would load s3 in every .noise and .ac bench (chain_noise). Attempt 2: the short only for ~30 ns as data rises out of the reset (pfet 4/0.15, timed by half a vbn unit into 0.17 pF): 6 mV at slow, but the stored charge goes back into s3 when the short closes, and the record of the reset showed data falling back for a few ns after every release (la_reset, tt); with a 1/0.15 device, 4 mV |
+| la | Dev variant at slow, with the reset: 36 late rxd edges, the last 2.83 us after the last bit (44, the last 2.86 us after, without it); det fell 0.47 us after the last bit, rose again 1.74 us after it and held for 1.1 us | the forced acquisition's own null holds s1 at +14 mV at slow, so the loop brought s1 past balance at ~25 mV/us; s3 swung through its linear range while the reset held, the coupling stored the swing (0.1 V across ap, an), and once data rose and released the reset the detector took the stored step for a signal. The la and bias alone (la_return dev bench: s1 brought back from -40 mV with tau 1 us to a final offset past the decision threshold, noiseless): det stays low up to 2 mV at the la input (~8 mV at s1) at slow and slow_hot, 4 mV at tt and 6 mV at fast, and rises from 2.5, 5 and 8 mV | not fixed in the la: the redesigned loop has one null, where stage 2's offset (~1 mV sigma at s1) is the final offset; the tolerance above goes to the loop as a limit on where its return ends. Attempt 1: ap and an shorted through the whole reset: 6 mV at slow, but the reset holds at the operating point in the dark (data low at all four corners), so the coupling would load s3 in every .noise and .ac bench (chain_noise). Attempt 2: the short only for ~30 ns as data rises out of the reset (pfet 4/0.15, timed by half a vbn unit into 0.17 pF): 6 mV at slow, but the stored charge goes back into s3 when the short closes, and the record of the reset showed data falling back for a few ns after every release (la_reset, tt); with a 1/0.15 device, 4 mV |
 | benches | frame_end's measurement refused its own record ("the record ends before the time after the last bit that it must hold") | the deck stopped exactly at the end of the stimulus's tail, and the record's last time came out a rounding below it | the deck runs to 11.25 us, and the check allows 1 ps |
 | benches | Operating point of the dev variants failed at tt (gmin and source stepping) and fell back on a transient one, with the la with and without the reset | the loop's timer forced high from t = 0, as the dev variant needs; at fast it converged | dev figures only; the committed frame_end deck forces nothing, and its operating point converges (tt) |
 | la | frame_end on today's loop (dark lead, as committed): 109 late rxd edges, the last 1346 ns after the last bit (tt) | the frame is never acquired, so the decision threshold stays at the frame's "0" level, the dark; after the frame the noise toggles the decision, the reset (which waits for the decision to stay low) never holds, and det, its threshold halved, stays high for 1.35 us | open: the loop's acquisition on det moves the threshold to the frame's mean, and a frame's end then leaves the decision low; a frame that ends before its acquisition has settled would still pass noise for about 1.3 us |

@@ -116,11 +116,12 @@ xtip s1_p tgp vss sky130_fd_pr__res_high_po w=0.35 l=100
 xtin s1_n tgn vss sky130_fd_pr__res_high_po w=0.35 l=100
 * track tail, a tenth of the vbn unit
 xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* acquire tail, 12 tenths of the unit, on through acq and faded on tf
-xta1 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
+* acquire tail, 12 tenths of the unit, faded on tf and switched by acq at
+* its source: a switch between it and the pair swung its drain 0.27 V at
+* done and kicked vbn, and with it vb_pa, by 5 mV (start-up, tt)
+xta1 tt vbn ta2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
 xta2 ta2 tf ta3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xta3 ta3 acq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtas ta1 acq tt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1 td1 tgp tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xt2 td2 tgn tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -137,10 +138,9 @@ xto2b vr td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * tail, a side's current, and the sinks copy it 1:83 as the outputs do.
 * Plates high turn more into the diode and pull both down alike.
 xct1 cr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xca1 ca1 vbn ca2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
+xca1 cr1 vbn ca2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
 xca2 ca2 tf ca3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xca3 ca3 acq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcas ca1 acq cr1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcrd cr1 cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcrs cts cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcq1 vss vc cts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

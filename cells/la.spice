@@ -245,10 +245,16 @@ xzi1p datab data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 xzp zt datab vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * four vbn units in series, ~2.2 uA: a quarter unit that copies over the
 * corners as the units do, 128 um^2 for ~1 % matching
-xzs1 zt vbn zs1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xzs2 zs1 vbn zs2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xzs3 zs2 vbn zs3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xzs4 zs3 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gates through ~90 kohm from vbn: when data rises, zt jumps to vdd, and
+* the stack's charge kicked vbn, and with it vb_pa and both outputs, by
+* 5 mV and 18 mV (start-up, tt); the resistor and ~1 pF of gate keep the
+* kick on zg
+xzr vbn zg vss sky130_fd_pr__res_high_po w=0.35 l=100
+xzgc vss zg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzs1 zt zg zs1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzs2 zs1 zg zs2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzs3 zs2 zg zs3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzs4 zs3 zg vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ~0.78 pF for 0.4 us to the trip. The fall to the trip is ~vdd/2, and the
 * MIM is high at slow (1.62 V) and low at fast (1.98 V), so C * vdd / I
 * holds the time to 0.38 (fast) to 0.44 us (slow), 0.37 to 0.46 us over

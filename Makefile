@@ -5,7 +5,7 @@ BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs over
   supply_off psrr rxd sigdet chain_noise ramp fhp dcloop_loop eye_ambient ambient_step model
 CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake
 
-.PHONY: all build model layout layout-png test pytest signoff tt char crossings mismatch curves curves-model clean \
+.PHONY: all build model layout layout-png test pytest signoff tt char injector crossings mismatch curves curves-model clean \
   records records-sensitivity records-ambient records-prbs15 records-receiver
 
 all: build
@@ -100,6 +100,20 @@ char:
 	    grep -E '^(row|cap)' build/char/$$deck.$$1.$$2.log \
 	      || { echo "char: no figures in build/char/$$deck.$$1.$$2.log" >&2; exit 1; }; \
 	  done; \
+	done
+
+# the injector cell alone on a bench bias at the four corners (benches/injector.sp)
+injector:
+	@mkdir -p build/injector
+	@for corner in "tt nom typical 27 1.8 tt" "ss high high -40 1.62 slow" "ss high high 85 1.62 slow_hot" "ff low low 85 1.98 fast"; do \
+	  set -- $$corner; \
+	  sed -e "s#PDK_ROOT#$$PDK_ROOT#" -e "s#ROOT#$(CURDIR)#" -e "s/FET/$$1/g" -e "s/RPAR/$$2/g" \
+	      -e "s/RCOR/$$3/g" -e "s/TEMP/$$4/" -e "s/VDD/$$5/" benches/injector.sp > build/injector/injector.$$6.sp; \
+	  echo "== injector $$6"; \
+	  (cd build/injector && ngspice -b injector.$$6.sp > injector.$$6.log 2>&1) \
+	    || { echo "injector: ngspice failed, see build/injector/injector.$$6.log" >&2; exit 1; }; \
+	  grep -E '^[a-z0-9_]+ = ' build/injector/injector.$$6.log \
+	    || { echo "injector: no figures in build/injector/injector.$$6.log" >&2; exit 1; }; \
 	done
 
 # crossing runs outside CI, one signoff run a crossing so that each gets its own

@@ -12,7 +12,7 @@ xbufp pa_p outp vb_pa vdd vss buffer
 xbufn pa_n outn vb_pa vdd vss buffer
 xla outp outn s1_p s1_n rxd det en vb_pa vbn vdd vss la
 xloop s1_p s1_n det vc vr acq en vb_ib vbn vdd vss dcloop
-xinj vg vr acq in_m in_d en vbn vdd vss injector
+xinj vg vr acq in_m in_d en vb_ib vbn vdd vss injector
 
 * wire loads (estimate)
 cw_out_m out_m vss 10f

@@ -38,7 +38,7 @@ hinj hinj 0 vinj 1
 hped hped 0 vped 1
 vndum ndum 0 dc 0 ac 1
 rndum ndum 0 1k
-xdut vg vb_ib acq inj ped en vb_ib vbn vddc 0 injector
+xdut vg vb_ib acq vss inj ped en vb_ib vbn vddc 0 injector
 .control
 set num_threads=1
 * dark: vg at vb_ib

@@ -39,8 +39,13 @@ xn2 vc_ib vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16
 * 10/0.5 = one consumer unit: 20 uA per 10 um of gate at equal V_SD
 xpa vb_pa vb_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * two unit sinks: 2 x 10 uA
-xn3a vb_pa vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn3b vb_pa vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* their gate a rail of its own, vbp, mirrored from vb_ib as vbn is: the
+* la's and the loop's switching kicks vbn, and through these sinks it moved
+* vb_pa and both outputs alike (5 to 18 mV at a decision flip, tt)
+xp2 vbp vb_ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=6 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn4 vbp vbp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn3a vb_pa vbp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn3b vb_pa vbp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vcn: narrow replica of M1 fed through 6 x R_D
 * twelve resistor units (1.41/3.3, as R_D's two) in series: tracks R_D in
@@ -67,11 +72,16 @@ xrc12 rc11 vcn vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 * vcn ~0.25 V above V_GS1 (M1, xm2 margins >= 100 mV at all corners)
 xnc vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
+* ~4 pF of gate on vbn and on vb_pa against the logic's kicks
+xcvbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcvpa vdd vb_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
 * power-down clamps: PMOS gates to vdd, NMOS gates to vss while en is low
 * ref takes vb_ib with it through xrf
 xuref ref on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xuc vc_ib on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupa vb_pa on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdbn vbn off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdbp vbp off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdcn vcn off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -74,14 +74,14 @@ x5 n4 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0
 
 
 
-.subckt dcloop s1_p s1_n det vc vr acq en vb_ib vbn vdd vss
+.subckt dcloop s1_p s1_n det vc vr acq pre en vb_ib vbn vdd vss
 
 * en buffer
 xen1 en enb vdd vss dcloop_inv
 xen2 enb en_i vdd vss dcloop_inv
 
 * integrator: ~20 pF MIM floating between vc and vr, which the injector
-* reads; ~5 pF of gate from each plate to vss holds their common mode
+* reads; ~2 pF of gate from each plate to vss for their common mode
 * Each side of the transconductor sources into one plate, and matched sinks
 * that carry only the common mode pull both down alike, so the signal path
 * has no turn-round: a 1:1 nfet turn-round at the nA output put a doublet
@@ -91,17 +91,19 @@ xci1 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xci2 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xci3 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xci4 vc vr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcm1 vss vc vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcm2 vss vr vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcm1 vss vc vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcm2 vss vr vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * preset: both plates on vb_ib until en is high and the bias is up, so
 * the injector starts at its dark balance. Alike switches from each plate:
 * as vb_ib falls when the reference arrives, the plates follow it together
-* (a plate shorted through the other lagged it by 26 mV, tt).
-xpsn vc pre vb_ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xprn vr pre vb_ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprp vr preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* (a plate shorted through the other lagged it by 26 mV, tt). Small
+* switches: their charge at the release moves the plates' common mode,
+* which the injector's two OTAs do not follow alike.
+xpsn vc pre vb_ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprn vr pre vb_ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprp vr preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * transconductor, track ~150 nS, acquire ~1.5 uS into the floating C_int
 * One pair and one set of mirrors for both modes, so that both null s1 at
@@ -121,7 +123,7 @@ xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 p
 * done and kicked vbn, and with it vb_pa, by 5 mV (start-up, tt)
 xta1 tt vbn ta2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
 xta2 ta2 tf ta3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xta3 ta3 acq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xta3 ta3 acqi vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1 td1 tgp tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xt2 td2 tgn tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -140,7 +142,7 @@ xto2b vr td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xct1 cr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xca1 cr1 vbn ca2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
 xca2 ca2 tf ca3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xca3 ca3 acq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xca3 ca3 acqi vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcrd cr1 cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcrs cts cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcq1 vss vc cts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -165,8 +167,8 @@ xsw1t vw1 vbn vx1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.7
 xsw2t vw2 vbn vx2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsx1 vx1 tf vy1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsx2 vx2 tf vy2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsy1 vy1 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsy2 vy2 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsy1 vy1 acqi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsy2 vy2 acqi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp1 vd1 tgp vw1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsp2 vd2 tgn vw2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdeg vw1 vw2 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -196,14 +198,14 @@ xsv1 vo1 acqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xsm1 vn1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn1 vn1 vn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsk1 vr vn1 vq1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu1 vq1 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu1 vq1 acqi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse2 vd2 vd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xso2 vr vd2 vo2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsv2 vo2 acqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsm2 vn2 vd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn2 vn2 vn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsk2 vc vn2 vq2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu2 vq2 acq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu2 vq2 acqi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start on a frame: det held high for ~1.2 us starts an acquisition, as the
 * end of a reset does. A 1 mA burst of 1 us does not last long enough.
@@ -223,6 +225,14 @@ xbk1 bk vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 
 xbk2 bk vss bku vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbk3 bku vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbk4 bk bok vdd vss dcloop_schmitt
+* bias held ~2 us more before the preset ends: the injector's control path
+* settles ~3 us after the bias, and releasing the plates before it made the
+* loop chase its start (start-up, 1 us ramp, 12 us at tt). 0.5 uA from vbn
+* discharges ~1 pF from vdd to the Schmitt trigger's lower threshold.
+xbd1 bd bok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2 bd vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbd3 bd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xbd4 bd bokd vdd vss dcloop_schmitt
 
 * supply detector
 * Two vertical pnp diodes at 1:8 area, fed from a divider tap through equal
@@ -314,12 +324,16 @@ xtm5 doneb done vdd vss dcloop_inv
 * modes
 * The supply detector acts only through the start pulse and acq, not on the
 * preset, so that vc's operating point does not hang on it.
-xl0 en_i bok pre vdd vss dcloop_nand2
+xl0 en_i bokd pre vdd vss dcloop_nand2
 xlp pre preb vdd vss dcloop_inv
-xl1 en_i bok vok rst vdd vss dcloop_nand3
+xl1 en_i bokd vok rst vdd vss dcloop_nand3
 xl2 rst rstb vdd vss dcloop_inv
-xl3 rst done acq vdd vss dcloop_nor2
-xl4 acq acqb vdd vss dcloop_inv
+xl3 rst done acqi vdd vss dcloop_nor2
+* to the injector: its low-pass fast in acquisition and through the preset,
+* so that its gates settle with the bias and not at the track corner
+xl7 acqi pre acqn vdd vss dcloop_nor2
+xl8 acqn acq vdd vss dcloop_inv
+xl4 acqi acqb vdd vss dcloop_inv
 
 * start pulses, ~50 ns each: 120 fF into a node held at vss by ~450 kohm
 * the end of a reset

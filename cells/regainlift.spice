@@ -11,8 +11,8 @@ xpa out_m out_d pa_p pa_n vb_pa vdd vss postamp
 xbufp pa_p outp vb_pa vdd vss buffer
 xbufn pa_n outn vb_pa vdd vss buffer
 xla outp outn s1_p s1_n rxd det en vb_pa vbn vdd vss la
-xloop s1_p s1_n det vc vr acq en vb_ib vbn vdd vss dcloop
-xinj vg vr acq in_m in_d en vb_ib vbn vdd vss injector
+xloop s1_p s1_n det vc vr acq pre en vb_ib vbn vdd vss dcloop
+xinj vg vr acq pre in_m in_d en vb_ib vbn vdd vss injector
 
 * wire loads (estimate)
 cw_out_m out_m vss 10f
@@ -34,6 +34,7 @@ cw_en en vss 10f
 cw_det det vss 10f
 cw_acq acq vss 10f
 cw_vr vr vss 10f
+cw_pre pre vss 10f
 .ends regainlift_nodes
 
 * Both TIA loops open at the R_F input ends. A bench closes them for DC.

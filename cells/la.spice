@@ -1,6 +1,6 @@
 * la: limiting amplifier, rxd decision and signal detector
 
-.subckt la inp inn s1_p s1_n rxd det en vb_pa vbn vdd vss
+.subckt la inp inn s1_p s1_n rxd det acq en vb_pa vbn vdd vss
 * vb_pa is not used inside; every current here is a copy of the vbn unit
 * (nfet_01v8 8/4 at 10 uA), which the bias bank cuts with en low.
 * Gains and levels below are from the la alone on ideal inputs at its dark
@@ -237,12 +237,22 @@ xid2p det detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 * its assert level again. Data low, not data unchanged: at a frame's start
 * after idle its zeros may all read as ones, and det must still rise.
 * zt is held at vdd while data is high and falls at I/C while it is low;
-* rst = (zt below the trip inverter's ~vdd/2) and not data.
+* rst = (zt below the trip inverter's ~vdd/2) and (not data, or the loop
+* still acquiring).
 * data's only load here: one minimum inverter
 xzi1n datab data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzi1p datab data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * takes zt back to vdd from the trip level in ~5 ns, well inside one bit
-xzp zt datab vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the recharge is blocked while the loop acquires once the timer has
+* tripped, so that the reset then holds until acq falls
+xzp zt datab zq vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzq zq zblk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xzb1n zbn zx zb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzb2n zb1 acq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzb1p zbn zx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzb2p zbn acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzb3n zblk zbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzb3p zblk zbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * four vbn units in series, ~2.2 uA: a quarter unit that copies over the
 * corners as the units do, 128 um^2 for ~1 % matching
 * gates through ~90 kohm from vbn: when data rises, zt jumps to vdd, and
@@ -265,11 +275,18 @@ xzoff zt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * trip inverter, ~vdd/2: L = 0.5 for less crossbar current on the slow ramp
 xzt1n zx zt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzt1p zx zt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rst = zx and datab: data rising releases it at once
+* rst = zx and (datab or acq): data rising releases it at once, but not
+* while the loop still acquires. A frame that ends inside its acquisition
+* leaves the loop to return to the dark's balance at ~1 us, and that return
+* overshoots by a few mV at s1: the decision then rises, and the coupling's
+* stored drift raised det again (8 late edges at tt). The loop's acq ends
+* ~10 us after the start; a frame from idle starts with it low.
 xzn1n rm zx rn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzn2n rn datab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzn3n rn acq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzn1p rm zx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xzn2p rm datab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzn2p rm datab rp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xzn3p rp acq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xzo1n rst rm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzo1p rst rm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

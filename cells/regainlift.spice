@@ -10,7 +10,7 @@ xtia in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd_tia vss tia_pair
 xpa out_m out_d pa_p pa_n vb_pa vdd vss postamp
 xbufp pa_p outp vb_pa vdd vss buffer
 xbufn pa_n outn vb_pa vdd vss buffer
-xla outp outn s1_p s1_n rxd det en vb_pa vbn vdd vss la
+xla outp outn s1_p s1_n rxd det acq en vb_pa vbn vdd vss la
 xloop s1_p s1_n det vc vr acq pre en vb_ib vbn vdd vss dcloop
 xinj vg vr acq pre in_m in_d en vb_ib vbn vdd vss injector
 

@@ -19,7 +19,7 @@ vbits bits 0 pwl(
 * firm, and the reset sees data as the receiver makes it
 einp inp 0 vol='0.75 + 0.025 * (2 * v(bits) - 1)'
 einn inn 0 vol='0.75 - 0.025 * (2 * v(bits) - 1)'
-xla inp inn s1_p s1_n rxd det en vb_pa vbn vdd 0 la
+xla inp inn s1_p s1_n rxd det 0 en vb_pa vbn vdd 0 la
 * the loop's sense inputs on s1 and its gate on det, rxd's pin load
 cs1p s1_p 0 0.13p
 cs1n s1_n 0 0.13p

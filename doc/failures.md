@@ -139,3 +139,23 @@ and in_d under a DC-closed, AC-open servo on vg):
 | injector | After a large vg step f and c fell to vss and the copy stayed in triode for ~10 us (slow) | the follower can only pull its gate up, and the low-pass capacitor behind the first resistor holds it | lvt pfet pull-downs from each diode gate, gated by the diode's drain: ~2 us (slow, acq) |
 | injector | With en low the cell drew 0.13 mA (slow) and 0.3 uA (fast) | the new pull-downs against the gate pull-ups, then their leakage at fast | pull-ups on the diode drains and nfet cuts on the pull-downs: 1.1 nA (tt), 4.2 nA (fast) |
 | injector | ngspice stopped ("could not find a valid modelname") on the 6 pF MOS capacitors | lvt 24/30: the kit's lvt bins end at L = 20 um | 36/20 |
+
+The offset loop, third round (acquisition on the detector, one null for
+both modes, the injector cell; dev decks on the receiver with the TIA pair
+extracted, tt unless said, and `signoff sim` of the bench named):
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| dcloop | Null of the transconductor 8 mV off at s1 in track (transconductor alone, vc held, tt) | the slew path's lvt copies into vc leaked with their gates at the rails, a third of the ~3 nA that the track outputs carry | the copies over acq switches of regular Vt, so two off devices are stacked; null 0.1 to 0.3 mV at the four corners |
+| dcloop | The supply detector read vdd low at slow and held the loop in reset (op) | a new node sb and an instance xss2 in the slew path took names that the supply detector already used | renamed; the cell's instance and node names checked for repeats |
+| dcloop | The slew path's up side gave nothing | its pfet_01v8 excess diodes need V_SG ~1 V at W = 2 um (V_th 0.99 V), which left the pair's drains below their sources | lvt diodes and copies |
+| dcloop | The slew path's dead band vanished at fast: 3 uS of slope through zero and a 5 to 16 nA pull at balance | the fixed sources (lvt 2/4) sat in triode 0.15 V below vdd, and the lvt excess diodes conduct there at 85 C | fixed sources 40/1 in weak inversion (a ~30 mV drop), excess diodes 1/4: dead inside +-0.3 V at every corner, 0 nA at balance |
+| dcloop | A 1 uA frame after the dark overshot its mean (vc - vb_ib 3.3 to 3.9 mV against 2.0 mV) and took 4.26 us at fast; frame_end showed 24 late rxd edges as the loop rang after the frame | side 2 of the transconductor turned round in a 1:1 nfet mirror at its ~3 nA output; its node sits at g_m/C ~ G_int/C_turn, 11 kHz in track and 110 kHz in acquire, next to the crossings, so the loop carried a doublet and a slow tail | attempt 1: the turn-round at the side current with ratios as counts of 4/4 units (1:160 pfet, 1:160 nfet): null 2.4 (tt) to 6.0 mV (fast), since the pfet and nfet ratios differ by ~6 %; self-cascoded diodes left it there. Attempt 2: C_int floating, each side sourcing into one plate and sinking from the other through the full-current turn-round: the plates' common mode ran to the rails under data. Attempt 3: larger outputs (3.6/60) on the single-ended loop: the acquire margin fell to 32 deg from the outputs' channel delay. Kept: C_int floating between vc and vr, the two sides' pfet outputs one into each plate and nfet sinks that carry only the common mode under a servo on vb_ib; no turn-round in the signal path; margins 80 to 82 deg (track) and 67 to 74 deg (acquire) with a stand-in injector, frame start 1.44 to 2.34 us at 1 uA |
+| dcloop | Acquisition faded within 1 us of its start at slow (-40 C) | the fade's follower and devices were regular nfets: tf = tm - V_GS(~0.9 V) fell under the fade devices' threshold at once | lvt follower and fade devices: ~4 us (slow) to ~7 us (tt) of full acquisition |
+| dcloop | Start-up 11.7 us, late reference (tt) | the preset shorted vc to vr and vr to vb_ib; as vb_ib fell at the reference's arrival, vc lagged through the two switches and left a 26 mV differential at the release | both plates to vb_ib through like switches |
+| dcloop | Ambient step: rxd not right again within the 22 us record (tt) | the acquisition faded and waited for done before each re-entry, so the slew ran at full strength only part of the time | no fade while the window comparator flags a large filtered error; the record runs to 28 us: 18.4 us (tt) |
+| dcloop | With the injector cell, start-up 39 us (1 us ramp), 15 to 19 us for the other cases (tt) | the injector's control path settles 3 to 6 us after the bias, slower than its pedestal; the loop chased it and then undid it; the plates' common mode lagged vb_ib by up to 0.24 V behind 5 pF of gate each | the preset held ~2 us past the bias, the fine output fed from the pedestal's diode while it lasts, the injector's low-pass fast through it, small preset switches and 2 pF on each plate: 0.5 us (1 us ramp) and 5.9 us (late reference) in the dev decks |
+| bias, la | Both outputs jumped 5 to 18 mV together whenever the la's decision flipped in the dark, and once at done (start-up, five receivers in one deck) | the la's end-of-frame timer sank from zt through four vbn units whose gate charge kicked vbn when zt jumped; vb_pa's sinks copied vbn, so the kick reached both outputs | the timer's gates behind 90 kohm and 1 pF; vb_pa's sinks on a rail of their own (vbp), mirrored from vb_ib as vbn is; ~4 pF on vbn and on vb_pa |
+| benches | The TIA loop bench stopped: "loop gain is not positive at low frequency" (tt) | the offset loop now crosses at 10 to 15 kHz with its injector's low-pass near 60 kHz, and below 1 MHz it adds its own turn to what the probe reads | the loop bench's sweeps start at 1 MHz, far above the offset loop and far below the TIA's crossing |
+| benches | The offset loop's margin in acquire read 25 deg with the loop broken at vg (tt, stand-in injector) | the gain was read against ground, while the injector reads vg against C_int's other plate, which moves with vc | both sides of the break read against that plate |
+| benches | The dcloop_loop bench wrote its 5 uA case as loop_track_5E-06.txt | signoff rewrites number tokens in the deck, the control block's loop words too | levels as plain numbers times 1e-6 and file names dark, amb5, amb30, amb100 |

@@ -2,8 +2,8 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs overload startup \
-  supply_off psrr rxd sigdet chain_noise ramp fhp dcloop_loop eye_ambient ambient_step model
-CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake
+  supply_off psrr rxd chain_noise fhp dcloop_loop eye_ambient frame_start frame_end acquire_offset model
+CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake sigdet ramp ambient_step
 
 .PHONY: all build model layout layout-png test pytest signoff tt char injector crossings mismatch curves curves-model clean \
   records records-sensitivity records-ambient records-prbs15 records-receiver records-la-reset
@@ -63,15 +63,18 @@ pytest:
 # the sign-off, whole, on every configuration; regainlift.toml twice, with the
 # TIA core extracted and on its schematic. The three runs go side by side so
 # that the cores stay busy; each one's output is printed whole when all end.
-RUNS := tia_pair:signoff/tia_pair.toml extracted:signoff/regainlift.toml \
-  schematic:signoff/regainlift.toml@core=schematic
+# name:cores:config[@define]; the cores split the machine's eight between
+# the runs by their weight
+RUNS := tia_pair:1:signoff/tia_pair.toml extracted:4:signoff/regainlift.toml \
+  schematic:3:signoff/regainlift.toml@core=schematic
 
 signoff: build
 	@mkdir -p build/logs; pids=""; \
 	for run in $(RUNS); do \
-	  name=$${run%%:*}; rest=$${run#*:}; config=$${rest%%@*}; define=""; \
+	  name=$${run%%:*}; rest=$${run#*:}; cores=$${rest%%:*}; rest=$${rest#*:}; \
+	  config=$${rest%%@*}; define=""; \
 	  case $$rest in *@*) define="-D $${rest#*@}";; esac; \
-	  signoff run $$config $$define > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config $$define -j $$cores > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for run in $(RUNS); do name=$${run%%:*}; echo "== signoff run: $$name"; cat build/logs/$$name.log; done; \

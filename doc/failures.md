@@ -159,3 +159,4 @@ extracted, tt unless said, and `signoff sim` of the bench named):
 | benches | The TIA loop bench stopped: "loop gain is not positive at low frequency" (tt) | the offset loop now crosses at 10 to 15 kHz with its injector's low-pass near 60 kHz, and below 1 MHz it adds its own turn to what the probe reads | the loop bench's sweeps start at 1 MHz, far above the offset loop and far below the TIA's crossing |
 | benches | The offset loop's margin in acquire read 25 deg with the loop broken at vg (tt, stand-in injector) | the gain was read against ground, while the injector reads vg against C_int's other plate, which moves with vc | both sides of the break read against that plate |
 | benches | The dcloop_loop bench wrote its 5 uA case as loop_track_5E-06.txt | signoff rewrites number tokens in the deck, the control block's loop words too | levels as plain numbers times 1e-6 and file names dark, amb5, amb30, amb100 |
+| dcloop, injector | Start-up with the late reference 12.1 us at slow (cases c and d; 5.9 to 9.2 us at tt, 8.8 at slow_hot, 6.3 at fast; signoff sim of startup) | the injector's control path (two OTAs, the I_0 units at ~40 nA, the active diodes) settles 3 to 6 us after the bias, slowest at slow; released early, the loop chases it and undoes it; held longer, it is released with the fine diode's gate still 34 mV off the pedestal's | attempt 1: no hold, the loop chased the control path: 12 us at tt, 39 us on the 1 us ramp. Attempt 2 (kept): the preset held ~2 us past the bias (5 us at slow, where the vbn copy is weaker) with the fine output fed from the pedestal's diode: tt 5.9 us, slow 12.1 us. Attempt 3: the hold shortened to ~1.4 us with a 1 uA copy: slow 11.3 us, tt 9.7 us. Open in signoff/pending; the fix belongs in the injector's start-up |

@@ -6,7 +6,8 @@ BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs over
 CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake sigdet ramp ambient_step
 
 .PHONY: all build model layout layout-png test pytest signoff tt char injector crossings mismatch curves curves-model clean \
-  records records-sensitivity records-ambient records-prbs15 records-receiver records-la-reset
+  records records-sensitivity records-ambient records-prbs15 records-receiver records-la-reset \
+  records-frames
 
 all: build
 
@@ -63,10 +64,12 @@ pytest:
 # the sign-off, whole, on every configuration; regainlift.toml twice, with the
 # TIA core extracted and on its schematic. The three runs go side by side so
 # that the cores stay busy; each one's output is printed whole when all end.
-# name:cores:config[@define]; the cores split the machine's eight between
-# the runs by their weight
+# name:cores:config[@define]; the two receiver runs take four of the
+# machine's eight cores each (their benches cost about alike: 7400 and
+# 6900 core-seconds in the CI of 2026-12-24), and tia_pair's run, under a
+# minute, one more
 RUNS := tia_pair:1:signoff/tia_pair.toml extracted:4:signoff/regainlift.toml \
-  schematic:3:signoff/regainlift.toml@core=schematic
+  schematic:4:signoff/regainlift.toml@core=schematic
 
 signoff: build
 	@mkdir -p build/logs; pids=""; \
@@ -177,6 +180,16 @@ records-receiver: build
 	signoff sim signoff/regainlift.toml ambient_step --corner slow,slow_hot,fast -j 3 \
 	  --out build/records/receiver/ambient_step
 	@cat build/records/receiver/ambient_step/spec/table.md
+
+# frames from idle, outside CI: 1 uA under vdd ripple at every corner, and
+# the 1 uA frame start over 30 mismatch samples at fast (doc/records.md)
+records-frames: build
+	@rm -rf build/records/frames
+	signoff sim records/regainlift.toml frame_ripple --corner tt,slow,slow_hot,fast -j 4 \
+	  --out build/records/frames/ripple
+	signoff sim records/regainlift.toml frame_start --corner fast --at ipk=1u --samples 30 -j 4 \
+	  --out build/records/frames/mismatch
+	@cat build/records/frames/ripple/spec/table.md build/records/frames/mismatch/spec/table.md
 
 # the la's end-of-frame reset, la and bias alone: the four corners, and 10
 # mismatch samples at slow and fast (doc/datasheet.md)

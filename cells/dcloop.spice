@@ -57,10 +57,10 @@ xn3 y out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 * One long device as a stack of 20 um pieces with common gates: the kit's
 * models stop at L = 20 um.
 
-.subckt dcloop_nlong2 d g s b w=0.42
-x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-x2 n1 g s b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-.ends dcloop_nlong2
+.subckt dcloop_plong2 d g s b w=0.42
+x1 d g n1 b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+x2 n1 g s b sky130_fd_pr__pfet_01v8_lvt w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+.ends dcloop_plong2
 
 .subckt dcloop_nlong d g s b w=0.42
 x1 d g n1 b sky130_fd_pr__nfet_01v8 w={w} l=20 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
@@ -105,9 +105,9 @@ xpsp vc preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xprn vr pre vb_ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprp vr preb vb_ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* transconductor, track ~150 nS, acquire ~1.5 uS into the floating C_int
+* transconductor, track ~150 nS, acquire ~1.1 uS into the floating C_int
 * One pair and one set of mirrors for both modes, so that both null s1 at
-* the same point: acquisition raises the pair's tail from 1 to ~13 uA. The
+* the same point: acquisition raises the pair's tail from 1 to ~10 uA. The
 * pair stays near weak inversion, where its offset and the mirrors' ratio
 * errors do not hang on the current. The loads mirror ~1:83 into nA
 * outputs, each a self-cascode whose lower device sits at ~0.1 V, so its
@@ -118,19 +118,25 @@ xtip s1_p tgp vss sky130_fd_pr__res_high_po w=0.35 l=100
 xtin s1_n tgn vss sky130_fd_pr__res_high_po w=0.35 l=100
 * track tail, a tenth of the vbn unit
 xtt tt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* acquire tail, 12 tenths of the unit, faded on tf and switched by acq at
+* acquire tail, 9 tenths of the unit, faded on tf and switched by acq at
 * its source: a switch between it and the pair swung its drain 0.27 V at
-* done and kicked vbn, and with it vb_pa, by 5 mV (start-up, tt)
-xta1 tt vbn ta2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
+* done and kicked vbn, and with it vb_pa, by 5 mV (start-up, tt). At 12
+* tenths the acquire margin in the dark fell to 44 deg (tt) once the
+* outputs grew to 4.8/40, whose channel adds its delay at the crossing
+xta1 tt vbn ta2 vss sky130_fd_pr__nfet_01v8 w=7.2 l=4 ad=2.088 as=2.088 pd=15.38 ps=15.38
 xta2 ta2 tf ta3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xta3 ta3 acqi vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1 td1 tgp tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xt2 td2 tgn tt vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xtl2 td2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xto1a to1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* loads and outputs at 640 and 192 um^2: a side's offset at s1 is the
+* loads' and the outputs' V_T mismatch, lvt pfets in weak inversion
+* (40/4 and 2.4/20 left 0.72 mV sigma at outp - outn, 30 samples, tt); their
+* ~7 pF at td puts its pole near 0.3 MHz in track, 20x the crossing
+xtl1 td1 td1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xtl2 td2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xto1a to1 td1 vdd vdd dcloop_plong2 w=4.8
 xto1b vc td1 to1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xto2a to2 td2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xto2a to2 td2 vdd vdd dcloop_plong2 w=4.8
 xto2b vr td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode sinks and their servo
@@ -140,7 +146,7 @@ xto2b vr td2 to2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * tail, a side's current, and the sinks copy it 1:83 as the outputs do.
 * Plates high turn more into the diode and pull both down alike.
 xct1 cr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xca1 cr1 vbn ca2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=4 ad=2.784 as=2.784 pd=20.18 ps=20.18
+xca1 cr1 vbn ca2 vss sky130_fd_pr__nfet_01v8 w=7.2 l=4 ad=2.088 as=2.088 pd=15.38 ps=15.38
 xca2 ca2 tf ca3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xca3 ca3 acqi vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcrd cr1 cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -148,8 +154,10 @@ xcrs cts cr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58
 xcq1 vss vc cts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcq2 vss vr cts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcq3 cn vb_ib cts vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* the sinks' diode matches the pfet loads' 40/4 at the same current, the
-* sinks the outputs' 2.4/20 and 4/2
+* the sinks' diode has the pfet loads' W/L at the same current, the sinks
+* the outputs' W/L and 4/2. The sinks stay at 2.4/20: at 4.8/40 their ~3 pF
+* more on cn slowed the common-mode servo, and a 1 uA frame's acquisition
+* overshot and lost det (frame_start at tt, 5.46 us and over)
 xcn cn cn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcs1a cs1 cn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xcs1b vc cn cs1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

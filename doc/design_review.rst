@@ -14,8 +14,8 @@ rows that the specification judges after extraction, run S (``-D
 core=schematic``) for offset, A0, supply current and the core headroom, and
 run L (``signoff run signoff/tia_pair.toml``) for the layout itself.
 Findings L1 onward come from drawing the TIA pair, and N1 to N5 from the
-review of the receiver (offset loop, limiting amplifier, power-down); P2
-from the review of frames that start after idle and end into it.
+review of the receiver (offset loop, limiting amplifier, power-down); P1 to
+P4 from the review of frames that start after idle and end into it.
 
 .. list-table::
    :header-rows: 1
@@ -230,6 +230,20 @@ from the review of frames that start after idle and end into it.
      - residual_offset, chain_noise, sensitivity and sensitivity_mismatch
        rows; noise row
      - met: residual offset -1.74 to 1.37 mV (tt, 30 samples), chain noise 28.7 nA, sensitivity 0.412 uA (0.458 uA over 30 samples at fast), run E
+   * - P1
+     - Acquisition settles at the acquire transconductor's own null, and
+       every frame is received in that state (1 uA frame after the dark,
+       fast, mismatch: a 1 to 5 % imbalance of a degenerated acquire pair
+       puts its null 0.1 to 0.8 V off at s1)
+     - major
+     - acquisition through the track transconductor's own pair and
+       mirrors, the tail raised from 1 to ~13 uA; a slew path that
+       conducts only outside about +-0.3 V at s1; the signal path without a
+       turn-round (C_int floating between vc and vr, the sinks carrying only
+       the common mode)
+     - acquire_offset row (30 samples at fast); residual_offset row;
+       frame_start rows; startup row
+     - STATE_P1
    * - P2
      - A frame that ends inside its acquisition holds det high while the
        loop pulls s1 back through balance, so rxd passes noise after the
@@ -244,13 +258,27 @@ from the review of frames that start after idle and end into it.
      - frame_end bench (late rxd edges, 1 uA frame from the dark into the
        dark, with input noise); la_reset record (reset time, four corners
        and 10 samples at slow and fast)
-     - reset 0.377 to 0.436 us over the corners, 0.374 to 0.458 us over
-       mismatch (la and bias alone); frame_end open until the loop
-       acquires on det: with today's loop a frame from the dark is never
-       acquired, and rxd passes noise for 1.35 us after it (tt). The reset
-       holds det low through the loop's return only if the return ends
-       within about 2 mV at the la input (8 mV at s1) of the decision
-       threshold at slow, 4 mV at tt and 6 mV at fast (tau 1 us, la and bias
-       alone, la_return dev bench);
-       past that, the swing of s3 that the coupling stores while the reset
-       holds raises det again once the decision rises (doc/failures.md)
+     - STATE_P2
+   * - P3
+     - One near-linear output device cannot meet 3 nA in the dark, and a
+       larger standing current breaks the TIA's headroom; the injectors'
+       g_m, and with it the loop gain, spans ~130x from the dark to 100 uA
+     - major
+     - one resistor-set control current (18.6 kohm, N = 10) feeding a fine
+       and a coarse output by overflow at equal ratios; the standing current
+       stays at the 2 uA pedestal; a two-pole low-pass from each control
+       diode to its output gate, fast in acquisition
+     - dcloop_pm row at 0, 5, 30 and 100 uA; acquire_ratio record; noise,
+       chain_noise and core headroom rows; benches/injector.sp (make
+       injector)
+     - STATE_P3
+   * - P4
+     - Supply and bias ripple no longer cancels between pd and in_d (a V-to-I
+       referred to vdd or vss turns vc's ripple into 1 to 4 uA at pd)
+     - major
+     - the V-to-I reads the voltage across C_int (vc against vr); the
+       pedestal is a twin of the fine output with its gate through a twin
+       of the low-pass
+     - psrr records (supply rejection at 1 and 10 MHz); the 1 uA frames
+       under 50 mV of ripple are not yet recorded
+     - STATE_P4

@@ -16,6 +16,12 @@ from meas.loopgain import phase_margin
 from meas.waveform import WaveformError, read_table
 
 LEVELS = ["dark", "amb5", "amb30", "amb100"]
+
+# The settled loop's gain at the sweep's first point (1 Hz) is some 500 to
+# 13000 (dcloop_loop at the four corners); an operating point that is not
+# the settled loop, a stage at a rail, reads 1 to 13 there and crosses one
+# at a few Hz, where the margin means nothing.
+MIN_LOW_GAIN = 100.0
 CASES = [(mode, light) for mode in ("track", "acquire") for light in LEVELS]
 
 
@@ -35,6 +41,11 @@ def margins(folder):
     result = {}
     for mode, light in CASES:
         freq, gain = read_gain(os.path.join(folder, f"loop_{mode}_{light}.txt"), mode)
+        if abs(gain[0]) < MIN_LOW_GAIN:
+            raise ValueError(
+                f"{mode}, {light}: loop gain {abs(gain[0]):.3g} at {freq[0]:.3g} Hz is under "
+                f"{MIN_LOW_GAIN:g}: the operating point is not the settled loop"
+            )
         try:
             margin, unity, _ = phase_margin(freq, gain)
         except ValueError as error:

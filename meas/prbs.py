@@ -135,7 +135,11 @@ class Stimulus:
     delay holds the source at its lead level (PWL td), which keeps the corner
     times short where the data starts late. The lead holds lead_level, the
     mean of one period where it is None; tail_ns > 0 ends the data into the
-    dark (0 V), held for tail_ns after the last bit.
+    dark (0 V), held for tail_ns after the last bit. bound_on_miss marks a
+    record that runs past the limit of the row it serves: a rxd still wrong
+    in its last settled_bits bits then took longer than the record shows, and
+    that span is printed as the recovery's lower bound (a fail), where a
+    shorter record leaves it an error.
     """
     title: str
     count: int
@@ -148,6 +152,7 @@ class Stimulus:
     delay_ns: float = 0.0
     lead_level: float = None
     tail_ns: float = 0.0
+    bound_on_miss: bool = False
 
     @property
     def bits(self):
@@ -196,10 +201,12 @@ STIMULI = {
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, from 10 us before the end of a 1 ms supply ramp",
         count=1670, delay_ns=989900.0, event_ns=1e6),
     # a frame as a port receives it: the light at its idle level until the
-    # first bit; 400 bits show a start of up to 5 us and a settled period
+    # first bit; 400 bits show a start of up to 5.46 us and a settled period
+    # of 127 bits, past the 5 us of the frame-start rows, so that a frame that
+    # never comes right is printed as taking more than 5.46 us
     "frame": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, from the idle level: 200 ns of idle, then 400 bits",
-        count=400, lead_ns=200.0, event_ns=200.0, lead_level=0.0),
+        count=400, lead_ns=200.0, event_ns=200.0, lead_level=0.0, bound_on_miss=True),
     # the loop slews ~0.4 V across C_int in ~20 us at tt; 1400 bits leave a
     # settled period after it
     "ambient_step": Stimulus(

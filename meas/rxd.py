@@ -128,22 +128,34 @@ def error_free_from(time, volts, bits, t0, ui, delay, threshold, first_bit=0):
     return t0 + (last + 1) * ui
 
 
+class NoRecovery(ValueError):
+    """rxd is still wrong near the end of the record; at_least is the time
+    from the event to the first of the settled bits, which the recovery
+    exceeds."""
+
+    def __init__(self, message, at_least):
+        super().__init__(message)
+        self.at_least = at_least
+
+
 def recovery(time, volts, bits, t0, ui, threshold, event, settled_bits):
     """Time from event until rxd is right to the end of the record.
 
     The sampling delay is the best one over the last settled_bits bits, which
     must hold no error; a record that is still wrong there, or at its last
-    bit, is an error, since it shows no recovery to time.
+    bit, raises NoRecovery, since it shows no recovery to time.
     """
     bits = np.asarray(bits).astype(int)
     first_settled = bits.size - settled_bits
+    at_least = max(0.0, t0 + first_settled * ui - event)
     errors, delay = bit_errors(time, volts, bits, t0, ui, threshold, first_settled)
     if errors:
-        raise ValueError(f"{errors} errors in the last {settled_bits} bits: no recovery in the record")
+        raise NoRecovery(f"{errors} errors in the last {settled_bits} bits: no recovery in the record",
+                         at_least)
     first_bit = max(0, int(np.floor((event - t0) / ui)))
     start = error_free_from(time, volts, bits, t0, ui, delay, threshold, first_bit)
     if start is None:
-        raise ValueError("the last bit is wrong: no recovery in the record")
+        raise NoRecovery("the last bit is wrong: no recovery in the record", at_least)
     return max(0.0, start - event)
 
 
@@ -207,8 +219,17 @@ def main(argv):
             crossing, _ = edge_times(time, volts, threshold)
             print(f"rxd_edges = {crossing.size}")
         else:
-            took = recovery(time, volts, stimulus.bits, t0, ui, threshold,
-                            stimulus.event_ns * 1e-9, stimulus.settled_bits)
+            try:
+                took = recovery(time, volts, stimulus.bits, t0, ui, threshold,
+                                stimulus.event_ns * 1e-9, stimulus.settled_bits)
+            except NoRecovery as miss:
+                if not stimulus.bound_on_miss:
+                    raise
+                # the record runs past the row's limit: the span is a lower
+                # bound, printed so that the row fails on it
+                print(f"rxd: {miss}; the recovery takes more than {miss.at_least * 1e6:.4g} us,"
+                      " printed as its lower bound", file=sys.stderr)
+                took = miss.at_least
             print(f"rxd_recover_us = {took * 1e6:.4g}")
     except (WaveformError, ValueError, KeyError) as error:
         print(f"rxd: {error}", file=sys.stderr)

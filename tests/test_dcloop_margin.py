@@ -57,6 +57,15 @@ def test_positive_feedback_fails(tmp_path, monkeypatch):
     assert dcloop_margin.main() == 1
 
 
+def test_unsettled_operating_point_fails(tmp_path, monkeypatch, capsys):
+    # a saturated stage: the gain at 1 Hz is 2 and it crosses one at ~2 Hz
+    write_all(tmp_path, [1e9] * 8)
+    write(tmp_path, "track", "amb100", gain(2.0, 1e9, dc=2.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dcloop_margin.main() == 1
+    assert "not the settled loop" in capsys.readouterr().err
+
+
 def test_missing_case_fails(tmp_path, monkeypatch):
     write_all(tmp_path, [1e9] * 8)
     (tmp_path / "loop_acquire_amb100.txt").unlink()

@@ -255,3 +255,52 @@ def test_post_script_late_mode_fails_on_missing_or_garbled_input(tmp_path, monke
     assert rxd.main(["late", "frame_end"]) == 1
     assert rxd.main(["late"]) == 2
     assert rxd.main(["late", "nostimulus"]) == 1
+
+
+def stimulus_record(stimulus, wrong_from=None, delay=8e-9, step=0.1e-9):
+    """rxd for a stimulus, right throughout or held low from bit wrong_from."""
+    received = stimulus.bits.copy()
+    if wrong_from is not None:
+        received[wrong_from:] = 0
+    t0 = stimulus.t0_ns * 1e-9
+    ui = stimulus.bit_ns * 1e-9
+    time = np.arange(0, t0 + (received.size + 4) * ui, step)
+    index = np.clip(np.floor((time - t0 - delay) / ui).astype(int), -1, received.size - 1)
+    volts = np.where(index >= 0, received[np.maximum(index, 0)], 0) * VDD
+    return time, volts
+
+
+def test_no_recovery_carries_its_lower_bound():
+    bits = prbs.prbs7(400)
+    received = bits.copy()
+    received[300:] = 0
+    time, volts = logic(received, 5e-9)
+    with pytest.raises(rxd.NoRecovery) as miss:
+        rxd.recovery(time, volts, bits, T0, UI, THRESHOLD, T0, settled_bits=127)
+    assert miss.value.at_least == pytest.approx((400 - 127) * UI)
+
+
+def test_post_script_recover_mode_prints_a_frame_miss_as_its_bound(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    frame = prbs.stimulus("frame")
+    write(tmp_path, *stimulus_record(frame))
+    assert rxd.main(["recover", "frame"]) == 0
+    assert float(figures(capsys.readouterr().out)["rxd_recover_us"]) == pytest.approx(0, abs=0.05)
+    # wrong from bit 350 to the end: more than the 273 bits before the
+    # settled period, which is printed
+    write(tmp_path, *stimulus_record(frame, wrong_from=350))
+    assert rxd.main(["recover", "frame"]) == 0
+    assert float(figures(capsys.readouterr().out)["rxd_recover_us"]) == pytest.approx(5.46)
+
+
+def test_post_script_recover_mode_leaves_a_short_record_miss_an_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    # the ambient step's record is shorter than its row's limit, so a miss
+    # there shows nothing that the row could judge
+    step = prbs.stimulus("ambient_step")
+    assert not step.bound_on_miss
+    write(tmp_path, *stimulus_record(step, wrong_from=1350))
+    assert rxd.main(["recover", "ambient_step"]) == 1
+    assert "rxd_recover_us" not in capsys.readouterr().out

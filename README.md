@@ -18,21 +18,30 @@ capacitance gives the reference for the single-to-differential conversion.
 Around the front end:
 
 - **dcloop**, the offset-cancellation loop. It senses the limiting
-  amplifier's first stage (s1_p - s1_n), integrates it on a 20 pF MIM, and
-  drives a fine injector (a copy of the 2 uA pedestal, for the dark
-  offsets) and a coarse injector (off below about 4.5 uA, for ambient light)
-  from vdd into pd; the pedestal goes into the dummy TIA's input. A timer
-  gives about 12 us of fast acquisition after power-up and after a large
-  lasting error, and never ends it while the supply (bandgap-referenced
-  detector, about 1.5 V) or the bias is still coming up. The low corner of
-  Z_T stays under 50 kHz.
+  amplifier's first stage (s1_p - s1_n) with one weak-inversion pair whose
+  two sides source into the two plates of a floating 20 pF MIM, so that the
+  signal path has no turn-round; matched sinks under a servo hold the
+  plates' mean at the I_b gate. In track the loop's low corner sits near
+  10 kHz; it acquires (the pair's tail raised 10x, a slew path outside
+  +-0.3 V at s1) after power-up, after en rises, after a large lasting
+  error and when the signal detector has seen a frame for ~1.2 us, so a
+  frame that starts after idle centres its threshold within 3 us. The
+  timer never ends acquisition while the supply (bandgap-referenced
+  detector, about 1.5 V) or the bias is still coming up.
+- **injector**, the loop's output: an amplifier puts the voltage across
+  C_int onto an 18.6 kohm res_high_po, and the control current feeds a fine
+  output (up to ~5 uA, the dark balance, in strong inversion) and a coarse
+  one (the rest, up to 100 uA of ambient light) by overflow at equal ratios,
+  so the loop gain is the same from the dark to 100 uA; the 2 uA pedestal
+  into the dummy TIA's input is the fine output's twin.
 - **la**, the limiting amplifier: four resistor-loaded differential stages
   on an nfet_01v8 input pair, a differential-to-CMOS stage and an inverter
   driving rxd, and a signal detector that holds rxd low until the signal
   at pd exceeds about 0.2 uA peak, with hysteresis, without moving the
   decision threshold. Once the decision has stayed low for about 0.4 us
   (the end of a frame), the detector is reset and rxd held low until the
-  decision rises. The detector's output det goes to the loop.
+  decision rises with the loop out of acquisition. The detector's output
+  det goes to the loop.
 - **header**, the PMOS switch from vdd to the TIA pair's supply, open with
   en low, and a clamp that holds pd at vss while off.
 - **bias**, fed by the reference current on `iref`; with en low it cuts the
@@ -50,12 +59,12 @@ Around the front end:
                      |       +------------+                                   |  |
                      |  inj     ^ in_d (pedestal)     s1_p, s1_n   +--------v--v---+
                      +------+   |           +-----------------------|  la           |---o rxd
-                            |   |           |                      |  4 stages,    |
-                        +---+---+-----------v---+                  |  detector     |
-                        | dcloop: integrator,   |                  +---------------+
-                        | injectors, timer      |
-                        +-----------------------+
-                                 ^ vb_ib, vbn
+                            |   |           |           det, acq   |  4 stages,    |
+                        +---+---+----+  vc, vr  +-------v-------+  |  detector     |
+                        | injector:  |<---------| dcloop: pair, |  +---------------+
+                        | fine,      |<-acq,pre-| C_int, timer  |
+                        | coarse     |          +---------------+
+                        +------------+                  ^ vb_ib, vbn
    iref o---------------->+------+---------------------------------------------+
    20 uA sunk             | bias: I_b gates, vcn, vb_pa, vbn; en cuts it all   |
                           +----------------------------------------------------+
@@ -218,12 +227,13 @@ size beside the device. Only the TIA pair is drawn.
 |---|---|---|
 | tia_pair | in_m fb_m out_m in_d fb_d out_d vb_ib vc_ib vcn vdd vss | two `tia` subcircuits (M1 with its cascode, R_D, R_F, cascoded I_b source) and the dummy's 2 pF MIM replica; drawn and extracted |
 | header | en pd vdd vdd_tia vss | en buffer, 1000/0.15 pfet_01v8_hvt switch from vdd to the TIA pair's supply (4.8 to 5.6 mV across it), clamp of pd to vss while en is low |
-| bias | iref en vb_ib vc_ib vcn vb_pa vbn vdd vss | I_b reference diode behind a transmission gate on en, wide-swing cascode gate, M1 replica for vcn fed through six R_D, vb_pa diode, the NMOS rail vbn for the la and the loop, power-down clamps on every gate |
+| bias | iref en vb_ib vc_ib vcn vb_pa vbn vdd vss | I_b reference diode behind a transmission gate on en, wide-swing cascode gate, M1 replica for vcn fed through six R_D, vb_pa diode on a rail of its own (vbp), the NMOS rail vbn for the la and the loop, power-down clamps on every gate |
 | postamp | inp inn outp outn vb_pa vdd vss | pfet_01v8_lvt pair, PMOS tail on vb_pa, res_high_po loads |
 | buffer | in out vb_pa vdd vss | pfet_01v8_lvt source follower, body on its source, PMOS source on vb_pa |
-| la | inp inn s1_p s1_n rxd det en vb_pa vbn vdd vss | four degenerated resistor-loaded stages (nfet_01v8 input pair 220/0.5), band-limit gate capacitors, differential-to-CMOS OTA and rxd inverter, AC-coupled rectifier and comparator with switched hysteresis (the signal detector, det), its end-of-frame reset (a quarter vbn unit discharging 0.78 pF while the decision is low), stage 1 outputs to the loop behind 50 kohm |
-| dcloop | s1_p s1_n inj ped vc vg en vb_ib vb_pa vbn vdd vss | track (~30 nS) and acquire (~9 uS, faded out) transconductors into a 20 pF MIM C_int on vb_ib, fine and coarse injectors into pd, the 2 uA pedestal into in_d, the preset, a bandgap-referenced supply detector, a bias detector, the error window and the acquisition timer |
-| regainlift_nodes | in_m fb_m out_m in_d fb_d out_d pa_p pa_n outp outn vc vg rxd en iref vdd vss | the blocks wired, the TIA loops open at the R_F input ends and the offset loop open between vc and vg, estimated wire loads, the nets between blocks brought out for the model and loop benches |
+| la | inp inn s1_p s1_n rxd det acq en vb_pa vbn vdd vss | four degenerated resistor-loaded stages (nfet_01v8 input pair 220/0.5), band-limit gate capacitors, differential-to-CMOS OTA and rxd inverter, AC-coupled rectifier and comparator with switched hysteresis (the signal detector, det), its end-of-frame reset (a quarter vbn unit discharging 0.78 pF while the decision is low), stage 1 outputs to the loop behind 50 kohm |
+| dcloop | s1_p s1_n det vc vr acq pre en vb_ib vbn vdd vss | one pair (track ~150 nS, acquire ~1.1 uS by its tail) sourcing into the plates vc and vr of a floating 20 pF MIM, common-mode sinks and their servo on vb_ib, the slew path with its dead band, the preset of both plates to vb_ib, a bandgap-referenced supply detector, a bias detector with a 2 us hold, the error window, the acquisition timer and its start on det held for ~1.2 us |
+| injector | vg vref acq hold inj ped en vb_ib vbn vdd vss | two OTAs and an 18.6 kohm res_high_po that turn vg - vref into a control current, fine and coarse outputs into pd by overflow at N = 10, the pedestal into in_d as the fine output's twin, two-pole low-passes fast in acquisition, the fine output fed from the pedestal's diode while hold is high |
+| regainlift_nodes | in_m fb_m out_m in_d fb_d out_d pa_p pa_n outp outn vc vg rxd en iref vdd vss | the blocks wired, the TIA loops open at the R_F input ends and the offset loop open between vc and the injector's vg, estimated wire loads, the nets between blocks brought out for the model and loop benches |
 | regainlift_open | in_m fb_m in_d fb_d outp outn rxd en iref vdd vss | regainlift_nodes with the offset loop closed |
 | regainlift_dcopen | pd vc vg outp outn rxd en iref vdd vss | the TIA loops closed, the offset loop open (its loop-gain bench) |
 | regainlift | pd outp outn rxd en iref vdd vss | the product |

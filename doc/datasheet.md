@@ -32,15 +32,26 @@ marked; nothing has been built.
   from which the la and the loop copy their currents.
 
 - **Offset-cancellation loop (dcloop)**, which also removes ambient light.
-  It senses the la's first stage, integrates on a 20 pF MIM hung from the
-  I_b gate, and drives a fine injector (a copy of a 2 uA pedestal, for the
-  dark offsets) and a coarse injector (off below about 4.5 uA, for ambient
-  light) from vdd into pd; the pedestal goes into the dummy TIA. A
-  transconductor of ~30 nS tracks; a second of ~9 uS acquires for about
-  12 us after power-up, after en rises, and after a large lasting error, and
-  fades out at the end so that vc keeps the mean of the data. The timer
-  never ends acquisition while vdd is under about 1.5 V (bandgap-referenced
-  detector) or the bias is not up.
+  One weak-inversion pair senses the la's first stage; its two sides
+  source, through 1:83 mirrors, into the two plates of a 20 pF MIM that
+  floats between vc and vr, and matched sinks that carry only the common
+  mode, under a servo, hold the plates' mean at the I_b gate. The signal
+  path thus has no turn-round, and track and acquisition share one null:
+  acquisition raises the pair's tail from 1 to 13 uA and adds a slew path
+  that conducts only beyond about +-0.3 V at s1. It runs for about 12 us
+  after power-up, after en rises, after a large lasting error (during which
+  it does not fade), and when the signal detector has been high for about
+  1.2 us, the start of a frame; it fades out at the end so that the
+  plates keep the mean of the data. The timer never ends acquisition while
+  vdd is under about 1.5 V (bandgap-referenced detector) or the bias is not
+  up, and holds the plates at the bias for ~2 us after the bias is up.
+- **Injector**, the loop's output into pd. Two OTAs put the voltage across
+  C_int onto an 18.6 kohm res_high_po; the control current feeds a fine
+  output (strong inversion, up to about 5 uA, the dark balance) and a
+  coarse one (pfet_01v8, the overflow, up to 100 uA of ambient light) at
+  equal ratios of 10, so the loop's gain does not follow the light. The
+  2 uA pedestal into the dummy TIA is the fine output's twin, behind a twin
+  of its two-pole low-pass (about 60 kHz in track, 0.7 MHz in acquisition).
 - **Limiting amplifier (la)**: four degenerated, resistor-loaded
   differential stages on an nfet_01v8 input pair, gate capacitors that set
   four near-equal poles as the chain's band limit, a differential-to-CMOS
@@ -55,8 +66,8 @@ marked; nothing has been built.
   holds rxd low and the loop's timer is reset.
 
 The TIA pair (main and dummy TIA with the MIM replica) is drawn and
-extracted. The header, bias bank, post-amplifier, buffers, la and loop
-exist as schematics; they are not laid out.
+extracted. The header, bias bank, post-amplifier, buffers, la, loop and
+injector exist as schematics; they are not laid out.
 
 ```
                  +--------+ vdd_tia
@@ -269,12 +280,28 @@ pd is feedback that no bench here covers.
 
 **Ambient light.** The offset loop takes the DC part of the photocurrent
 at pd: up to 100 uA of ambient light with a 10 uA signal at every corner
-(rows eye_ambient and rxd_errors_ambient). The price is a low corner f_HP
-of Z_T, 4.6 to 6.9 kHz at 100 uA and under 0.32 kHz in the dark, so a long run of equal bits droops: a 7-bit run of PRBS7
-loses at most 1 - exp(-2 pi f_HP 140 ns), under 0.6 %. After a step of
-ambient light from 0 to 100 uA in 1 us during data, rxd is right again
-5.64 us after the step began (tt). A code with long runs or a strong DC
-imbalance (a 25 % duty code, say) and lamp flicker have not been simulated.
+(rows eye_ambient and rxd_errors_ambient). Its gain does not follow the
+light, so the low corner f_HP of Z_T stays at FHP_RANGE kHz from the dark
+to 100 uA over the corners, and a 7-bit run of PRBS7 droops at most
+1 - exp(-2 pi f_HP 140 ns), about 1 %. Below f_HP the response peaks by
+about 2 dB near 33 kHz (tt), where the loop's crossing meets the
+injector's two-pole low-pass. After a step of ambient light from 0 to
+100 uA in 1 us during data, rxd is right again AMB_STEP us after the step
+began (tt): the loop slews the voltage across C_int at ~20 mV/us. The
+injector reaches 105 uA with room to spare at every corner and about 120 to
+160 uA before vg runs out of swing (injector alone, make injector); 300 uA
+has not been simulated on the receiver. A code with long runs or a strong
+DC imbalance and lamp flicker have not been simulated.
+
+**Frames after idle.** A frame is received from its first bit after idle,
+whatever the idle light: the loop has nulled the idle level, and when the
+signal detector has seen the frame for about 1.2 us it starts an
+acquisition that centres the threshold on the frame's mean. From the first
+bit, rxd is right on every bit after at most FS_WORST us (frame_start rows,
+1 and 10 uA after the dark and 10 uA after 100 uA of ambient idle, every
+corner), so a frame needs a preamble of at least FS_WORST us, 3 us with a
+margin. A lone 1 mA burst of 1 us is too short to start an acquisition,
+and the eye from its second bit holds (eye after a burst row).
 
 **rxd.** rxd is high while light is received, after a delay of about
 17 ns. It is held low until the signal detector asserts, at 0.134 (slow) to 0.325 uA (fast)
@@ -285,15 +312,19 @@ burst, before the detector asserts (about 90 ns at 0.5 uA), are lost.
 
 A frame ends with the decision low. Once it has stayed low for 0.38 us
 (fast) to 0.44 us (slow), 0.37 to 0.46 us over mismatch, the signal
-detector is reset and held so until the decision rises, which releases it
-at once; rxd is then low while the offset loop returns to the idle, and the
-detector must see a signal at its assert level again before rxd follows
-the light. rxd therefore passes runs of up to 18 zeros at every corner
-(PRBS runs are at most 9 bits, a 4PPM code leaves at most 6 empty slots);
-a run of 19 (fast) to 23 (slow) zeros or more resets the detector, and the
-bits after it are lost until it asserts again. A run of ones never resets
-it. The figures of run la are from the la and the bias bank alone on ideal inputs
-(`make records-la-reset`).
+detector is reset and held so until the decision rises with the loop out of
+its acquisition, so rxd stays low while the loop returns to the idle level
+(no rxd edge later than one bit after the last bit of a 1 uA frame into
+the dark, frame_end row, every corner). The detector must then see a signal
+at its assert level again before rxd follows the light. rxd therefore
+passes runs of up to 18 zeros at every corner (PRBS runs are at most 9
+bits, a 4PPM code leaves at most 6 empty slots); a run of 19 (fast) to 23
+(slow) zeros or more resets the detector, and the bits after it are lost
+until it asserts again. A frame that starts within about 12 us of the end
+of the previous one, while the loop still acquires, waits for that
+acquisition to end before rxd follows it. The reset figures of run la are
+from the la and the bias bank alone on ideal inputs (`make
+records-la-reset`).
 
 **Power-down.** en low opens the header, cuts the reference path, takes
 every bias to its rail and holds rxd low: 0.022 uA at tt and 5.2 uA at fast, dark and at 100 uA of light. From en rising with
@@ -308,13 +339,17 @@ Give the block a quiet analog supply with its own decoupling, which the IP
 does not include.
 
 **Start-up.** The bias bank has no start-up circuit of its own: the
-reference current brings it up. The loop presets its integrator to the
-bias while the supply is below about 1.5 V (bandgap-referenced detector) or
-the bias is not up, then acquires for about 12 us. From the end of a 1 us or
-100 us supply ramp, with the reference rising with the supply or arriving
-5 us after the ramp, both outputs are within 5 mV of their final values
-after 7.25 us (slow_hot) at the latest. After a 1 ms supply ramp, rxd is right on
-every bit 0 us after the ramp's end (tt).
+reference current brings it up. The loop holds the plates of its
+integrator at the bias, with the injector's fine output fed as the
+pedestal's twin, while the supply is below about 1.5 V (bandgap-referenced
+detector), the bias is not up, and for ~2 us after it is (5 us at slow),
+then acquires for about 12 us. From the end of a 1 us or 100 us supply
+ramp, with the reference rising with the supply or arriving 5 us after the
+ramp, both outputs are within 5 mV of their final values after SU_FIGS.
+The late reference at slow misses the 10 us of the specification: the
+injector's control path settles 3 to 6 us after the bias there (signoff/
+pending). After a 1 ms supply ramp, rxd is right on every bit RAMP_US us
+after the ramp's end (tt).
 
 **Offset.** The loop nulls the la's first stage, so what is left at
 outp - outn is the la input pair's offset and the loop's own: -1.74 to +1.37 mV at tt

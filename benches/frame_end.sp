@@ -43,7 +43,7 @@ echo "noise_density_pa = $&noise_density_pa"
 alterparam noise_density = $&density
 reset
 save rxd
-tran 0.1n 11.25u 0 1n
+tran 0.1n 14.25u 0 1n
 linearize
 wrdata rxd.txt rxd
 .endc

@@ -1,5 +1,5 @@
 * rxd: PRBS7 at 50 Mb/s through the photodiode, rxd record for the bit and edge errors
-.param cd=2p ipk=10u idc=0
+.param cd=2p ipk=10u idc=0 tmax=0.5n
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
 .include $ROOT/benches/loads.inc
@@ -19,12 +19,19 @@ xloads outp outn rxd vdd 0 pin_loads
 gsig j 0 bits 0 {ipk}
 idc j 0 dc {idc}
 
+* the transient's maximum step, held as a source's value so that a row can
+* set it: 0.5 ns for the bit errors, 0.25 ns for the edge error, which moves
+* with the step (doc/failures.md)
+vtmax ntmax 0 dc {tmax}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let step = @vtmax[dc]
+set tmax = "$&step"
 save rxd
-tran 0.1n 5.75u 0 0.25n
+tran 0.1n 5.75u 0 $tmax
 linearize
 wrdata rxd.txt rxd
 .endc

@@ -37,8 +37,11 @@ echo "noise_density_pa = $&noise_density_pa"
 
 alterparam noise_density = $&density
 reset
+* 1 ns maximum step: the noise, a table of 2 ns samples in a behavioural
+* source, sets no breakpoints of its own, and a step of 1 ns smooths it
+* by < 0.1 dB at 70 MHz (doc/failures.md)
 save rxd
-tran 0.2n 5u 0 0.5n
+tran 0.2n 5u 0 1n
 linearize
 wrdata rxd.txt rxd
 .endc

@@ -1,76 +1,70 @@
 * startup: settling after the supply ramp, four orders of supply and reference
-* en is tied to each copy's supply, so the receiver wakes as it is powered.
+* One receiver, run through the four cases one after another, each from
+* power-off; en is tied to its supply, so the receiver wakes as it is
+* powered. Each case alone needs the time steps of its own edges only, and
+* the short-ramp cases a record of their own length.
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc
 .include $ROOT/benches/loads.inc
 .include $ROOT/cells/regainlift.spice
 .param cd=2p
-* Gear integration: with the trapezoidal rule this deck of five receivers
-* made a 60 ns runt on the loop's timer (done) in case d at tt, with the TIA
-* pair extracted, and a 22 mV kick on both outputs; case d alone under the
-* trapezoidal rule, and the whole deck under gear, show a clean edge
-* (doc/failures.md)
+* Gear integration: with the trapezoidal rule the first deck of this bench
+* (five receivers at once) made a 60 ns runt on the loop's timer (done) in
+* case d at tt, with the TIA pair extracted, and a 22 mV kick on both
+* outputs; gear shows a clean edge (doc/failures.md)
 .option method=gear
 
-* settled copy: its operating point gives the final values
-vdd0 vdd0 0 {vdd}
-iset0 0 nref0 dc 20u
-xref0 nref0 iref0 0 bench_mirror
-xpd0 pd0 j0 0 photodiode cd={cd}
-xdut0 pd0 outp0 outn0 rxd0 vdd0 iref0 vdd0 0 regainlift
-xloads0 outp0 outn0 rxd0 vdd0 0 pin_loads
-
-* case a: 1 us ramp, reference with the supply
-vdda vdda 0 pwl(0 0 1u {vdd})
-iseta 0 nrefa pwl(0 0 1u 20u)
-xrefa nrefa irefa 0 bench_mirror
-xpda pda ja 0 photodiode cd={cd}
-xduta pda outpa outna rxda vdda irefa vdda 0 regainlift
-xloadsa outpa outna rxda vdda 0 pin_loads
-
-* case b: 100 us ramp, reference with the supply
-vddb vddb 0 pwl(0 0 100u {vdd})
-isetb 0 nrefb pwl(0 0 100u 20u)
-xrefb nrefb irefb 0 bench_mirror
-xpdb pdb jb 0 photodiode cd={cd}
-xdutb pdb outpb outnb rxdb vddb irefb vddb 0 regainlift
-xloadsb outpb outnb rxdb vddb 0 pin_loads
-
-* case c: 1 us ramp, reference 5 us after the ramp's end
-vddc vddc 0 pwl(0 0 1u {vdd})
-isetc 0 nrefc pwl(0 0 6u 0 6.1u 20u)
-xrefc nrefc irefc 0 bench_mirror
-xpdc pdc jc 0 photodiode cd={cd}
-xdutc pdc outpc outnc rxdc vddc irefc vddc 0 regainlift
-xloadsc outpc outnc rxdc vddc 0 pin_loads
-
-* case d: 100 us ramp, reference 5 us after the ramp's end
-vddd vddd 0 pwl(0 0 100u {vdd})
-isetd 0 nrefd pwl(0 0 105u 0 105.1u 20u)
-xrefd nrefd irefd 0 bench_mirror
-xpdd pdd jd 0 photodiode cd={cd}
-xdutd pdd outpd outnd rxdd vddd irefd vddd 0 regainlift
-xloadsd outpd outnd rxdd vddd 0 pin_loads
+* the supply and the reference: their DC values give the final operating
+* point; each case sets their ramps (case a here: 1 us ramp, reference with
+* the supply)
+vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
+iset 0 nref dc 20u pwl(0 0 1u 20u)
+xref nref iref 0 bench_mirror
+xpd pd j 0 photodiode cd={cd}
+xdut pd outp outn rxd vsup iref vsup 0 regainlift
+xloads outp outn rxd vsup 0 pin_loads
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp0 outn0 outpa outna outpb outnb outpc outnc outpd outnd
+save outp outn
 op
-let final_p = v(outp0)
-let final_n = v(outn0)
+let final_p = v(outp)
+let final_n = v(outn)
 wrdata startup_op.txt final_p final_n
+* the final supply, kept as a variable: vectors stay with the plot that made them
+let vfinal = @vsup[dc]
+set vf = "$&vfinal"
+* case a: 1 us ramp, reference with the supply; 30 us after the ramp
+tran 10n 31u 0 50n
+linearize
+let outp_a = v(outp)
+let outn_a = v(outn)
+wrdata startup_a.txt outp_a outn_a
+* case b: 100 us ramp, reference with the supply
+alter @vsup[pwl] = [ 0 0 100u $vf ]
+alter @iset[pwl] = [ 0 0 100u 20u ]
 tran 10n 130u 0 50n
 linearize
-let outp_a = v(outpa)
-let outn_a = v(outna)
-let outp_b = v(outpb)
-let outn_b = v(outnb)
-let outp_c = v(outpc)
-let outn_c = v(outnc)
-let outp_d = v(outpd)
-let outn_d = v(outnd)
-wrdata startup.txt outp_a outn_a outp_b outn_b outp_c outn_c outp_d outn_d
+let outp_b = v(outp)
+let outn_b = v(outn)
+wrdata startup_b.txt outp_b outn_b
+* case c: 1 us ramp, reference 5 us after the ramp's end
+alter @vsup[pwl] = [ 0 0 1u $vf ]
+alter @iset[pwl] = [ 0 0 6u 0 6.1u 20u ]
+tran 10n 36u 0 50n
+linearize
+let outp_c = v(outp)
+let outn_c = v(outn)
+wrdata startup_c.txt outp_c outn_c
+* case d: 100 us ramp, reference 5 us after the ramp's end
+alter @vsup[pwl] = [ 0 0 100u $vf ]
+alter @iset[pwl] = [ 0 0 105u 0 105.1u 20u ]
+tran 10n 135u 0 50n
+linearize
+let outp_d = v(outp)
+let outn_d = v(outn)
+wrdata startup_d.txt outp_d outn_d
 .endc
 .end

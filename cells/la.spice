@@ -238,19 +238,19 @@ xid2p det detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 * after idle its zeros may all read as ones, and det must still rise.
 * zt is held at vdd while data is high and falls at I/C while it is low;
 * rst = (zt below the trip inverter's ~vdd/2) and (not data, or the loop
-* still acquiring).
+* still acquiring or ~1.5 us past its acquisition: ah, below).
 * data's only load here: one minimum inverter
 xzi1n datab data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzi1p datab data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * takes zt back to vdd from the trip level in ~5 ns, well inside one bit
-* the recharge is blocked while the loop acquires once the timer has
-* tripped, so that the reset then holds until acq falls
+* the recharge is blocked while ah is high once the timer has tripped, so
+* that the reset then holds until ah falls
 xzp zt datab zq vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzq zq zblk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzb1n zbn zx zb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xzb2n zb1 acq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzb2n zb1 ah vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzb1p zbn zx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xzb2p zbn acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzb2p zbn ah vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzb3n zblk zbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzb3p zblk zbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * four vbn units in series, ~2.2 uA: a quarter unit that copies over the
@@ -275,7 +275,7 @@ xzoff zt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * trip inverter, ~vdd/2: L = 0.5 for less crossbar current on the slow ramp
 xzt1n zx zt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzt1p zx zt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rst = zx and (datab or acq): data rising releases it at once, but not
+* rst = zx and (datab or ah): data rising releases it at once, but not
 * while the loop still acquires. A frame that ends inside its acquisition
 * leaves the loop to return to the dark's balance at ~1 us, and that return
 * overshoots by a few mV at s1: the decision then rises, and the coupling's
@@ -283,12 +283,41 @@ xzt1p zx zt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 * ~10 us after the start; a frame from idle starts with it low.
 xzn1n rm zx rn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzn2n rn datab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xzn3n rn acq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xzn3n rn ah vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzn1p rm zx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzn2p rm datab rp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xzn3p rp acq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xzn3p rp ah vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xzo1n rst rm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzo1p rst rm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ah: acq held ~1.5 us past its fall
+* The return of s1 to balance ends only as acquisition does (1 to 3 us
+* after a frame's last bit), and stage 3 then swings across its range; the
+* detector's coupling (0.5 us) carries that swing for ~1 us more. With the
+* reset released at acq's fall, det rose again on it (36 late rxd edges,
+* the last 4.2 us after the last bit, frame_end at slow_hot). hd is charged
+* to vdd while acq is high and falls at I/C after it; ah is hd above the
+* trip inverter's ~vdd/2.
+xah1n acqb acq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xah1p acqb acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* charges hd in ~10 ns; open with en low, so that nothing flows then
+xahc hd acqb hps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xahe hps enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four quarter-width vbn units (4/8 against 8/4) in series on zg, ~0.6 uA;
+* ~0.55 uA flows from vdd only while acq is high
+xas1 hd zg hs1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xas2 hs1 zg hs2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xas3 hs2 zg hs3 vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xas4 hs3 zg vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ~1 pF: C * vdd / 2 / I ~1.5 us, following vdd and the MIM corner as zt does
+xac hd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* hd at vss with en low
+xaoff hd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trip inverter, ~vdd/2, and ah
+xat1n hdx hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat1p hdx hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat2n ah hdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xat2p ah hdx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * data from the decision
 xic1n decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

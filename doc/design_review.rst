@@ -237,7 +237,7 @@ P4 from the review of frames that start after idle and end into it.
        puts its null 0.1 to 0.8 V off at s1)
      - major
      - acquisition through the track transconductor's own pair and
-       mirrors, the tail raised from 1 to ~13 uA; a slew path that
+       mirrors, the tail raised from 1 to ~10 uA; a slew path that
        conducts only outside about +-0.3 V at s1; the signal path without a
        turn-round (C_int floating between vc and vr, the sinks carrying only
        the common mode)

@@ -215,11 +215,13 @@ STIMULI = {
         extra=("* ambient light, drawn out of the photodiode's junction",
                "iamb j 0 pwl(0 0 2.1u 0 3.1u 100u)")),
     # a frame as a port receives it: the dark until the first bit, 300 bits,
-    # then 5.1 us of the dark. With the dark as the lead, the operating point
-    # leaves the loop where the idle does.
+    # then 8.1 us of the dark, past the end of the frame's acquisition (up to
+    # ~3.5 us after the last bit) and of the la's reset that outlasts it by
+    # ~1.5 us. With the dark as the lead, the operating point leaves the loop
+    # where the idle does.
     "frame_end": Stimulus(
-        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges: the dark, a 300-bit frame, then 5.1 us of the dark",
-        count=300, lead_level=0.0, tail_ns=5100.0),
+        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges: the dark, a 300-bit frame, then 8.1 us of the dark",
+        count=300, lead_level=0.0, tail_ns=8100.0),
 }
 
 

@@ -1,7 +1,8 @@
 """Start-up settling time from the startup bench.
 
-Post script: reads startup.txt and startup_op.txt in $SIGNOFF_DIR and prints
-settle_us, the worst case, and each case's own time. A case whose outputs
+Post script: reads startup_op.txt and each case's record, startup_a.txt to
+startup_d.txt, in $SIGNOFF_DIR and prints settle_us, the worst case, and each
+case's own time. A case whose outputs
 are still away from the operating point at the end of the run reports the
 whole record after its ramp plus one microsecond.
 """
@@ -42,15 +43,14 @@ def settle_time(time, outputs, finals, ramp_end, tolerance=TOLERANCE):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    names = [f"out{side}_{case}" for case in RAMP_END for side in "pn"]
     try:
         finals = read_table(os.path.join(folder, "startup_op.txt"), ["final_p", "final_n"], min_rows=1)
-        table = read_table(os.path.join(folder, "startup.txt"), ["time"] + names)
         final_p, final_n = finals["final_p"][0], finals["final_n"][0]
         times = {}
         for case, ramp_end in RAMP_END.items():
-            times[case] = settle_time(table["time"],
-                                      [table[f"outp_{case}"], table[f"outn_{case}"]],
+            names = [f"outp_{case}", f"outn_{case}"]
+            table = read_table(os.path.join(folder, f"startup_{case}.txt"), ["time"] + names)
+            times[case] = settle_time(table["time"], [table[name] for name in names],
                                       [final_p, final_n], ramp_end)
     except (WaveformError, ValueError) as error:
         print(f"settle: {error}", file=sys.stderr)

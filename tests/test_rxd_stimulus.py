@@ -81,3 +81,21 @@ def test_frame_end_noise_covers_the_record():
     points = rxd_stimulus.noise_points(length_ns=rxd_stimulus.frame_end_ns())
     stimulus = prbs.stimulus("frame_end")
     assert points[-1][0] == pytest.approx((stimulus.end_ns + stimulus.tail_ns) * 1e-9)
+
+
+def test_noise_table_reads_back_without_a_trailing_comma():
+    points = rxd_stimulus.noise_points(length_ns=20.0)
+    lines = rxd_stimulus.table_lines("bnoise", "noise", points)
+    assert lines[0] == "bnoise noise 0 v = pwl(time,"
+    assert lines[-1].endswith(")") and not lines[-1].endswith(",)")
+    numbers = " ".join(line.lstrip("+").strip(" ,)") for line in lines[1:]).replace(",", " ").split()
+    values = np.array([float(number) for number in numbers]).reshape(-1, 2)
+    assert np.allclose(values[:, 0], [t for t, _ in points], atol=1e-14)
+    assert np.allclose(values[:, 1], [v for _, v in points], rtol=1e-5)
+
+
+def test_dark_noise_include_is_a_table():
+    text = rxd_stimulus.include_text("* title", ("bnoise", "noise", rxd_stimulus.noise_points(length_ns=20.0)),
+                                     table=True)
+    assert "bnoise noise 0 v = pwl(time," in text
+    assert " pwl(\n" not in text

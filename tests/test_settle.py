@@ -45,10 +45,11 @@ def test_ramp_past_record_refused():
 
 
 def write_case_files(folder, waves):
-    names = [f"out{side}_{case}" for case in settle.RAMP_END for side in "pn"]
-    columns = [TIME] + [waves[name] for name in names]
-    rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(*columns))
-    (folder / "startup.txt").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+    for case in settle.RAMP_END:
+        names = [f"outp_{case}", f"outn_{case}"]
+        columns = [TIME] + [waves[name] for name in names]
+        rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(*columns))
+        (folder / f"startup_{case}.txt").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
     (folder / "startup_op.txt").write_text(" final_p final_n\n0.8 0.7\n")
 
 
@@ -71,5 +72,13 @@ def test_main_fails_without_operating_point(tmp_path, monkeypatch):
     waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.RAMP_END for side in "pn"}
     write_case_files(tmp_path, waves)
     (tmp_path / "startup_op.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main() == 1
+
+
+def test_main_fails_without_a_case(tmp_path, monkeypatch):
+    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.RAMP_END for side in "pn"}
+    write_case_files(tmp_path, waves)
+    (tmp_path / "startup_c.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main() == 1

@@ -37,7 +37,7 @@ marked; nothing has been built.
   floats between vc and vr, and matched sinks that carry only the common
   mode, under a servo, hold the plates' mean at the I_b gate. The signal
   path thus has no turn-round, and track and acquisition share one null:
-  acquisition raises the pair's tail from 1 to 13 uA and adds a slew path
+  acquisition raises the pair's tail from 1 to 10 uA and adds a slew path
   that conducts only beyond about +-0.3 V at s1. It runs for about 12 us
   after power-up, after en rises, after a large lasting error (during which
   it does not fade), and when the signal detector has been high for about

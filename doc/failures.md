@@ -161,5 +161,6 @@ extracted, tt unless said, and `signoff sim` of the bench named):
 | benches | The dcloop_loop bench wrote its 5 uA case as loop_track_5E-06.txt | signoff rewrites number tokens in the deck, the control block's loop words too | levels as plain numbers times 1e-6 and file names dark, amb5, amb30, amb100 |
 | dcloop, injector | Start-up with the late reference 12.1 us at slow (cases c and d; 5.9 to 9.2 us at tt, 8.8 at slow_hot, 6.3 at fast; signoff sim of startup) | the injector's control path (two OTAs, the I_0 units at ~40 nA, the active diodes) settles 3 to 6 us after the bias, slowest at slow; released early, the loop chases it and undoes it; held longer, it is released with the fine diode's gate still 34 mV off the pedestal's | attempt 1: no hold, the loop chased the control path: 12 us at tt, 39 us on the 1 us ramp. Attempt 2 (kept): the preset held ~2 us past the bias (5 us at slow, where the vbn copy is weaker) with the fine output fed from the pedestal's diode: tt 5.9 us, slow 12.1 us. Attempt 3: the hold shortened to ~1.4 us with a 1 uA copy: slow 11.3 us, tt 9.7 us. Open in signoff/pending; the fix belongs in the injector's start-up |
 | dcloop | Residual offset 2.19 mV (tt) and acquire offset 2.04 mV (fast), mean and 3 sigma of 30 samples, against 2 mV (run E of the clean-clone CI of the previous commit) | the null at s1 is the V_T mismatch of the transconductor's lvt loads (40/4) and outputs (2.4/20) and of the common-mode sinks (2.4/20), all in weak inversion: 0.72 mV sigma at outp - outn (tt), of which the la's input pair holds ~0.45 mV | attempt 1: loads, outputs and sinks at four times the area (80/8; 4.8/40 as two 20 um pieces): 1.67 mV (tt), 1.84 mV (fast), sigma 0.54 mV; but the sinks' ~3 pF more on cn slowed the common-mode servo, and a 1 uA frame's acquisition overshot and lost det (frame_start_1u beyond the 5.46 us record, tt). Attempt 2: loads and outputs at four times the area, sinks as before: residual offset 1.74 (tt), 1.94 (fast), 1.80 mV (slow_hot), acquire offset 1.79 mV (fast), frame_start_1u 2.04 us (tt); but the acquire margin in the dark fell to 44.4 deg (tt; the outputs' 40 um channel adds its delay at the crossing, and a one-level dev deck gave 52, 51, 41 deg with the old cell, the loads alone and the outputs alone at four times), and start-up grew to 11.2 us (tt) and 13.6 us (slow) as the acquisition rang. Attempt 3: the loads alone at four times: residual offset 2.38 mV (fast). Kept: attempt 2 with the acquire tail at 9 tenths of the unit in place of 12: acquire margin 51.1 deg (tt), start-up 9.54 us (tt) and 12.22 us (slow), frame_start_1u 2.12 us (tt) and 2.72 us (slow) (signoff sim of the bench named, run E's configuration) |
-| benches | dcloop_pm gave no value at slow: "loop gain 0.0076 at 1 Hz is not above one" (track, 30 uA; CI of the previous commit) | from a cold start at 30 or 100 uA, Newton, gmin and source stepping fail at slow, and ngspice's 10 us transient fallback stopped with C_int still slewing, the track copy's s1 at a rail and its timer mid-way; the state found depended on the analyses run before | attempt 1: each level reached by a DC sweep of the light from the last: each sweep starts with a cold operating point of its own, so nothing changed. Attempt 2: a 60 us transient op (optran) from power-up: the acquire copy settled at every level, the track copy not at 100 uA (its own timer re-entered acquisition, C_int slewed at ~4 mV/us, outp - outn +0.39 V after 60 us). Kept: both copies acquire through the transient, the track copy's timer then taken low by the bench's RC for the last ~20 us |
-| dcloop | Power-up with 100 uA of ambient light at slow: after 60 us the loop still slewed, outp - outn at +0.39 V (dcloop_loop's track copy, transient op, slow) | in acquisition re-entered on a large filtered error, C_int slews at ~4 mV/us at slow, and it must cross ~0.45 V | open: not a row (start-up and wake are specified in the dark, the ambient step at tt: 17.4 us); a faster slew path at slow would shorten it |
+| benches | dcloop_pm gave no value at slow: "loop gain 0.0076 at 1 Hz is not above one" (track, 30 uA; CI of the previous commit) | from a cold start at 30 or 100 uA, Newton, gmin and source stepping fail at slow, and ngspice's 10 us transient fallback stopped with C_int still slewing, the track copy's s1 at a rail and its timer mid-way; the state found depended on the analyses run before | attempt 1: each level reached by a DC sweep of the light from the last: each sweep starts with a cold operating point of its own, so nothing changed. Attempt 2: a 60 us transient op (optran) from power-up: the acquire copy settled at every level, the track copy not at 100 uA (its own timer re-entered acquisition, C_int slewed at ~4 mV/us, outp - outn +0.39 V after 60 us). Attempt 3: acquisition forced, then released through an RC in the bench: the release kicked C_int, and the track copy at 100 uA was still unsettled at slow. Kept: each copy on a supply, reference and light of its own, solved alone with the other switched off; the track copy by Newton and gmin stepping, the acquire copy by a 60 us transient op with its acquisition held: 52.5 deg at slow (least of the eight points; signoff sim of dcloop_loop at slow, run E's configuration), 50.6 (tt), 54.2 (fast), 57.0 deg (slow_hot). The bench takes about 6.5 min at slow on one core |
+| dcloop | Power-up with 100 uA of ambient light at slow: after 60 us the loop still slewed, outp - outn at +0.39 V (dcloop_loop's track copy, transient op, slow) | the bench, not the loop: its forced acquisition and RC release kicked C_int, and the slew that followed was of that kick | a natural 40 us transient at slow (a dev deck: 100 uA of idle light from power-up, then a 10 uA frame) ended its acquisition cleanly; the bench now solves each copy alone (row above). Power-up under ambient light is not a row: start-up and wake are specified in the dark, the ambient step at tt |
+| la | frame_end missed at slow_hot: 36 late rxd edges, the last 4.2 us after the last bit (run E of the clean-clone CI of 2026-12-24, loop with its transconductor at four times the area) | the frame ends inside its acquisition; the loop brings s1 back to balance only as acquisition ends (~3.4 us after the last bit at slow_hot), stage 3 then swings across its range, and the detector's coupling (0.5 us) still carried that swing when the reset let go at acq's fall and the noise raised the decision: det rose again for ~0.4 us | the reset held ~1.5 us past acq's fall (ah: a 1 pF node charged while acq is high and run down by ~0.6 uA after it); the record's tail of the dark lengthened from 5.1 to 8.1 us so that it covers the reset's release: 0 late edges at all four corners, the last edge 8.0 to 9.0 ns after the last bit (signoff sim of frame_end, run E's configuration) |

@@ -64,14 +64,14 @@ pytest:
 # the sign-off, whole, on every configuration; regainlift.toml twice, with the
 # TIA core extracted and on its schematic. The three runs go side by side so
 # that the cores stay busy; each one's output is printed whole when all end.
-# name:cores:config[@define]; each receiver run may start as many simulations
-# as the machine has cores, so that the one that ends first leaves its cores
-# to the other rather than idle (their benches cost unlike amounts: 9700 and
-# 7400 core-seconds in the first CI of 2026-12-24, before the start-up,
-# rxd and dark-noise benches were made cheaper), and tia_pair's run, under a
-# minute, one more
-RUNS := tia_pair:1:signoff/tia_pair.toml extracted:8:signoff/regainlift.toml \
-  schematic:8:signoff/regainlift.toml@core=schematic
+# name:cores:config[@define]; the two receiver runs take four of the
+# machine's eight cores each, and tia_pair's run, under a minute, one more.
+# With eight simulations each (16 on eight cores) a CI of 2026-12-24 took
+# 36.6 min with 250 core-minutes of user time, no shorter than four each.
+# Each run starts its longest records first (the order of its rows), so
+# that neither ends on a lone one.
+RUNS := tia_pair:1:signoff/tia_pair.toml extracted:4:signoff/regainlift.toml \
+  schematic:4:signoff/regainlift.toml@core=schematic
 
 signoff: build
 	@mkdir -p build/logs; pids=""; \

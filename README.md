@@ -40,8 +40,8 @@ Around the front end:
   at pd exceeds about 0.2 uA peak, with hysteresis, without moving the
   decision threshold. Once the decision has stayed low for about 0.4 us
   (the end of a frame), the detector is reset and rxd held low until the
-  decision rises with the loop out of acquisition. The detector's output
-  det goes to the loop.
+  decision rises with the loop out of acquisition for about 1.5 us. The
+  detector's output det goes to the loop.
 - **header**, the PMOS switch from vdd to the TIA pair's supply, open with
   en low, and a clamp that holds pd at vss while off.
 - **bias**, fed by the reference current on `iref`; with en low it cuts the

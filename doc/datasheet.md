@@ -313,16 +313,17 @@ burst, before the detector asserts (about 90 ns at 0.5 uA), are lost.
 A frame ends with the decision low. Once it has stayed low for 0.38 us
 (fast) to 0.44 us (slow), 0.37 to 0.46 us over mismatch, the signal
 detector is reset and held so until the decision rises with the loop out of
-its acquisition, so rxd stays low while the loop returns to the idle level
-(no rxd edge later than one bit after the last bit of a 1 uA frame into
-the dark, frame_end row, every corner). The detector must then see a signal
+its acquisition for about 1.5 us, so rxd stays low while the loop returns
+to the idle level (no rxd edge in the 8.1 us of the dark that follow the
+last bit of a 1 uA frame, beyond the first bit, frame_end row, every
+corner). The detector must then see a signal
 at its assert level again before rxd follows the light. rxd therefore
 passes runs of up to 18 zeros at every corner (PRBS runs are at most 9
 bits, a 4PPM code leaves at most 6 empty slots); a run of 19 (fast) to 23
 (slow) zeros or more resets the detector, and the bits after it are lost
 until it asserts again. A frame that starts within about 12 us of the end
 of the previous one, while the loop still acquires, waits for that
-acquisition to end before rxd follows it. The reset figures of run la are
+acquisition to end, and 1.5 us more, before rxd follows it. The reset figures of run la are
 from the la and the bias bank alone on ideal inputs (`make
 records-la-reset`).
 

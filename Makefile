@@ -11,7 +11,7 @@ CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake sigdet ramp ambient_ste
 
 all: build
 
-STIMULI := data wake ramp ambient_step frame frame_end
+STIMULI := data wake ramp ambient_step frame frame_end burst
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 build: benches/prbs7.inc benches/overload.inc $(STIMULI:%=benches/%.inc) benches/sigdet_ramp.inc benches/frame_end_noise.inc build/kit/sc_hd_buf_1.spice layout model
@@ -64,14 +64,16 @@ pytest:
 # the sign-off, whole, on every configuration; regainlift.toml twice, with the
 # TIA core extracted and on its schematic. The three runs go side by side so
 # that the cores stay busy; each one's output is printed whole when all end.
-# name:cores:config[@define]; the two receiver runs take four of the
-# machine's eight cores each, and tia_pair's run, under a minute, one more.
-# With eight simulations each (16 on eight cores) a CI of 2026-12-24 took
-# 36.6 min with 250 core-minutes of user time, no shorter than four each.
-# Each run starts its longest records first (the order of its rows), so
-# that neither ends on a lone one.
-RUNS := tia_pair:1:signoff/tia_pair.toml extracted:4:signoff/regainlift.toml \
-  schematic:4:signoff/regainlift.toml@core=schematic
+# name:cores:config[@define]. With four cores each, a CI of 2026-12-24
+# (commit 24ced5a) took 27.9 min: the extracted run 1649 s, the schematic
+# run 1068 s, whose cores then stood idle. The extracted run, which holds
+# most of the receiver's rows, takes five cores, the schematic run three,
+# and tia_pair's run, under a minute, one more. Each run starts its longest
+# records first (the order of its rows), so that neither ends on a lone one.
+# With eight simulations each (16 on eight cores) a CI of the same day took
+# 36.6 min, with 250 core-minutes of user time against 172 for four each.
+RUNS := tia_pair:1:signoff/tia_pair.toml extracted:5:signoff/regainlift.toml \
+  schematic:3:signoff/regainlift.toml@core=schematic
 
 signoff: build
 	@mkdir -p build/logs; pids=""; \

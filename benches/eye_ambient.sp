@@ -1,8 +1,8 @@
-* eye_ambient: 2^7-1 PRBS at 50 Mb/s, 0/10 uA on 100 uA of ambient light, differential output record
-.param cd=2p
+* eye_ambient: 2^7-1 PRBS at 50 Mb/s, 0/10 uA on idc (100 uA) of ambient light, differential output record
+.param cd=2p idc=100u
 .include $ROOT/benches/frontend.inc
 .include $ROOT/benches/prbs7.inc
-iamb j 0 dc 100u
+iamb j 0 dc {idc}
 
 .control
 set num_threads=1

@@ -36,8 +36,9 @@ P4 from the review of frames that start after idle and end into it.
        parameters from four-port block runs, with the coupling between the
        two cores (doc/model.md)
      - model_bw row
-     - met: model_bw -0.27 to +1.04 % over the four corners on the
-       receiver, run E (-1.5 to -2.1 % on the front end before the loop)
+     - met: model_bw -6.3 to -3.1 % over the four corners on the
+       receiver, run E, CI of 2026-12-24, commit 24ced5a (-1.5 to -2.1 % on the front end before the
+       loop)
    * - R2
      - A post-amplifier load at half length moves the model eye only from
        285 to 215 mV, so the planted fault fails nothing
@@ -80,7 +81,8 @@ P4 from the review of frames that start after idle and end into it.
      - minor
      - print -mean(I(VDD))
      - idd row
-     - met: idd 2.64 mA at tt for the whole receiver (run S)
+     - met: idd 2.81 mA at tt for the whole receiver (runs E and S,
+       CI of 2026-12-24, commit 24ced5a)
    * - R7
      - The start-up row passed a circuit stuck at a rail: settling measured
        against the run's own end, and an ideal reference sink pulls iref
@@ -89,16 +91,17 @@ P4 from the review of frames that start after idle and end into it.
      - final values from .op; ramps of 1 and 100 us; reference with the
        supply and 5 us late; reference through an nfet mirror
      - startup row; tests/test_settle.py
-     - met: 7.25 us worst on the receiver (runs E and S); a stuck output reports a time past the
-       run (test)
+     - open at slow: 12.24 us with the reference 5 us late (signoff/pending;
+       6.3 to 9.5 us at the other corners), runs E and S, CI of 2026-12-24, commit 24ced5a; a stuck
+       output reports a time past the run (test)
    * - R8
      - Post-amplifier pair and tail saturation at slow was claimed but
        measured by nothing
      - major
      - headroom bench, dark and at 10 uA
      - headroom row; core_headroom and source_headroom project rows
-     - met: 212 mV at slow (run E); core_headroom 105 mV at slow_hot
-       (run S) and source_headroom 453 mV at slow (run E)
+     - met: 211 mV at slow (run E); core_headroom 107 mV at slow_hot
+       (run S) and source_headroom 456 mV at slow (run E); CI of 2026-12-24, commit 24ced5a
    * - R9
      - A0 is r_o-limited in this kit: a plain stage gives about 6 to 10 at
        slow
@@ -150,7 +153,7 @@ P4 from the review of frames that start after idle and end into it.
        core on its schematic only; the rest stays in benches/headroom.sp
      - core_headroom (schematic-core run), headroom and source_headroom
        (both runs)
-     - met: 105 mV (run S), 212 mV and 456 mV (run E) worst
+     - met: 107 mV (run S), 211 mV and 456 mV (run E) worst, CI of 2026-12-24, commit 24ced5a
    * - C2
      - The bench photodiode had no junction. A 1 mA burst drove pd to about
        -12 V at tt, and outp - outn read -570 mV (overload bench without
@@ -160,7 +163,7 @@ P4 from the review of frames that start after idle and end into it.
        no capacitance of its own
      - overload bench and its eye_overload row; ac, noise and prbs
        unchanged at tt
-     - met: eye_overload 255 mV worst (fast, run E); ac, noise and prbs at
+     - met: eye_overload 248 mV worst (fast, run E, CI of 2026-12-24, commit 24ced5a); ac, noise and prbs at
        tt (``signoff sim``) read the same with the junction as without it
    * - L1
      - The interleaved resistor units couple: 18.8 fF between the inner
@@ -172,8 +175,8 @@ P4 from the review of frames that start after idle and end into it.
      - bw, pm and eye rows in run E and at the crossings; the capacitor
        groups taken out one at a time in a copy of the tt ac deck
        (doc/layout.md)
-     - met: peaking under 0.001 dB at tt, main loop phase margin 62.3 deg
-       worst (run E)
+     - met: peaking under 0.001 dB at tt (the layout notes' run), main loop
+       phase margin 62.4 deg worst (run E, CI of 2026-12-24, commit 24ced5a)
    * - L2
      - A layout whose dummy cascode gate is strapped to vb_ib would bias the
        dummy's I_b stack wrongly and still simulate with a plausible offset
@@ -192,7 +195,11 @@ P4 from the review of frames that start after idle and end into it.
        reset; acquisition raises G_int about 100x in the dark
      - fhp rows (dark and 100 uA), dcloop_pm rows (track and acquire),
        startup row
-     - met for f_HP (4.6 to 6.9 kHz at 100 uA, under 0.32 kHz dark) and start-up (7.25 us worst in runs E and S); open for the acquire margin at 100 uA: 16.0 to 28.1 deg against 45, conditionally stable (signoff/pending, doc/failures.md), run E
+     - met for f_HP (8.2 to 11.9 kHz, the worse of the dark and 100 uA) and
+       for the loop's margin (least 50.6 deg over track and acquire at 0, 5,
+       30 and 100 uA, every corner, after the loop of section 9.6), run E;
+       open for start-up at slow: 12.24 us against 10 (signoff/pending), runs
+       E and S; CI of 2026-12-24, commit 24ced5a
    * - N2
      - A bias-derived acquire timer ends acquisition in the middle of a
        slow supply ramp, and the track loop then lags the pedestal
@@ -202,7 +209,11 @@ P4 from the review of frames that start after idle and end into it.
        error is large
      - startup row (1 us and 100 us ramps, late reference); ramp_1ms record;
        ambient_step row
-     - met: start-up rows in runs E and S with the timer held by the supply and bias detectors; rxd right on every bit 0 us after a 1 ms ramp (tt); ambient step recovered in 5.64 us (tt), run E
+     - start-up met at tt, slow_hot and fast (6.3 to 9.5 us) and open at
+       slow (12.24 us, signoff/pending), runs E and S, with the timer held
+       by the supply and bias detectors; rxd right on every bit 0 us after a
+       1 ms ramp (tt); ambient step recovered in 17.8 us (tt), run S;
+       CI of 2026-12-24, commit 24ced5a
    * - N3
      - With en high and no light, the stages after the loop's sense point
        drive their offsets and the input noise to a rail, and rxd chatters
@@ -211,7 +222,9 @@ P4 from the review of frames that start after idle and end into it.
        hysteresis, without moving the decision threshold
      - rxd_dark row at every corner and rxd_dark_mismatch (30 samples at
        fast); sigdet_assert row
-     - met: no rxd edge in 5 us of the dark at four corners and over 30 samples at fast (run S); detector asserts at 0.134 to 0.325 uA (run E)
+     - met: no rxd edge in 5 us of the dark at four corners and over 30
+       samples at fast; detector asserts at 0.135 to 0.325 uA; run S,
+       CI of 2026-12-24, commit 24ced5a
    * - N4
      - With en low the photocurrent would flow from vdd through R_D and R_F
      - major
@@ -220,7 +233,9 @@ P4 from the review of frames that start after idle and end into it.
        while en is low
      - idd_off rows, dark and at 100 uA, at tt and fast; core_headroom row
        with the header in place
-     - met: 0.022 uA at tt and 5.22 uA at fast with en low, dark and at 100 uA; core headroom 105 mV with the header (run S), run E for the currents
+     - met: 0.026 uA at tt and 5.69 uA at fast with en low, dark and at
+       100 uA (run E); core headroom 107 mV with the header (run S);
+       CI of 2026-12-24, commit 24ced5a
    * - N5
      - The 0.5 uA sensitivity is overspent at fast: a +-5 mV residual offset
        is 0.19 uA, and a wide injector in weak inversion adds 4.7 nA
@@ -229,7 +244,9 @@ P4 from the review of frames that start after idle and end into it.
        inversion; the coarse injector off in the dark
      - residual_offset, chain_noise, sensitivity and sensitivity_mismatch
        rows; noise row
-     - met: residual offset -1.74 to 1.37 mV (tt, 30 samples), chain noise 28.7 nA, sensitivity 0.412 uA (0.458 uA over 30 samples at fast), run E
+     - met: residual offset -1.57 to +1.51 mV (tt, 30 samples), chain
+       noise 29.1 nA (fast), sensitivity 0.408 uA (0.460 uA at most over
+       30 samples at fast), run E, CI of 2026-12-24, commit 24ced5a
    * - P1
      - Acquisition settles at the acquire transconductor's own null, and
        every frame is received in that state (1 uA frame after the dark,
@@ -243,7 +260,11 @@ P4 from the review of frames that start after idle and end into it.
        the common mode)
      - acquire_offset row (30 samples at fast); residual_offset row;
        frame_start rows; startup row
-     - STATE_P1
+     - met: offset held in acquisition -1.49 to +1.47 mV (30 samples at
+       fast); residual offset -1.57 to +1.51 mV (tt); frame start 1.52 to
+       2.86 us at 1 and 10 uA after the dark and 10 uA after 100 uA of
+       idle, every corner; run E, CI of 2026-12-24, commit 24ced5a. Start-up at slow stays open
+       (N1)
    * - P2
      - A frame that ends inside its acquisition holds det high while the
        loop pulls s1 back through balance, so rxd passes noise after the
@@ -258,7 +279,10 @@ P4 from the review of frames that start after idle and end into it.
      - frame_end bench (late rxd edges, 1 uA frame from the dark into the
        dark, with input noise); la_reset record (reset time, four corners
        and 10 samples at slow and fast)
-     - STATE_P2
+     - met: no late rxd edge at any corner in 8.1 us of the dark after the
+       frame, run E, CI of 2026-12-24, commit 24ced5a, once the reset was held ~1.5 us past the
+       acquisition's end (36 late edges at slow_hot before,
+       doc/failures.md); reset 0.38 to 0.44 us (la_reset record, run la)
    * - P3
      - One near-linear output device cannot meet 3 nA in the dark, and a
        larger standing current breaks the TIA's headroom; the injectors'
@@ -271,7 +295,10 @@ P4 from the review of frames that start after idle and end into it.
      - dcloop_pm row at 0, 5, 30 and 100 uA; acquire_ratio record; noise,
        chain_noise and core headroom rows; benches/injector.sp (make
        injector)
-     - STATE_P3
+     - met: least phase margin 50.6 (tt), 52.5 (slow), 57.0 (slow_hot) and
+       54.2 deg (fast) over track and acquire at the four levels; acquire
+       crossing at 100 uA over the dark's 0.89 to 1.01; noise 17.9 nA rms
+       and chain noise 29.1 nA at fast; run E, CI of 2026-12-24, commit 24ced5a
    * - P4
      - Supply and bias ripple no longer cancels between pd and in_d (a V-to-I
        referred to vdd or vss turns vc's ripple into 1 to 4 uA at pd)
@@ -279,6 +306,9 @@ P4 from the review of frames that start after idle and end into it.
      - the V-to-I reads the voltage across C_int (vc against vr); the
        pedestal is a twin of the fine output with its gate through a twin
        of the low-pass
-     - psrr records (supply rejection at 1 and 10 MHz); the 1 uA frames
-       under 50 mV of ripple are not yet recorded
-     - STATE_P4
+     - psrr records (supply rejection at 1 and 10 MHz); frame_ripple
+       record (1 uA frames under 50 mV of ripple, make records-frames)
+     - met as records: supply rejection 40.8 dB at 1 MHz and 20.9 dB at
+       10 MHz (worst corners, run E, CI of 2026-12-24, commit 24ced5a); 1 uA frames from the dark
+       under 50 mV of vdd ripple at 1 and 10 MHz start in 1.68 to 2.86 us
+       at every corner (make records-frames, 2026-12-24)

@@ -196,6 +196,14 @@ STIMULI = {
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, with en rising from 0 to vdd at 1 us in 2 ns",
         count=1150, event_ns=1000.0,
         extra=("ven en 0 pwl(0 0 1u 0 1.002u {vdd})",)),
+    # a 1 mA burst of light for 1 us on data already present, from 1 us: a
+    # record of the time from the burst's end to an error-free rxd; 14 us
+    # show a recovery of up to ~9 us and a settled period after it
+    "burst": Stimulus(
+        "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, with a 1 mA burst of light from 1 us to 2 us",
+        count=700, event_ns=2000.0, bound_on_miss=True,
+        extra=("* the burst, drawn out of the photodiode's junction",
+               "iburst j 0 pwl(0 0 1u 0 1.002u 1m 1.998u 1m 2u 0)")),
     # data from 10 us before the end of a 1 ms supply ramp until 23.4 us after
     "ramp": Stimulus(
         "PRBS7 at 50 Mb/s, 0/1 V, 2 ns edges, from 10 us before the end of a 1 ms supply ramp",

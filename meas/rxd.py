@@ -6,7 +6,9 @@ $SIGNOFF_VDD, and the sent bits of STIMULUS from meas/prbs.py. Modes:
 
   errors STIMULUS   rxd_errors over the judged bits at the best sampling
                     delay, and rxd_edge_ui, the peak-to-peak edge error in
-                    unit intervals
+                    unit intervals; a record with fewer than two edges over
+                    the judged bits (rxd stuck) prints rxd_errors alone, and
+                    says on stderr that it has no edge error to print
   edges             rxd_edges, the number of threshold crossings in the record
   recover STIMULUS  rxd_recover_us, the time from the stimulus's event until
                     rxd is right on every bit to the end of the record
@@ -206,10 +208,16 @@ def main(argv):
                                        stimulus.judge_from)
             start = t0 + stimulus.judge_from * ui
             stop = t0 + stimulus.bits.size * ui + delay
-            spread = edge_error(time, volts, t0, ui, threshold, start, stop)
             print(f"rxd_errors = {errors}")
             print(f"rxd_delay_ns = {delay * 1e9:.4g}")
-            print(f"rxd_edge_ui = {spread / ui:.4g}")
+            try:
+                spread = edge_error(time, volts, t0, ui, threshold, start, stop)
+            except ValueError as error:
+                # rxd stuck: its bit errors stand; a row on the edge error
+                # finds no value and fails as not measured
+                print(f"rxd: {error}: no rxd_edge_ui", file=sys.stderr)
+            else:
+                print(f"rxd_edge_ui = {spread / ui:.4g}")
         elif mode == "late":
             count, last = late_edges(time, volts, threshold, stimulus.end_ns * 1e-9, ui,
                                      (stimulus.end_ns + stimulus.tail_ns) * 1e-9)

@@ -153,6 +153,23 @@ def test_post_script_on_the_data_stimulus(tmp_path, monkeypatch, capsys):
     assert int(figures(capsys.readouterr().out)["rxd_edges"]) == transitions
 
 
+def test_post_script_counts_the_errors_of_a_stuck_rxd(tmp_path, monkeypatch, capsys):
+    # rxd high on every bit: each judged zero is an error, and there is no
+    # edge error to print, which a row on it must find missing
+    stimulus = prbs.stimulus("data")
+    time = np.arange(0, (stimulus.t0_ns + (stimulus.bits.size + 4) * stimulus.bit_ns) * 1e-9, 1e-9)
+    write(tmp_path, time, np.full_like(time, VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert rxd.main(["errors", "data"]) == 0
+    out = capsys.readouterr()
+    values = figures(out.out)
+    zeros = int(np.count_nonzero(stimulus.bits[stimulus.judge_from:] == 0))
+    assert int(values["rxd_errors"]) == zeros > 0
+    assert "rxd_edge_ui" not in values
+    assert "fewer than two edges" in out.err
+
+
 def test_post_script_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")

@@ -96,7 +96,7 @@ schematics in both runs, with estimated wire loads between them. Each
 figure is the worst over the corners where its row applies: tt (1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), slow_hot
 (the same at 85 C) and fast (ff, 1.98 V, 85 C, low). The figures are from
-the runs of `.ci/run` on a clean clone of 2026-12-23 (commit 9bcbcf0), all
+the runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24), all
 on transistors except the model rows (the Verilog-A model against the
 transistors, run E). signoff's own tables call a run with any schematic
 cell in it "met on the schematic"; the run named beside each figure says
@@ -109,69 +109,81 @@ schematic.
 | S | `signoff run signoff/regainlift.toml -D core=schematic` | schematic |
 | L | `signoff run signoff/tia_pair.toml` | drawn: DRC, LVS, extraction, A0 of the pair alone |
 
-Locked rows, met in both runs unless marked (worst of run E / run S):
+The specification's rows (locked limits), on the whole receiver:
 
 | row | limit | run E | run S | where (E) |
 |---|---|---|---|---|
 | differential transimpedance, 1 MHz, 2 pF | >= 82 dBohm | 88.3 | 88.3 | fast |
-| -3 dB bandwidth, 2 pF | >= 35 MHz | 92.8 | 87.3 | slow_hot |
+| -3 dB bandwidth, 2 pF | >= 35 MHz | 92.8 | 87.4 | slow_hot |
 | input noise, 100 kHz to 35 MHz, by .noise | <= 30 nA rms | 17.9 | 17.8 | fast |
-| TIA offset, main - dummy, mean +- 3 sigma of 30 samples, as the loop leaves it | within +-15 mV | -7.0 | -5.8 | fast |
-| open-loop gain A0 | >= 10 | 17.1 | 17.1 | slow |
-| phase margin, 1 and 3 pF, main loop | >= 50 deg | 62.3 | 66.3 | slow, 1 pF |
-| phase margin, dummy loop | >= 50 deg | 75.3 | 77.0 | slow |
-| supply current of the whole receiver | <= 5 mA | 2.64 | 2.64 | tt |
-| post-amplifier pair and tail headroom | >= 0 mV | 212 | 214 | slow |
-| eye, PRBS7 at 50 Mb/s, 10 uA, tt | >= 80 mV | 321 | 321 | tt |
-| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 257 | 257 | fast |
-| start-up settling, both ramps and the late reference | <= 10 us | 7.25 | 7.25 | slow_hot |
-| model bandwidth less the transistors' | within +-10 % | 1.04 | 0.94 | fast |
+| TIA offset, main - dummy, mean +- 3 sigma of 30 samples, as the loop leaves it | within +-15 mV | -6.5 | -6.8 | fast |
+| open-loop gain A0 | >= 10 | 17.0 | 17.1 | slow |
+| phase margin, 1 and 3 pF, main loop | >= 50 deg | 62.4 | 66.4 | slow, 1 pF |
+| phase margin, dummy loop | >= 50 deg | 75.5 | 77.1 | tt |
+| supply current of the whole receiver | <= 5 mA | 2.81 | 2.81 | tt |
+| post-amplifier pair and tail headroom | >= 0 mV | 211 | 212 | slow |
+| eye, PRBS7 at 50 Mb/s, 10 uA, tt | >= 80 mV | 312 | 312 | tt |
+| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 248 | 248 | fast |
+| start-up settling, both ramps and the late reference | <= 10 us | **12.24, unmet** | **12.24, unmet** | slow (6.3 to 9.5 at the others) |
+| model bandwidth less the transistors' | within +-10 % | -6.31 | -6.54 | slow |
 
-Project rows (run E unless marked; figures at the worst corner):
+The project's rows:
 
 | row | limit | worst | where | run |
 |---|---|---|---|---|
-| TIA core headroom: M1, cascode, I_b stacks, header in place | >= 50 mV | 105 | slow_hot | S |
+| TIA core headroom: M1, cascode, I_b stacks, header in place | >= 50 mV | 107 | slow_hot | S |
 | follower sources and reference mirror headroom | >= 50 mV | 456 | slow | E |
-| eye after a 1 mA, 1 us burst, from its second bit | >= 80 mV | 255 | fast | E |
-| model eye, noiseless | >= 80 mV | 240 | fast | E |
-| eye at outp - outn, 10 uA PRBS7 on 100 uA of DC | >= 80 mV | 255 | fast | E |
-| f_HP, low -3 dB corner of Z_T, dark and 100 uA | <= 50 kHz | 6.86 | slow | E |
-| offset loop phase margin, track and acquire, dark and 100 uA | >= 45 deg | **16.0, unmet** | slow (acquire, 100 uA) | E |
-| residual offset outp - outn, mean +- 3 sigma of 30 samples | within +-2 mV | -1.74 | tt | E |
+| eye after a 1 mA, 1 us burst, from its second bit | >= 80 mV | 248 | fast | E |
+| model eye, noiseless | >= 80 mV | 252 | fast | E |
+| eye at outp - outn, 10 uA PRBS7 on 100 uA of DC | >= 80 mV | 232 | fast | E |
+| f_HP, low -3 dB corner of Z_T, dark and 100 uA | <= 50 kHz | 11.9 | tt | E |
+| offset loop phase margin, track and acquire, 0, 5, 30 and 100 uA | >= 45 deg | 50.6 | tt | E |
+| residual offset outp - outn, mean +- 3 sigma of 30 samples | within +-2 mV | -1.57 | tt | E |
+| offset with the loop held in acquisition, 30 samples | within +-2 mV | -1.49 | fast | E |
+| frame start: first bit to error-free rxd, 1 and 10 uA after the dark, 10 uA after 100 uA of idle | <= 5 us | 2.86 | slow, 10 uA | E |
+| rxd edges later than one bit after a 300-bit 1 uA frame into the dark | 0 | 0 | every corner | E |
 | rxd bit errors, two PRBS7 periods, 1, 10 and 100 uA, and 10 uA on 100 uA | 0 | 0 | every corner | E |
-| rxd edge error, peak to peak, 10 uA | <= 0.2 UI | 0.026 | slow | E |
+| rxd edge error, peak to peak, 10 uA | <= 0.2 UI | 0.027 | slow | E |
 | rxd edges in 5 us of the dark with input noise | 0 | 0 | every corner, and 30 samples at fast | S |
-| signal detector assert level | 0.1 to 0.4 uA peak | 0.134 to 0.325 | slow, fast | E |
-| input noise over the chain's own band | <= 30 nA rms | 28.7 | fast | E |
-| sensitivity, BER 1e-12 | <= 0.5 uA | 0.412 (0.458 over 30 samples at fast) | fast | E |
-| supply current with en low, dark and 100 uA | <= 1 uA tt, <= 10 uA fast | 0.022, 5.22 | tt, fast | E |
-| wake, en rising to error-free rxd | <= 20 us | 4.34 | slow_hot | S |
-| ambient step 0 to 100 uA in 1 us, rxd error-free again | <= 100 us (tt) | 5.64 | tt | E |
-| records: supply current (aim 3 mA) | | 2.64 mA | tt | E |
-| records: TIA offset without the loop | | -9.8 mV | tt | S |
-| records: supply rejection at 1 and 10 MHz | aim 20 dB | 40.8, 20.9 dB | slow_hot | E |
-| records: rxd after a 1 ms supply ramp | aim 20 us | 0 us | tt | E |
+| signal detector assert level | 0.1 to 0.4 uA peak | 0.135 to 0.325 | slow, fast | S |
+| input noise over the chain's own band | <= 30 nA rms | 29.1 | fast | E |
+| sensitivity, BER 1e-12 | <= 0.5 uA | 0.408 (0.460 over 30 samples at fast) | fast | E |
+| supply current with en low, dark and 100 uA | <= 1 uA tt, <= 10 uA fast | 0.026, 5.69 | tt, fast | E |
+| wake, en rising to error-free rxd | <= 20 us | 16.9 | fast | S |
+| ambient step 0 to 100 uA in 1 us, rxd error-free again | <= 100 us (tt) | 17.8 | tt | S |
+| records: supply current (aim 3 mA) | | 2.81 mA | tt | E |
+| records: TIA offset without the loop | | -9.1 mV | tt | S |
+| records: supply rejection at 1 and 10 MHz | aim 20 dB | 40.8, 20.9 dB | slow, slow_hot | E |
+| records: acquire crossing at 100 uA over the dark's | aim 3 | 0.89 to 1.01 | | E |
+| records: rxd after a 1 ms supply ramp | aim 20 us | 0 us | tt | S |
+| records: 1 uA frame start under 50 mV of vdd ripple, 1 and 10 MHz (`make records-frames`) | aim 5 us | 2.86 us | slow, 10 MHz | as E |
+| records: rxd after a 1 mA, 1 us burst on 10 uA, burst's end to error-free | aim 5 us | 0 us | tt | E |
+| eye, 10 uA on 300 uA of DC (three times the specified light) | >= 80 mV | **11.8, unmet** | tt | E |
+| rxd bit errors, 10 uA on 300 uA of DC | 0 | **128, unmet** | tt | E |
+
+A frame from idle needs a preamble: rxd is right on every bit from at
+most 2.86 us after the frame's first bit (the frame_start rows, run E), so
+give each frame at least 3.5 us of preamble (doc/datasheet.md, Integration
+notes).
 
 The planted faults are caught: the loop's transconductor inputs swapped
-(eye on 100 uA of DC missed at all four corners) and the post-amplifier's
-outputs swapped (eye at tt negative) in run E, the I_b width in run S, and
-the drawn pair's LVS fault in run L.
+(eye on 100 uA of DC missed at all four corners), the signal detector's
+start of acquisition cut (a 10 uA frame after the dark not received
+within 5 us) and the post-amplifier's outputs swapped (eye at tt negative)
+in run E, the I_b width in run S, and the drawn pair's LVS fault in run L.
 
-What is not met stands in `signoff/pending`, which `.ci/run` prints: the
-offset loop's phase margin in acquire at 100 uA of ambient light (16.0 to
-28.1 deg against 45; the loop is conditionally stable there), after five
-recorded attempts. Run E therefore ends in `SIGNOFF OPEN`, runs S and L in
-`SIGNOFF PASS`.
+What is not met stands in `signoff/pending`, which `.ci/run` prints:
+start-up with the reference 5 us late at slow, 12.24 us against 10 us,
+after three recorded attempts; and 10 uA of data on 300 uA of ambient
+light at tt, three times the specified 100 uA, which is not received (the
+loop's control range ends between 250 and 300 uA; no attempt on the
+circuit yet). Runs E and S therefore end in
+`SIGNOFF OPEN`, run L in `SIGNOFF PASS`.
 Every failure met on the way, with the attempts at each missed row, is in
 doc/failures.md; the design review's findings, with the test or run that
 covers each, are in doc/design_review.rst.
 
-`.ci/run` on a clean clone with an empty HOME took 47 min (2798 s, commit 9bcbcf0) on this
-project's 8-core machine (2026-12-23), against 20 min aimed at: signoff runs
-a configuration's benches one after another, and the whole receiver's
-transients (5 to 130 us of 336 MOS devices) take 1 to 12 min a run. The
-attempts at shortening it are in doc/failures.md.
+CI_TIME
 
 ## Use
 
@@ -202,6 +214,9 @@ Magic) and compiles the Verilog-A model (`make model`, OpenVAF);
 `make records-receiver` runs the ambient step at slow, slow_hot and fast,
 outside CI; `make records-la-reset` times the la's end-of-frame reset (the
 la and bias alone, four corners and 10 mismatch samples at slow and fast);
+`make records-frames` runs 1 uA frames from the dark under 50 mV of vdd
+ripple at every corner and the 1 uA frame start over 30 mismatch samples at
+fast, outside CI (doc/records.md);
 `make curves`, `make curves-model`, `make records`, `make char`,
 `make crossings` and `make mismatch` run the front end's longer runs
 outside CI (doc/datasheet.md, doc/records.md, doc/crossings.md,

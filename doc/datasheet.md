@@ -137,58 +137,70 @@ given:
 ## Results at the four corners
 
 Every figure in this section was simulated with ngspice by the sign-off
-runs of `.ci/run` on a clean clone of commit 9bcbcf0 (2026-12-23; every
-figure but start-up is the same in the run of commit fbf33a4) and read from
-the spec/values.csv that each run leaves:
+runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24) and read
+from the spec/values.csv that each run leaves:
 
 | run | command | simulated |
 |---|---|---|
 | E | `signoff run signoff/regainlift.toml` | the TIA pair extracted from its layout (capacitance only), every other block on its schematic |
 | S | `signoff run signoff/regainlift.toml -D core=schematic` | every block on its schematic |
-| la | `make records-la-reset`, outside CI | the la and the bias bank alone on their schematics, ideal inputs; the end-of-frame reset rows only |
+| la | `make records-la-reset`, outside CI | the la and the bias bank alone on their schematics, ideal inputs; the end-of-frame reset rows only (2026-12-23, before the reset's hold past acquisition, which does not move these two figures) |
+| F | `make records-frames`, outside CI | as run E; 1 uA frames from the dark under 50 mV of vdd ripple (2026-12-24) |
 
 Each run prints the rows it holds; where the specification sets a row at
 one corner only, the other corners are blank. Mismatch rows give the mean
-less and plus three sigma of 30 samples.
+less and plus three sigma of 30 samples; the samples' draws follow the
+devices' order in the netlist, so a change to any block redraws them.
 
 | quantity | limit | tt | slow | slow_hot | fast | unit | run |
 |---|---|---|---|---|---|---|---|
-| differential transimpedance Z_T at 1 MHz, 2 pF | >= 82 | 90.35 | 91.60 | 91.60 | 88.32 | dBohm | E |
-| -3 dB bandwidth, 2 pF | >= 35 | 111.8 | 112.3 | 92.8 | 101.7 | MHz | E |
-| -3 dB bandwidth, 2 pF, pair on its schematic | >= 35 | 103.8 | 103.9 | 87.3 | 95.3 | MHz | S |
-| input noise, 100 kHz to 35 MHz, 2 pF, by .noise | <= 30 | 16.35 | 14.79 | 17.06 | 17.86 | nA rms | E |
-| TIA offset, main - dummy, as the loop leaves it | within +-15 | -6.5, +6.4 | -6.3, +6.2 | -6.7, +6.5 | -7.0, +6.7 | mV | E |
-| TIA offset, main - dummy, pair on its schematic | within +-15 | -5.4, +4.1 | -5.2, +3.9 | -5.5, +4.3 | -5.8, +4.4 | mV | S |
-| TIA offset with the loop left out (record) | | -9.8, +9.3 | | | | mV | S |
-| open-loop gain A0 of the main TIA core | >= 10 at slow | | 17.07 | | | V/V | E |
-| phase margin of the main loop, 1 pF and 3 pF | >= 50 | 64.8, 82.8 | 62.3, 81.3 | 64.4, 82.4 | 69.8, 85.5 | deg | E |
-| phase margin of the dummy loop | >= 50 | 75.3 | 75.3 | 76.8 | 77.5 | deg | E |
-| supply current of the whole receiver, en high | <= 5 (aim 3) at tt | 2.64 | | | | mA | E, S |
-| inner eye, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF | >= 80 | 321.0 | 360.3 | 369.2 | 256.8 | mV | E |
-| inner eye after a 1 mA, 1 us burst | >= 80 | 319.2 | 358.6 | 368.2 | 254.6 | mV | E |
-| inner eye, 10 uA on 100 uA of DC | >= 80 | 319.0 | 357.8 | 366.3 | 255.3 | mV | E |
-| start-up, both ramps and the late reference | <= 10 | 6.06 | 7.00 | 7.25 | 5.90 | us | E |
-| post-amplifier pair and tail, least V_DS - V_DSsat | >= 0 at slow | | 212 | | | mV | E |
-| TIA core, least V_DS - V_DSsat, header in place | >= 50 | 149 | 124 | 105 | 114 | mV | S |
+| differential transimpedance Z_T at 1 MHz, 2 pF | >= 82 | 90.35 | 91.59 | 91.60 | 88.32 | dBohm | E |
+| -3 dB bandwidth, 2 pF | >= 35 | 111.8 | 112.2 | 92.8 | 101.7 | MHz | E |
+| -3 dB bandwidth, 2 pF, pair on its schematic | >= 35 | 103.8 | 103.8 | 87.4 | 95.3 | MHz | S |
+| input noise, 100 kHz to 35 MHz, 2 pF, by .noise | <= 30 | 16.35 | 14.75 | 17.02 | 17.92 | nA rms | E |
+| TIA offset, main - dummy, as the loop leaves it | within +-15 | -6.1, +5.7 | -5.7, +5.3 | -6.3, +6.0 | -6.5, +6.3 | mV | E |
+| TIA offset, main - dummy, pair on its schematic | within +-15 | -6.4, +5.8 | -6.2, +5.6 | -6.6, +6.0 | -6.8, +6.1 | mV | S |
+| TIA offset with the loop left out (record) | | -9.1, +9.0 | | | | mV | S |
+| open-loop gain A0 of the main TIA core | >= 10 at slow | | 17.04 | | | V/V | E |
+| phase margin of the main loop, 1 pF and 3 pF | >= 50 | 64.9, 82.5 | 62.4, 81.1 | 64.5, 82.1 | 69.9, 85.4 | deg | E |
+| phase margin of the dummy loop, 1 pF | >= 50 | 75.5 | 75.5 | 77.1 | 77.6 | deg | E |
+| supply current of the whole receiver, en high | <= 5 (aim 3) at tt | 2.81 | | | | mA | E, S |
+| inner eye, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF | >= 80 | 312.0 | 352.9 | 361.9 | 248.0 | mV | E |
+| inner eye after a 1 mA, 1 us burst | >= 80 | 314.9 | 355.7 | 363.1 | 248.2 | mV | E |
+| inner eye, 10 uA on 100 uA of DC | >= 80 | 258.8 | 286.4 | 307.6 | 232.2 | mV | E |
+| inner eye, 10 uA on 300 uA of DC (tt) | >= 80 | **11.8, unmet** | | | | mV | E |
+| start-up, both ramps and the late reference | <= 10 | 9.51 | **12.24, unmet** | 8.76 | 6.30 | us | E |
+| start-up, pair on its schematic | <= 10 | 9.54 | **12.24, unmet** | 8.70 | 6.29 | us | S |
+| post-amplifier pair and tail, least V_DS - V_DSsat | >= 0 at slow | | 211 | | | mV | E |
+| TIA core, least V_DS - V_DSsat, header in place | >= 50 | 149 | 124 | 107 | 112 | mV | S |
 | follower sources and reference mirror | >= 50 | 724 | 456 | 504 | 999 | mV | E |
-| f_HP, low -3 dB corner of Z_T, worse of dark and 100 uA | <= 50 | 6.69 | 6.86 | 4.57 | 5.53 | kHz | E |
-| offset loop phase margin, least of track and acquire, dark and 100 uA | >= 45 | 22.0 | 16.0 | 18.4 | 28.1 | deg | E, unmet (acquire at 100 uA) |
-| residual offset outp - outn, 30 samples | within +-2 | -1.74, +1.37 | | | | mV | E |
+| f_HP, low -3 dB corner of Z_T, worse of dark and 100 uA | <= 50 | 11.90 | 11.79 | 8.19 | 10.72 | kHz | E |
+| offset loop phase margin, least of track and acquire at 0, 5, 30 and 100 uA | >= 45 | 50.6 | 52.5 | 57.0 | 54.2 | deg | E |
+| acquire crossing at 100 uA over the dark's (record) | aim 3 | 1.003 | 1.011 | 0.895 | 1.000 | | E |
+| residual offset outp - outn, 30 samples | within +-2 | -1.57, +1.51 | | | | mV | E |
+| offset outp - outn with the loop held in acquisition, 30 samples | within +-2 at fast | | | | -1.49, +1.47 | mV | E |
+| frame start, 1 uA after the dark | <= 5 | 2.12 | 2.74 | 2.58 | 1.78 | us | E |
+| frame start, 10 uA after the dark | <= 5 | 2.20 | 2.86 | 2.62 | 1.98 | us | E |
+| frame start, 10 uA after 100 uA of ambient idle | <= 5 | 1.94 | 2.66 | 2.42 | 1.52 | us | E |
+| frame start, 1 uA after the dark, 50 mV of vdd ripple at 1 and 10 MHz (record) | aim 5 | 1.98, 2.04 | 2.62, 2.86 | 2.66, 2.66 | 1.68, 1.78 | us | F |
+| rxd edges later than one bit after a 300-bit 1 uA frame, 8.1 us of dark | 0 | 0 | 0 | 0 | 0 | edges | E |
 | rxd bit errors at 1, 10 and 100 uA, and 10 uA on 100 uA | 0 | 0 | 0 | 0 | 0 | bits | E |
-| rxd edge error, peak to peak, 10 uA | <= 0.2 | 0.013 | 0.026 | 0.015 | 0.014 | UI | E |
+| rxd bit errors, 10 uA on 300 uA of DC (tt) | 0 | **128, unmet** | | | | bits | E |
+| rxd after a 1 mA, 1 us burst on 10 uA: burst's end to error-free (record) | aim 5 | 0 | | | | us | E |
+| rxd edge error, peak to peak, 10 uA | <= 0.2 | 0.013 | 0.027 | 0.018 | 0.014 | UI | E |
 | rxd edges in 5 us of the dark (and 30 samples at fast) | 0 | 0 | 0 | 0 | 0 (0) | edges | S |
-| signal detector assert level | 0.1 to 0.4 | 0.199 | 0.134 | 0.203 | 0.325 | uA peak | E |
+| signal detector assert level | 0.1 to 0.4 | 0.200 | 0.135 | 0.204 | 0.325 | uA peak | S |
 | end-of-frame reset: decision low to detector reset (least to greatest of 10 samples at slow and fast; record) | 0.3 to 0.5 | 0.397 | 0.436 (0.433 to 0.458) | 0.408 | 0.377 (0.374 to 0.395) | us | la |
 | shortest run of zeros that resets the detector (10 samples at slow and fast; record) | | 20 | 22 (22 to 23) | 21 | 19 (19 to 20) | bits | la |
-| input noise over the chain's band | <= 30 | 24.9 | 21.0 | 23.4 | 28.7 | nA rms | E |
-| sensitivity, BER 1e-12 (over 30 samples at fast) | <= 0.5 | 0.353 | 0.295 | 0.330 | 0.412 (0.458) | uA | E |
-| supply current with en low, dark and at 100 uA | <= 1 at tt, <= 10 at fast | 0.022, 0.022 | | | 5.19, 5.22 | uA | E |
-| wake, en rising to error-free rxd | <= 20 | 3.46 | 1.80 | 4.34 | 1.66 | us | S |
-| ambient step 0 to 100 uA in 1 us, to error-free rxd | <= 100 at tt | 5.64 | | | | us | E |
-| rxd after a 1 ms supply ramp (record) | aim 20 | 0 | | | | us | E |
-| supply rejection, 1 MHz and 10 MHz (record) | aim 20 | 46.4, 26.5 | 41.4, 21.5 | 40.8, 20.9 | 54.2, 34.2 | dB | E |
-| model bandwidth less the transistors' | within +-10 | 0.37 | 0.17 | -0.27 | 1.04 | % | E |
-| inner eye of the model, noiseless | >= 80 | 286.6 | 295.5 | 327.3 | 240.2 | mV | E |
+| input noise over the chain's band | <= 30 | 25.2 | 21.2 | 23.6 | 29.1 | nA rms | E |
+| sensitivity, BER 1e-12 (greatest of 30 samples at fast) | <= 0.5 | 0.353 | 0.297 | 0.330 | 0.408 (0.460) | uA | E |
+| supply current with en low, dark and at 100 uA | <= 1 at tt, <= 10 at fast | 0.026, 0.026 | | | 5.66, 5.69 | uA | E |
+| wake, en rising to error-free rxd | <= 20 | 14.98 | 15.36 | 14.86 | 16.86 | us | S |
+| ambient step 0 to 100 uA in 1 us, to error-free rxd | <= 100 at tt | 17.82 | | | | us | S |
+| rxd after a 1 ms supply ramp (record) | aim 20 | 0 | | | | us | S |
+| supply rejection, 1 MHz and 10 MHz (record) | aim 20 | 45.9, 26.3 | 40.8, 21.4 | 41.3, 20.9 | 52.1, 34.0 | dB | E |
+| model bandwidth less the transistors' | within +-10 | -6.26 | -6.31 | -3.10 | -5.04 | % | E |
+| inner eye of the model, noiseless | >= 80 | 300.9 | 306.4 | 334.1 | 252.3 | mV | E |
 
 The inner eye is the lowest sample of a sent one less the highest sample of
 a sent zero, at the best sampling delay. rxd is judged against the bit grid
@@ -196,14 +208,16 @@ after a fixed delay, from the settled loop, over two PRBS7 periods after
 25 bits that let the signal detector assert. The supply rejection is vdd
 ripple over the ripple it leaves on outp - outn, dark. The stretch targets
 of the front end are met: bandwidth at tt 111.8 MHz (>= 45 MHz) and noise
-at tt 16.35 nA rms (<= 24 nA rms).
+at tt 16.35 nA rms (<= 24 nA rms). Start-up at slow misses its 10 us with
+the reference 5 us late, and stands in signoff/pending with its attempts
+(doc/failures.md).
 
 ## Curves
 
 The curves below were made on the front end alone, before the offset loop,
 the la and the header were added (they are not yet redrawn on the
-receiver; the receiver's Z_T now also has its low corner f_HP, 4.6 to
-6.9 kHz). The PNGs in this section are generated files: `make curves` runs the three
+receiver; the receiver's Z_T now also has its low corner f_HP, 8.2 to
+11.9 kHz). The PNGs in this section are generated files: `make curves` runs the three
 `signoff sim` commands that make their records (run C) and then
 `python3 doc/curves.py transistors build/curves doc`, which draws them. Each
 picture's footer names the netlists that its run simulated, its bench and
@@ -281,31 +295,39 @@ pd is feedback that no bench here covers.
 **Ambient light.** The offset loop takes the DC part of the photocurrent
 at pd: up to 100 uA of ambient light with a 10 uA signal at every corner
 (rows eye_ambient and rxd_errors_ambient). Its gain does not follow the
-light, so the low corner f_HP of Z_T stays at FHP_RANGE kHz from the dark
-to 100 uA over the corners, and a 7-bit run of PRBS7 droops at most
+light, so the low corner f_HP of Z_T stays at 8.2 to 11.9 kHz from the dark
+to 100 uA over the corners (run E), and a 7-bit run of PRBS7 droops at most
 1 - exp(-2 pi f_HP 140 ns), about 1 %. Below f_HP the response peaks by
 about 2 dB near 33 kHz (tt), where the loop's crossing meets the
-injector's two-pole low-pass. After a step of ambient light from 0 to
-100 uA in 1 us during data, rxd is right again AMB_STEP us after the step
-began (tt): the loop slews the voltage across C_int at ~20 mV/us. The
-injector reaches 105 uA with room to spare at every corner and about 120 to
-160 uA before vg runs out of swing (injector alone, make injector); 300 uA
-has not been simulated on the receiver. A code with long runs or a strong
+injector's two-pole low-pass (an ac run of the loop before its
+transconductor's last resizing, not rerun since). After a step of ambient light from 0 to
+100 uA in 1 us during data, rxd is right again 17.8 us after the step
+began (tt, run S): the loop slews the voltage across C_int at ~20 mV/us. The
+injector alone reaches 105 uA with room to spare at every corner and
+about 120 to 160 uA before vg runs out of swing (make injector). On the
+receiver at tt, 10 uA of data is received on 200 uA and 250 uA of ambient
+light (eyes 161 and 170 mV) but not on 300 uA (eye 11.8 mV, rxd high on
+every bit: rows eye_ambient_300 and rxd_errors_ambient_300, unmet and in
+signoff/pending; signoff sim at tt, 2026-12-24, TIA pair extracted). In
+the operating point at 250 uA the loop's control voltage vc already sits
+at vdd, so the range ends between 250 and 300 uA at tt; other corners
+have not been simulated above 100 uA. A code with long runs or a strong
 DC imbalance and lamp flicker have not been simulated.
 
 **Frames after idle.** A frame is received from its first bit after idle,
 whatever the idle light: the loop has nulled the idle level, and when the
 signal detector has seen the frame for about 1.2 us it starts an
 acquisition that centres the threshold on the frame's mean. From the first
-bit, rxd is right on every bit after at most FS_WORST us (frame_start rows,
+bit, rxd is right on every bit after at most 2.86 us (frame_start rows,
 1 and 10 uA after the dark and 10 uA after 100 uA of ambient idle, every
-corner), so a frame needs a preamble of at least FS_WORST us, 3 us with a
-margin. A lone 1 mA burst of 1 us is too short to start an acquisition,
+corner, run E; 1.68 to 2.86 us for 1 uA frames under 50 mV of vdd ripple at
+1 and 10 MHz, run F), so a frame needs a preamble of at least 2.86 us,
+3.5 us with a margin. A lone 1 mA burst of 1 us is too short to start an acquisition,
 and the eye from its second bit holds (eye after a burst row).
 
 **rxd.** rxd is high while light is received, after a delay of about
-17 ns. It is held low until the signal detector asserts, at 0.134 (slow) to 0.325 uA (fast)
-peak at pd, and it releases at about half that level. Between bursts, in
+17 ns. It is held low until the signal detector asserts, at 0.135 (slow) to 0.325 uA (fast)
+peak at pd (run S), and it releases at about half that level. Between bursts, in
 the dark, rxd stays low: no edge in 5 us of the dark with input noise, at
 every corner and over 30 mismatch samples at fast. The first bits of a
 burst, before the detector asserts (about 90 ns at 0.5 uA), are lost.
@@ -328,12 +350,14 @@ from the la and the bias bank alone on ideal inputs (`make
 records-la-reset`).
 
 **Power-down.** en low opens the header, cuts the reference path, takes
-every bias to its rail and holds rxd low: 0.022 uA at tt and 5.2 uA at fast, dark and at 100 uA of light. From en rising with
-10 uA of PRBS7 already on pd, rxd is right on every bit after 4.34 us (slow_hot) at the
-latest. en is a CMOS input at vdd levels, buffered inside each block; do
+every bias to its rail and holds rxd low: 0.026 uA at tt and 5.7 uA at fast, dark and at 100 uA of
+light (run E). From en rising with 10 uA of PRBS7 already on pd, rxd is
+right on every bit after 16.9 us (fast) at the latest (run S): the loop
+acquires for about 12 us after en rises, and the detector's reset holds
+rxd low until 1.5 us after that. en is a CMOS input at vdd levels, buffered inside each block; do
 not leave it floating.
 
-**Supply.** One supply, 1.62 to 1.98 V, 2.64 mA at tt with en high. Supply
+**Supply.** One supply, 1.62 to 1.98 V, 2.81 mA at tt with en high. Supply
 rejection, vdd ripple over the ripple it leaves on outp - outn, dark:
 40.8 dB at 1 MHz and 20.9 dB at 10 MHz (worst corner; record, run E).
 Give the block a quiet analog supply with its own decoupling, which the IP
@@ -346,21 +370,23 @@ pedestal's twin, while the supply is below about 1.5 V (bandgap-referenced
 detector), the bias is not up, and for ~2 us after it is (5 us at slow),
 then acquires for about 12 us. From the end of a 1 us or 100 us supply
 ramp, with the reference rising with the supply or arriving 5 us after the
-ramp, both outputs are within 5 mV of their final values after SU_FIGS.
+ramp, both outputs are within 5 mV of their final values after 6.3 (fast) to 9.5 us (tt), and 12.2 us at slow (runs E
+and S).
 The late reference at slow misses the 10 us of the specification: the
 injector's control path settles 3 to 6 us after the bias there (signoff/
-pending). After a 1 ms supply ramp, rxd is right on every bit RAMP_US us
-after the ramp's end (tt).
+pending). After a 1 ms supply ramp, rxd is right on every bit 0 us
+after the ramp's end (tt, run S).
 
 **Offset.** The loop nulls the la's first stage, so what is left at
-outp - outn is the la input pair's offset and the loop's own: -1.74 to +1.37 mV at tt
-(mean and 3 sigma of 30 samples, worst corner). Without the loop, the TIA
-pair's offset alone would be -9.8 to +9.3 mV (run S, tt) (record), and the untrimmed output
+outp - outn is the la input pair's offset and the loop's own: -1.57 to +1.51 mV at tt
+(mean and 3 sigma of 30 samples, run E), and -1.49 to +1.47 mV at fast
+with the loop held in acquisition. Without the loop, the TIA
+pair's offset alone would be -9.1 to +9.0 mV (run S, tt) (record), and the untrimmed output
 offset had a sigma of about 10 mV.
 
 **Sensitivity.** The chain's input noise over its own band (to the la's
-last linear stage) is 21.0 to 28.7 nA rms over the corners, so a bit error rate of 1e-12 needs a peak
-photocurrent of 0.412 uA at fast, 0.458 uA over 30 samples at fast (14 times the noise plus the residual offset referred
+last linear stage) is 21.2 to 29.1 nA rms over the corners, so a bit error rate of 1e-12 needs a peak
+photocurrent of 0.408 uA at fast, 0.460 uA at most over 30 samples at fast (run E) (14 times the noise plus the residual offset referred
 to pd; worst over the corners, and over 30 mismatch samples at fast).
 
 **Not included.** The photodiode, supply decoupling, a trim, a squelch

@@ -95,7 +95,7 @@ in device evaluation, about 0.9 ms a Newton iteration):
 | benches | The sign-off of the whole receiver, four corners and the mismatch rows, came to an estimated 28 min of eight cores, over the 20 min aimed at for CI (bench times at tt on the receiver with the loop's second round) | transients of 5 to 23 us at maximum steps of 0.25 to 0.5 ns on the whole receiver: 20,000 accepted points and 75,000 iterations for the PRBS eye; the dark record is bound by its noise source's 2 ns breakpoints rather than by the step | attempt 1: KLU as the linear solver, 9 % less (the load, not the factorisation, dominates), not taken. Attempt 2 (taken): maximum step 0.5 ns for the PRBS, ambient and overload eyes (eye at tt 321.0, 319.6 mV at 0.5 and at 1 ns) and 1 ns for the wake and signal-detector records (assert 0.2003, 0.1989 uA at tt); the rxd bench stays at 0.25 ns, where its edge error moves with the step. Attempt 3 (taken): the ambient step at the corners other than tt, a record, runs outside CI (`make records-receiver`); the dark record at 1 and 2 ns gave the same 0 edges but only 5 % less time, not taken |
 | benches | The CI took 47 min on eight cores (2845 s; the receiver's runs 9,700 and 7,400 core-seconds, the first clean-clone CI of 2026-12-24), against the 30 min aimed at with the frame benches and the 20 min of the receiver's first round | the start-up deck ran five receivers in one matrix for 130 us, each step paid for all five (480 to 620 s a corner in each run, 4,350 core-seconds); the rxd bench ran every case at the 0.25 ns step that only its edge error needs (150 to 190 s a case, 2,600); the dark noise's 2 ns pwl points were each a breakpoint, after which ngspice restarts from a short step, so the dark record took 18,000 points for 5 us at any maximum step (75 to 100 s a sample, 2,900 for 30 samples and four corners); the two runs had four cores each and the extracted run's tail left the other's idle | attempt 1 (taken): the start-up cases one after another on one receiver, each from power-off by altering its supply's and reference's ramps, the 1 us ramps for 31 and 36 us only: 43 s at tt in place of ~600, the same settling times (9.49 us at tt; 9.54 before). Attempt 2 (taken): rxd's error cases at a 0.5 ns step, the edge error's case (10 uA) at 0.25 ns, set by a row's parameter: 56 to 74 s in place of ~150, 0 errors as before. Attempt 3 (taken): the noise as a table in a behavioural source, which sets no breakpoints, at a 1 ns step: 28 s in place of 70 for one dark sample, 0 edges as before (a 1 ns step smooths the 2 ns table by < 0.1 dB at 70 MHz); frame_end reads the same table. Attempt 4 (taken): each receiver run may start eight simulations. Not taken: a 2 ns step for frame_start (52 s in place of 60, the same 2.2 us) and wake (114 s in place of 136, the same 13.16 us), where the bits' own edges set most steps; optran's first three flags off for dcloop_loop's acquire points (the 60 us transient op is itself the cost, 80 to 100 s a point at slow). The CI's time after these: see the README's results |
 
-Each new bench's run time at tt, one simulation on a loaded machine (the first clean-clone CI of 2026-12-24, every core busy; frame_end and rxd after the changes above, `signoff sim` at tt): frame_start 60 to 70 s a case (three cases); frame_end 81 s (14.25 us of record); acquire_offset ~3 s a sample (85 s for 30 samples at fast); dcloop_loop 152 s (451 s at slow, where the acquire points fall to the transient op); rxd 56 to 74 s a case and 118 s for the edge error's case; rxd_dark 39 s (fast, one sample); startup 43 s.
+Each new bench's run time at tt, one simulation on a loaded machine (the first clean-clone CI of 2026-12-24, every core busy; frame_end and rxd after the changes above, `signoff sim` at tt): frame_start 60 to 70 s a case (three cases); frame_end 81 s (14.25 us of record); acquire_offset ~3 s a sample (85 s for 30 samples at fast); dcloop_loop 152 s (451 s at slow, where the acquire points fall to the transient op); rxd 56 to 74 s a case and 118 s for the edge error's case; rxd_dark 39 s (fast, one sample); startup 43 s. burst 160 s (14.25 us of record at a 1 ns maximum step; signoff sim at tt, 2026-12-24, beside two other simulations).
 
 The whole receiver in the sign-off (runs E and S of 2026-12-23, first full
 run with the loop's and the la's second rounds; the figures before each fix
@@ -167,3 +167,4 @@ extracted, tt unless said, and `signoff sim` of the bench named):
 | benches | dcloop_pm gave no value at slow: "loop gain 0.0076 at 1 Hz is not above one" (track, 30 uA; CI of the previous commit) | from a cold start at 30 or 100 uA, Newton, gmin and source stepping fail at slow, and ngspice's 10 us transient fallback stopped with C_int still slewing, the track copy's s1 at a rail and its timer mid-way; the state found depended on the analyses run before | attempt 1: each level reached by a DC sweep of the light from the last: each sweep starts with a cold operating point of its own, so nothing changed. Attempt 2: a 60 us transient op (optran) from power-up: the acquire copy settled at every level, the track copy not at 100 uA (its own timer re-entered acquisition, C_int slewed at ~4 mV/us, outp - outn +0.39 V after 60 us). Attempt 3: acquisition forced, then released through an RC in the bench: the release kicked C_int, and the track copy at 100 uA was still unsettled at slow. Kept: each copy on a supply, reference and light of its own, solved alone with the other switched off; the track copy by Newton and gmin stepping, the acquire copy by a 60 us transient op with its acquisition held: 52.5 deg at slow (least of the eight points; signoff sim of dcloop_loop at slow, run E's configuration), 50.6 (tt), 54.2 (fast), 57.0 deg (slow_hot). The bench takes about 6.5 min at slow on one core |
 | dcloop | Power-up with 100 uA of ambient light at slow: after 60 us the loop still slewed, outp - outn at +0.39 V (dcloop_loop's track copy, transient op, slow) | the bench, not the loop: its forced acquisition and RC release kicked C_int, and the slew that followed was of that kick | a natural 40 us transient at slow (a dev deck: 100 uA of idle light from power-up, then a 10 uA frame) ended its acquisition cleanly; the bench now solves each copy alone (row above). Power-up under ambient light is not a row: start-up and wake are specified in the dark, the ambient step at tt |
 | la | frame_end missed at slow_hot: 36 late rxd edges, the last 4.2 us after the last bit (run E of the clean-clone CI of 2026-12-24, loop with its transconductor at four times the area) | the frame ends inside its acquisition; the loop brings s1 back to balance only as acquisition ends (~3.4 us after the last bit at slow_hot), stage 3 then swings across its range, and the detector's coupling (0.5 us) still carried that swing when the reset let go at acq's fall and the noise raised the decision: det rose again for ~0.4 us | the reset held ~1.5 us past acq's fall (ah: a 1 pF node charged while acq is high and run down by ~0.6 uA after it); the record's tail of the dark lengthened from 5.1 to 8.1 us so that it covers the reset's release: 0 late edges at all four corners, the last edge 8.0 to 9.0 ns after the last bit (signoff sim of frame_end, run E's configuration) |
+| dcloop | 10 uA of data on 300 uA of ambient light, three times the specified 100 uA, not received at tt: eye 11.8 mV, rxd high on every bit, 128 bit errors (signoff sim of eye_ambient and rxd at tt, 2026-12-24); the first loop had received it | in the operating point the loop's control voltage vc sits at vdd from about 250 uA (1.745 V at 200 uA, 1.799 V at 250 uA, 1.8 V at 300 uA), so above that the loop leaves the rest of the light in the TIA: outp - outn 2.8 mV at 200 uA, 41 mV at 250 uA (still received, eye 170 mV), 476 mV at 300 uA | open, no attempt on the circuit yet: rows eye_ambient_300 and rxd_errors_ambient_300 stand in signoff/pending; next: a lower resistor in the control current's voltage-to-current stage, with the loop's gain and margin rechecked at every ambient level and corner |

@@ -214,6 +214,46 @@ ideal bias), so a run of fifteen ones settles as one of seven does. This
 record cannot show a slow effect that the model leaves out. That would need
 the transistors, with about 656 us of transient for each corner.
 
+### Frames from idle
+
+Source: transistors, the TIA pair extracted, every other block on its
+schematic (`make records-frames`, `signoff sim records/regainlift.toml
+frame_ripple`, 2026-12-24, circuits of commit 23adec4, the same as those
+of the README's results). A 1 uA PRBS7 frame from the dark, as the
+frame_start_1u row sends it, with 50 mV peak to peak of sine ripple on vdd
+(and on en, which follows vdd), from the first bit until rxd is right on
+every bit to the end:
+
+| ripple | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| 1 MHz | 1.98 us | 2.62 us | 2.66 us | 1.68 us |
+| 10 MHz | 2.04 us | 2.86 us | 2.66 us | 1.78 us |
+
+Without ripple the same frame starts in 2.12, 2.74, 2.58 and 1.78 us
+(frame_start_1u row, run E of the README). The ripple moves the start by
+-0.14 to +0.12 us (about six bits), as expected of an injector that reads
+the voltage across C_int rather than a voltage against a rail (design
+review, P4).
+
+The second half of the target, `signoff sim records/regainlift.toml
+frame_start --corner fast --at ipk=1u --samples 30` (run on 2026-12-24 on
+the circuits of commit 24ced5a, four cores, 11 min), sends the 1 uA frame
+from the dark to 30 mismatch samples at fast (the frame_start_mismatch
+row of records/regainlift.toml). Every sample's rxd is right on every bit
+to the end after at most 1.94 us (sample 14); the 30 figures, sorted, in
+us:
+
+    0.02 1.62 1.62 1.62 1.68 1.68 1.68 1.68 1.68 1.68 1.68 1.68 1.68 1.68 1.68
+    1.78 1.78 1.78 1.78 1.78 1.78 1.78 1.78 1.78 1.84 1.88 1.88 1.88 1.94 1.94
+
+Without mismatch the same frame starts in 1.78 us. Sample 8's rxd toggles
+from 0.34 us, before any acquisition could have begun, and is right from
+the first judged bit: its offsets, it seems, leave the la's threshold
+inside the 1 uA swing from the start (read from its rxd record alone, not
+analysed further). The other invocations that the command's --at made of
+the file's rows (frame_start_1u, _10u and _ambient, each at ipk = 1 uA,
+nominal) are not records and are not reported here.
+
 ## Not run
 
 - A transistor check of the high end of the sensitivity record (one level

@@ -183,7 +183,12 @@ Every failure met on the way, with the attempts at each missed row, is in
 doc/failures.md; the design review's findings, with the test or run that
 covers each, are in doc/design_review.rst.
 
-CI_TIME
+`.ci/run` on a clean clone of commit 24ced5a (2026-12-24, eight cores)
+took 27.9 min: run E 1649 s, run S 1068 s, side by side with four cores
+each (172 core-minutes of user time). That is within 30 minutes, but not
+within the 20 minutes set for the receiver's first round (doc/failures.md,
+the run-time table, with what was tried). The runs now take five and three
+cores, so that run S's cores do not stand idle while run E ends.
 
 ## Use
 

@@ -96,8 +96,9 @@ schematics in both runs, with estimated wire loads between them. Each
 figure is the worst over the corners where its row applies: tt (1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), slow_hot
 (the same at 85 C) and fast (ff, 1.98 V, 85 C, low). The figures are from
-the runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24), all
-on transistors except the model rows (the Verilog-A model against the
+the runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24; a
+clean-clone CI of commit 1ec542e gave the same figures and the rows added
+since, the burst record and 300 uA of ambient light), all on transistors except the model rows (the Verilog-A model against the
 transistors, run E). signoff's own tables call a run with any schematic
 cell in it "met on the schematic"; the run named beside each figure says
 what was simulated: E with the TIA pair extracted, S with it on its
@@ -183,12 +184,13 @@ Every failure met on the way, with the attempts at each missed row, is in
 doc/failures.md; the design review's findings, with the test or run that
 covers each, are in doc/design_review.rst.
 
-`.ci/run` on a clean clone of commit 24ced5a (2026-12-24, eight cores)
-took 27.9 min: run E 1649 s, run S 1068 s, side by side with four cores
-each (172 core-minutes of user time). That is within 30 minutes, but not
-within the 20 minutes set for the receiver's first round (doc/failures.md,
-the run-time table, with what was tried). The runs now take five and three
-cores, so that run S's cores do not stand idle while run E ends.
+`.ci/run` on a clean clone of commit 1ec542e (2026-12-24, eight cores)
+took 29.6 min (207 core-minutes of user time): run E 1749 s on five cores,
+run S 1693 s on three, side by side, while three layout jobs shared the
+machine. That is within 30 minutes, but not within the 20 minutes set for
+the receiver's first round (doc/failures.md, the run-time table, with what
+was tried). A CI of commit 24ced5a, with four cores a run and the machine
+to itself, took 27.9 min.
 
 ## Use
 

@@ -138,7 +138,9 @@ given:
 
 Every figure in this section was simulated with ngspice by the sign-off
 runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24) and read
-from the spec/values.csv that each run leaves:
+from the spec/values.csv that each run leaves; a clean-clone CI of commit
+1ec542e gave the same figures, and the rows added since (10 uA on 300 uA of
+DC, the burst record):
 
 | run | command | simulated |
 |---|---|---|

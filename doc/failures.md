@@ -93,7 +93,7 @@ in device evaluation, about 0.9 ms a Newton iteration):
 | block | failure | cause | fix |
 |---|---|---|---|
 | benches | The sign-off of the whole receiver, four corners and the mismatch rows, came to an estimated 28 min of eight cores, over the 20 min aimed at for CI (bench times at tt on the receiver with the loop's second round) | transients of 5 to 23 us at maximum steps of 0.25 to 0.5 ns on the whole receiver: 20,000 accepted points and 75,000 iterations for the PRBS eye; the dark record is bound by its noise source's 2 ns breakpoints rather than by the step | attempt 1: KLU as the linear solver, 9 % less (the load, not the factorisation, dominates), not taken. Attempt 2 (taken): maximum step 0.5 ns for the PRBS, ambient and overload eyes (eye at tt 321.0, 319.6 mV at 0.5 and at 1 ns) and 1 ns for the wake and signal-detector records (assert 0.2003, 0.1989 uA at tt); the rxd bench stays at 0.25 ns, where its edge error moves with the step. Attempt 3 (taken): the ambient step at the corners other than tt, a record, runs outside CI (`make records-receiver`); the dark record at 1 and 2 ns gave the same 0 edges but only 5 % less time, not taken |
-| benches | The CI took 47 min on eight cores (2845 s; the receiver's runs 9,700 and 7,400 core-seconds, the first clean-clone CI of 2026-12-24), against the 30 min aimed at with the frame benches and the 20 min of the receiver's first round | the start-up deck ran five receivers in one matrix for 130 us, each step paid for all five (480 to 620 s a corner in each run, 4,350 core-seconds); the rxd bench ran every case at the 0.25 ns step that only its edge error needs (150 to 190 s a case, 2,600); the dark noise's 2 ns pwl points were each a breakpoint, after which ngspice restarts from a short step, so the dark record took 18,000 points for 5 us at any maximum step (75 to 100 s a sample, 2,900 for 30 samples and four corners); the two runs had four cores each and the extracted run's tail left the other's idle | attempt 1 (taken): the start-up cases one after another on one receiver, each from power-off by altering its supply's and reference's ramps, the 1 us ramps for 31 and 36 us only: 43 s at tt in place of ~600, the same settling times (9.49 us at tt; 9.54 before). Attempt 2 (taken): rxd's error cases at a 0.5 ns step, the edge error's case (10 uA) at 0.25 ns, set by a row's parameter: 56 to 74 s in place of ~150, 0 errors as before. Attempt 3 (taken): the noise as a table in a behavioural source, which sets no breakpoints, at a 1 ns step: 28 s in place of 70 for one dark sample, 0 edges as before (a 1 ns step smooths the 2 ns table by < 0.1 dB at 70 MHz); frame_end reads the same table. Attempt 4 (taken): each receiver run may start eight simulations. Not taken: a 2 ns step for frame_start (52 s in place of 60, the same 2.2 us) and wake (114 s in place of 136, the same 13.16 us), where the bits' own edges set most steps; optran's first three flags off for dcloop_loop's acquire points (the 60 us transient op is itself the cost, 80 to 100 s a point at slow). The CI's time after these: see the README's results |
+| benches | The CI took 47 min on eight cores (2845 s; the receiver's runs 9,700 and 7,400 core-seconds, the first clean-clone CI of 2026-12-24), against the 30 min aimed at with the frame benches and the 20 min of the receiver's first round | the start-up deck ran five receivers in one matrix for 130 us, each step paid for all five (480 to 620 s a corner in each run, 4,350 core-seconds); the rxd bench ran every case at the 0.25 ns step that only its edge error needs (150 to 190 s a case, 2,600); the dark noise's 2 ns pwl points were each a breakpoint, after which ngspice restarts from a short step, so the dark record took 18,000 points for 5 us at any maximum step (75 to 100 s a sample, 2,900 for 30 samples and four corners); the two runs had four cores each and the extracted run's tail left the other's idle | attempt 1 (taken): the start-up cases one after another on one receiver, each from power-off by altering its supply's and reference's ramps, the 1 us ramps for 31 and 36 us only: 43 s at tt in place of ~600, the same settling times (9.49 us at tt; 9.54 before). Attempt 2 (taken): rxd's error cases at a 0.5 ns step, the edge error's case (10 uA) at 0.25 ns, set by a row's parameter: 56 to 74 s in place of ~150, 0 errors as before. Attempt 3 (taken): the noise as a table in a behavioural source, which sets no breakpoints, at a 1 ns step: 28 s in place of 70 for one dark sample, 0 edges as before (a 1 ns step smooths the 2 ns table by < 0.1 dB at 70 MHz); frame_end reads the same table. Attempt 4 (taken): each receiver run may start eight simulations. Not taken: a 2 ns step for frame_start (52 s in place of 60, the same 2.2 us) and wake (114 s in place of 136, the same 13.16 us), where the bits' own edges set most steps; optran's first three flags off for dcloop_loop's acquire points (the 60 us transient op is itself the cost, 80 to 100 s a point at slow). After these, a clean-clone CI of commit 24ced5a with four cores a run took 27.9 min (machine to itself). Attempt 5 (kept): five cores to run E and three to run S, since run S's cores stood idle at the end: 29.6 min for the CI of commit 1ec542e (run E 1749 s, run S 1693 s), with three layout jobs on the machine beside it, so no gain is shown. Within the 30 min of the frame benches; the 20 min of the receiver's first round stays unmet |
 
 Each new bench's run time at tt, one simulation on a loaded machine (the first clean-clone CI of 2026-12-24, every core busy; frame_end and rxd after the changes above, `signoff sim` at tt): frame_start 60 to 70 s a case (three cases); frame_end 81 s (14.25 us of record); acquire_offset ~3 s a sample (85 s for 30 samples at fast); dcloop_loop 152 s (451 s at slow, where the acquire points fall to the transient op); rxd 56 to 74 s a case and 118 s for the edge error's case; rxd_dark 39 s (fast, one sample); startup 43 s. burst 160 s (14.25 us of record at a 1 ns maximum step; signoff sim at tt, 2026-12-24, beside two other simulations).
 

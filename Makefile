@@ -26,12 +26,25 @@ build/model/regainlift.osdi: model/regainlift.va
 
 # the TIA pair drawn from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/tia_pair.gds
+layout: build/layout/tia_pair.gds build/layout/buffer.gds build/layout/header.gds
 
 build/layout/tia_pair.gds: layout/tia_pair.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_pair.tcl > build/layout/magic.log 2>&1 \
 	  || { cat build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+# the output follower and the TIA pair's supply header, drawn alike
+build/layout/buffer.gds: layout/buffer.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/buffer.tcl > build/layout/buffer.log 2>&1 \
+	  || { cat build/layout/buffer.log >&2; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+build/layout/header.gds: layout/header.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/header.tcl > build/layout/header.log 2>&1 \
+	  || { cat build/layout/header.log >&2; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
 
 # the layout picture in doc/, drawn by KLayout's viewer

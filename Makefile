@@ -26,12 +26,19 @@ build/model/regainlift.osdi: model/regainlift.va
 
 # the TIA pair drawn from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/tia_pair.gds
+layout: build/layout/tia_pair.gds build/layout/bias.gds
 
 build/layout/tia_pair.gds: layout/tia_pair.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_pair.tcl > build/layout/magic.log 2>&1 \
 	  || { cat build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+# the bias bank, drawn the same way
+build/layout/bias.gds: layout/bias.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl > build/layout/bias.log 2>&1 \
+	  || { cat build/layout/bias.log >&2; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
 
 # the layout picture in doc/, drawn by KLayout's viewer

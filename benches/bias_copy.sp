@@ -70,7 +70,7 @@ if err_vbn > copy_err
   let copy_err = err_vbn
 end
 echo "iref_pin = $&iref_pin"
-print v(vb_ib) v(vc_ib) v(vb_pa) v(in_m) v(xpa.cs)
+print v(vb_ib) v(vc_ib) v(vb_pa) v(vbn) v(vcn) v(in_m) v(vdd_tia) v(ycp) v(xpa.cs)
 echo "ib_ratio = $&ib_ratio"
 echo "pa_ratio = $&pa_ratio"
 echo "vbn_ratio = $&vbn_ratio"

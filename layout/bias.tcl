@@ -1,7 +1,8 @@
 # bias: the bias bank, drawn from the kit's device generators.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl
 # writes build/layout/bias.gds. Coordinates are in um; (0,0) is the lower
-# left corner of the substrate ring, whose left side the n-well ring shares.
+# left corner of the substrate ring; the n-well ring above it has the same
+# left and right sides.
 # Devices are placed by the centre of their diffusion (resistors: of their
 # body); the nets are those of cells/bias.spice.
 
@@ -26,7 +27,8 @@ array set G {
 set G(m_order) {d A A B B C C A A d}
 
 # PMOS row of diodes, switches and clamps (n-well, below the mirror row):
-# diffusion bottoms on one line, gate contacts below
+# diffusion bottoms on one line, gate contacts below (xsc's fingers below
+# and above in turn), sources left and drains right where one finger
 array set G {
     p2_bot 32.6
     x_pc 5.0  x_pa 10.0  x_sc 14.0  x_sc_join 13.2  x_sp 21.0  x_sp2 22.1
@@ -58,6 +60,8 @@ array set G {
 }
 
 # horizontal met2 tracks (y) and the x of the met3 lines between them
+# (vbn and vbp on mirror columns 4 and 6, iref on xsn's drain, vb_ib on
+# xrf's right head, cap over both capacitors' gate pads)
 array set T {
     vss 14.6  vb_pa_n 13.8  vcn 13.0  ref_n 12.2
     vbp 24.8  vbn 25.6  on_n 26.4  off_n 27.2  en 28.0
@@ -66,9 +70,14 @@ array set T {
 }
 array set X {
     rc0 5.105  vb_pa 12.5  off 19.0  en_p 25.3  vbn 28.16  on 31.9  vc_ib 33.145
-    ref 35.0  en_n 39.4  vbp 40.74  on_b2n 42.02  vbn_dbn 43.82  vbp_dbp 45.62
-    iref 53.22  vb_ib 55.0  vb_ib_bar 46.0  cap 71.0
+    ref 35.0  en_n 39.4  vbp 40.74  iref 53.22  vb_ib 55.0  cap 71.0
 }
+# x of the met1 drops from tracks onto gate bars, and the y of the met3
+# stacks below the NMOS row's small devices
+array set X {
+    vb_ib_bar 46.0  vbp_bar 16.0  off_bar 44.0
+}
+set T(n_stack) 21.5
 
 # drawing helpers
 
@@ -192,12 +201,14 @@ proc device {gencell layer args} {
     return [list $name $cx $cy]
 }
 
-# an instance with the device centre at (x,y); turned a quarter if rot is 90
+# an instance with the device centre at (x,y); turned a quarter if rot is
+# 90, which only a cell centred on its origin (a resistor) may be
 proc place {dev x y {rot 0}} {
     lassign $dev name cx cy
     box values 0 0 0 0
     if {$rot == 90} {
-        getcell $name 90 child 0 0 parent [fmt [expr {$x + $cy}]]um [fmt [expr {$y - $cx}]]um
+        if {abs($cx) > 0.001 || abs($cy) > 0.001} { error "$name is not centred on its origin" }
+        getcell $name 90 child 0 0 parent [fmt $x]um [fmt $y]um
     } else {
         getcell $name child 0 0 parent [fmt [expr {$x - $cx}]]um [fmt [expr {$y - $cy}]]um
     }
@@ -425,7 +436,7 @@ proc nmos_row {d} {
     place [dict get $d n05b] $x $yc
     rect m1 [expr {[sd_x $island_x(d) 4.0 R] - 0.115}] [expr {$yc - 0.15}] [expr {[sd_x $x $l L] + 0.115}] [expr {$yc + 0.15}]
     set ype [pad_y $yc $w bot]
-    set ye 21.5
+    set ye $T(n_stack)
     wire m1 0.29 $x $ype $x $ye
     wire m1 0.29 $x $ye $X(en_n) $ye
     stack13 $X(en_n) $ye
@@ -450,14 +461,14 @@ proc nmos_row {d} {
                 on { stack13 $xs $yc; rise $xs $yc $T(on_n) }
                 vbn { stack13 $xs $yc; rise $xs $yc $T(vbn) }
                 vbp { stack13 $xs $yc; rise $xs $yc $T(vbp) }
-                iref { stack13 $xs 21.5; wire m3 0.5 $xs 21.5 $xs $T(iref); via2 $xs $T(iref) }
+                iref { stack13 $xs $T(n_stack); rise $xs $T(n_stack) $T(iref) }
             }
         }
     }
     strap $G(x_nc) [expr {$top - 0.375}] 0.75 $l R top
     # off bar over xb1n's drain to xdcn, from the off track
     bar [expr {[sd_x $G(x_b1n) $l R] - 0.115}] [expr {$G(x_dcn) + 0.145}] $yp
-    drop 44.0 $yp $T(off_n)
+    drop $X(off_bar) $yp $T(off_n)
     # on: down onto xsn's pad
     drop $G(x_sn) $yp $T(on_n)
 
@@ -471,7 +482,7 @@ proc nmos_row {d} {
     rect m1 [expr {[sd_x $island_x(n1) 4.0 R] - 0.13}] [expr {$G(n_top) - 0.1}] [expr {$xb + 0.13}] [expr {$yp + 0.16}]
     set xb $X(vbp)
     rise $xb $yd $T(vbp)
-    drop 16.0 $yp $T(vbp)
+    drop $X(vbp_bar) $yp $T(vbp)
 
     # vc_ib: xn2's drain up to the PMOS row's track
     wire m3 0.5 $X(vc_ib) $y $X(vc_ib) $T(vc_ib)
@@ -486,12 +497,12 @@ proc nmos_row {d} {
 
     track $T(vss) 0 [sd_x $G(x_nc) $l L]
     via1 0 $T(vss)
-    track $T(vbp) 16.0 $X(vbp_dbp)
+    track $T(vbp) $X(vbp_bar) [sd_x $G(x_dbp) $l R]
     track $T(vbn) $X(vbn) $X(cap)
     track $T(on_n) $X(on) $G(x_sn)
-    track $T(off_n) $X(off) 44.0
+    track $T(off_n) $X(off) $X(off_bar)
     track $T(en) $X(en_p) $X(en_n)
-    track $T(ref_n) 33.0 [sd_x $G(x_sn) $l L]
+    track $T(ref_n) [expr {$G(rf_x) - $G(rf_head)}] [sd_x $G(x_sn) $l L]
     track $T(vcn) [expr {$G(r_x) + 5.5 * $G(r_pitch)}] [sd_x $G(x_nc) $l R]
     port_label vbn m2 60.0 $T(vbn)
     port_label en m2 30.0 $T(en)

@@ -24,33 +24,24 @@ build/model/regainlift.osdi: model/regainlift.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
 	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
 
-# the TIA pair drawn from the kit's device generators
+# the drawn blocks, each from its own script with the kit's device generators;
+# each writes build/layout/CELL.gds and its log beside it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/tia_pair.gds build/layout/buffer.gds build/layout/header.gds
+LAYOUT_CELLS := tia_pair postamp buffer header bias
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/tia_pair.gds: layout/tia_pair.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_pair.tcl > build/layout/magic.log 2>&1 \
-	  || { cat build/layout/magic.log >&2; exit 1; }
-	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
-
-# the output follower and the TIA pair's supply header, drawn alike
-build/layout/buffer.gds: layout/buffer.tcl
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/buffer.tcl > build/layout/buffer.log 2>&1 \
-	  || { cat build/layout/buffer.log >&2; exit 1; }
-	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
-
-build/layout/header.gds: layout/header.tcl
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/header.tcl > build/layout/header.log 2>&1 \
-	  || { cat build/layout/header.log >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log >&2; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
 
 # the layout picture in doc/, drawn by KLayout's viewer
 PYTHON_EXE ?= python3
-layout-png: build/layout/tia_pair.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/tia_pair.gds doc/tia_pair_layout.png
+layout-png: layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 benches/prbs7.inc: meas/prbs.py
 	$(PYTHON) -m meas.prbs $@

@@ -24,14 +24,20 @@ build/model/regainlift.osdi: model/regainlift.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
 	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
 
-# the TIA pair drawn from the kit's device generators
+# the TIA pair and the post-amplifier drawn from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/tia_pair.gds
+layout: build/layout/tia_pair.gds build/layout/postamp.gds
 
 build/layout/tia_pair.gds: layout/tia_pair.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_pair.tcl > build/layout/magic.log 2>&1 \
 	  || { cat build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+build/layout/postamp.gds: layout/postamp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/postamp.tcl > build/layout/postamp.log 2>&1 \
+	  || { cat build/layout/postamp.log >&2; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
 
 # the layout picture in doc/, drawn by KLayout's viewer

@@ -66,7 +66,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the sign-off, whole, on every configuration; regainlift.toml twice, with the
-# TIA core extracted and on its schematic. The three runs go side by side so
+# TIA core extracted and on its schematic. The runs go side by side so
 # that the cores stay busy; each one's output is printed whole when all end.
 # name:cores:config[@define]. With four cores each, a CI of 2026-12-24
 # (commit 24ced5a) took 27.9 min: the extracted run 1649 s, the schematic
@@ -76,8 +76,11 @@ pytest:
 # records first (the order of its rows), so that neither ends on a lone one.
 # With eight simulations each (16 on eight cores) a CI of the same day took
 # 36.6 min, with 250 core-minutes of user time against 172 for four each.
-RUNS := tia_pair:1:signoff/tia_pair.toml extracted:5:signoff/regainlift.toml \
-  schematic:3:signoff/regainlift.toml@core=schematic
+# The drawn blocks' own runs (DRC, LVS, extraction and a row each) take a
+# core each for under a minute.
+RUNS := tia_pair:1:signoff/tia_pair.toml postamp:1:signoff/postamp.toml \
+  buffer:1:signoff/buffer.toml header:1:signoff/header.toml bias:1:signoff/bias.toml \
+  extracted:5:signoff/regainlift.toml schematic:3:signoff/regainlift.toml@core=schematic
 
 signoff: build
 	@mkdir -p build/logs; pids=""; \
@@ -131,21 +134,39 @@ injector:
 	done
 
 # crossing runs outside CI, one signoff run a crossing so that each gets its own
-# verdict; the table is written even when a run fails or a row is missed
+# verdict; the table is written even when a run fails or a row is missed.
+# The receiver's blocks at the crossings, with the drawn blocks extracted:
+# the shortest bench of each, fhp and dcloop_loop for the loop, sigdet and rxd
+# at 1 uA for the la, frame_start at 10 uA after the dark, supply_off for the
+# header; the six crossings side by side, one core each.
 CROSSINGS := ff_lowv ff_lowv_res_high ss_cold_res_low ff_hot_res_high tt_cold tt_hot
 CROSSING_BENCHES := ac loop openloop headroom prbs
+RECEIVER_CROSSING_BENCHES := fhp dcloop_loop sigdet supply_off
 
 crossings: build
-	@rm -rf build/crossings && mkdir -p build/crossings/core
+	@rm -rf build/crossings && mkdir -p build/crossings/core build/crossings/logs
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim crossings/regainlift.toml $(CROSSING_BENCHES) --corner $$corner -j 3 \
 	    --out build/crossings/$$corner || status=1; \
 	  signoff sim crossings/regainlift.toml headroom_tia --corner $$corner -j 3 \
 	    -D core=schematic --out build/crossings/core/$$corner || status=1; \
 	done; \
+	pids=""; for corner in $(CROSSINGS); do \
+	  ( s=0; \
+	    signoff sim crossings/regainlift.toml $(RECEIVER_CROSSING_BENCHES) --corner $$corner -j 1 \
+	      --out build/crossings/receiver/$$corner || s=1; \
+	    signoff sim crossings/regainlift.toml rxd --at ipk=1u --at idc=0 --at tmax=0.5n \
+	      --corner $$corner -j 1 --out build/crossings/rxd_1u/$$corner || s=1; \
+	    signoff sim crossings/regainlift.toml frame_start --at ipk=10u --at idle=0 \
+	      --corner $$corner -j 1 --out build/crossings/frame_10u/$$corner || s=1; \
+	    exit $$s ) > build/crossings/logs/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	$(PYTHON) -m meas.crossings build/crossings $(CROSSINGS) > build/crossings/table.md || status=1; \
-	$(PYTHON) -m meas.crossings build/crossings/core $(CROSSINGS) > build/crossings/core.md || status=1; \
-	cat build/crossings/table.md build/crossings/core.md; exit $$status
+	for part in core receiver rxd_1u frame_10u; do \
+	  $(PYTHON) -m meas.crossings build/crossings/$$part $(CROSSINGS) > build/crossings/$$part.md || status=1; \
+	done; \
+	for part in table core receiver rxd_1u frame_10u; do cat build/crossings/$$part.md; done; exit $$status
 
 # offset with 300 mismatch samples beside CI's 30; the TIA pair stays on its
 # schematic, where the specification sets the offset row

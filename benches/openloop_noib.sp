@@ -33,9 +33,6 @@ let gre = real(gain)
 meas ac a0 find gre at=100k
 op
 let vout_m = v(out_m)
-let tail = abs(@m.xpa.xt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpa.xt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_mv = tail * 1e3
 echo "out_m_v = $&vout_m"
-echo "tail_sat_mv = $&tail_mv"
 .endc
 .end

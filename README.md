@@ -48,13 +48,13 @@ Around the front end:
   reference path and takes every gate to its rail.
 
 ```
-                 +--------+ vdd_tia
+                 +--------+ vdd_tia          [D] drawn, extracted in run E
       en o------>| header |--------+
-                 +--------+        v
+                 | [D]    |        v
    pd o--------------+-------+------------+    +-----------+     +--------+
    photodiode        |       | tia_pair   |--->|  postamp  |---->| buffer |--+--o outp
-   cathode           |       | main TIA   |    |  gain ~3  |     +--------+  |
-                     |       | dummy TIA  |--->|           |---->| buffer |--|--o outn
+   cathode           |       | [D] main   |    |  [D]      |     | [D]    |  |
+                     |       | dummy TIA  |--->|  gain ~3  |---->| buffer |--|--o outn
                      |       | + 2 pF MIM |    +-----------+     +--------+  |  |
                      |       +------------+                                   |  |
                      |  inj     ^ in_d (pedestal)     s1_p, s1_n   +--------v--v---+
@@ -66,12 +66,16 @@ Around the front end:
                         | coarse     |          +---------------+
                         +------------+                  ^ vb_ib, vbn
    iref o---------------->+------+---------------------------------------------+
-   20 uA sunk             | bias: I_b gates, vcn, vb_pa, vbn; en cuts it all   |
+   20 uA sunk             | bias [D]: I_b gates, vcn, vb_pa, vbn; en cuts all  |
                           +----------------------------------------------------+
 ```
 
 Light draws current out of `pd`, raises the main TIA's output, raises
-outp - outn and takes rxd high.
+outp - outn and takes rxd high. Drawn ([D]): the TIA pair, the
+post-amplifier, the buffer (one cell, placed twice), the header and the
+bias bank, each with its own layout script and sign-off (doc/layout.md).
+The la, the offset loop and its injector are not drawn yet, and there is
+no drawn top level: the wires between blocks are estimated loads.
 
 ## Pins
 
@@ -90,25 +94,30 @@ Top level: `.subckt regainlift pd outp outn rxd en iref vdd vss`.
 
 ## Results
 
-The sign-off runs twice, with the TIA pair extracted from its layout (run
-E) and with it on its schematic (run S). All other blocks are on their
-schematics in both runs, with estimated wire loads between them. Each
-figure is the worst over the corners where its row applies: tt (1.8 V,
-27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), slow_hot
-(the same at 85 C) and fast (ff, 1.98 V, 85 C, low). The figures are from
-the runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24; a
-clean-clone CI of commit 1ec542e gave the same figures and the rows added
-since, the burst record and 300 uA of ambient light), all on transistors except the model rows (the Verilog-A model against the
+The sign-off runs the receiver twice: run E with the drawn blocks (the TIA
+pair, the post-amplifier, both buffers, the header and the bias bank)
+extracted from their layouts, capacitance only, and run S with every block
+on its schematic. The la, the offset loop and its injector are on their
+schematics in both runs, and the wires between blocks are estimated loads
+in both (doc/layout.md lists them). Each drawn block also has a run of its
+own (L): DRC, LVS, extraction and one row on the block alone. Each figure
+is the worst over the corners where its row applies: tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -40 C, resistors and capacitors high), slow_hot (the
+same at 85 C) and fast (ff, 1.98 V, 85 C, low). The figures are from the
+runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24), before
+the post-amplifier, buffers, header and bias were extracted in run E; the
+CI of commit b7c5644, with them extracted, met every row again with only the
+pending rows open (exit 0, 45.1 min), and its run E figures have not yet
+been copied into these tables. All on transistors except the model rows (the Verilog-A model against the
 transistors, run E). signoff's own tables call a run with any schematic
 cell in it "met on the schematic"; the run named beside each figure says
-what was simulated: E with the TIA pair extracted, S with it on its
-schematic.
+what was simulated.
 
-| run | command | TIA pair |
+| run | command | simulated |
 |---|---|---|
-| E | `signoff run signoff/regainlift.toml` | extracted from its layout, capacitance only |
-| S | `signoff run signoff/regainlift.toml -D core=schematic` | schematic |
-| L | `signoff run signoff/tia_pair.toml` | drawn: DRC, LVS, extraction, A0 of the pair alone |
+| E | `signoff run signoff/regainlift.toml` | tia_pair, postamp, buffer, header and bias extracted from their layouts, capacitance only; la, dcloop and injector on their schematics |
+| S | `signoff run signoff/regainlift.toml -D core=schematic` | every block on its schematic |
+| L | `signoff run signoff/BLOCK.toml` for tia_pair, postamp, buffer, header and bias | the block drawn: DRC, LVS, extraction and its own row (table below) |
 
 The specification's rows (locked limits), on the whole receiver:
 
@@ -184,8 +193,10 @@ Every failure met on the way, with the attempts at each missed row, is in
 doc/failures.md; the design review's findings, with the test or run that
 covers each, are in doc/design_review.rst.
 
-`.ci/run` on a clean clone of commit 1ec542e (2026-12-24, eight cores)
-took 29.6 min (207 core-minutes of user time): run E 1749 s on five cores,
+With the drawn blocks extracted in run E, `.ci/run` on a clean clone of
+commit b7c5644 took 45.1 min (run E 2273 s of rows and 406 s of faults):
+over the 30 minutes, unmet. Before that, `.ci/run` on a clean clone of
+commit 1ec542e (2026-12-24, eight cores) took 29.6 min (207 core-minutes of user time): run E 1749 s on five cores,
 run S 1693 s on three, side by side, while three layout jobs shared the
 machine. That is within 30 minutes, but not within the 20 minutes set for
 the receiver's first round (doc/failures.md, the run-time table, with what

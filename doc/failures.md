@@ -168,3 +168,5 @@ extracted, tt unless said, and `signoff sim` of the bench named):
 | dcloop | Power-up with 100 uA of ambient light at slow: after 60 us the loop still slewed, outp - outn at +0.39 V (dcloop_loop's track copy, transient op, slow) | the bench, not the loop: its forced acquisition and RC release kicked C_int, and the slew that followed was of that kick | a natural 40 us transient at slow (a dev deck: 100 uA of idle light from power-up, then a 10 uA frame) ended its acquisition cleanly; the bench now solves each copy alone (row above). Power-up under ambient light is not a row: start-up and wake are specified in the dark, the ambient step at tt |
 | la | frame_end missed at slow_hot: 36 late rxd edges, the last 4.2 us after the last bit (run E of the clean-clone CI of 2026-12-24, loop with its transconductor at four times the area) | the frame ends inside its acquisition; the loop brings s1 back to balance only as acquisition ends (~3.4 us after the last bit at slow_hot), stage 3 then swings across its range, and the detector's coupling (0.5 us) still carried that swing when the reset let go at acq's fall and the noise raised the decision: det rose again for ~0.4 us | the reset held ~1.5 us past acq's fall (ah: a 1 pF node charged while acq is high and run down by ~0.6 uA after it); the record's tail of the dark lengthened from 5.1 to 8.1 us so that it covers the reset's release: 0 late edges at all four corners, the last edge 8.0 to 9.0 ns after the last bit (signoff sim of frame_end, run E's configuration) |
 | dcloop | 10 uA of data on 300 uA of ambient light, three times the specified 100 uA, not received at tt: eye 11.8 mV, rxd high on every bit, 128 bit errors (signoff sim of eye_ambient and rxd at tt, 2026-12-24); the first loop had received it | in the operating point the loop's control voltage vc sits at vdd from about 250 uA (1.745 V at 200 uA, 1.799 V at 250 uA, 1.8 V at 300 uA), so above that the loop leaves the rest of the light in the TIA: outp - outn 2.8 mV at 200 uA, 41 mV at 250 uA (still received, eye 170 mV), 476 mV at 300 uA | open, no attempt on the circuit yet: rows eye_ambient_300 and rxd_errors_ambient_300 stand in signoff/pending; next: a lower resistor in the control current's voltage-to-current stage, with the loop's gain and margin rechecked at every ambient level and corner |
+
+| benches | The CI took 45.1 min (commit b7c5644, exit 0) once the post-amplifier, buffers, header and bias were extracted in run E: run E 2273 s of rows and 406 s of faults, against 1501 and 248 s before | the extracted blocks are finger by finger (the header alone 100 devices, the post-amplifier 58), so each receiver simulation in run E has many more devices | open: not yet tried; next: merge parallel fingers in the extracted netlists is not signoff's to change, so rebalance cores toward run E and shorten its longest records |

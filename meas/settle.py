@@ -1,10 +1,10 @@
-"""Start-up settling time from the startup bench.
+"""Start-up settling time from the startup and startup_ambient benches.
 
-Post script: reads startup_op.txt and each case's record, startup_a.txt to
-startup_d.txt, in $SIGNOFF_DIR and prints settle_us, the worst case, and each
-case's own time. A case whose outputs
-are still away from the operating point at the end of the run reports the
-whole record after its ramp plus one microsecond.
+Post script: `python3 -m meas.settle [BENCH]` (default startup) reads
+BENCH_op.txt and each case's record, BENCH_a.txt and on, in $SIGNOFF_DIR and
+prints settle_us, the worst case, and each case's own time. A case whose
+outputs are still away from the operating point at the end of the run
+reports the whole record after its ramp plus one microsecond.
 """
 
 import os
@@ -15,8 +15,12 @@ import numpy as np
 from meas.waveform import WaveformError, read_table
 
 TOLERANCE = 5e-3
-# ramp end of each case of benches/startup.sp, s
-RAMP_END = {"a": 1e-6, "b": 100e-6, "c": 1e-6, "d": 100e-6}
+# ramp end of each case of each bench, s
+CASES = {
+    "startup": {"a": 1e-6, "b": 100e-6, "c": 1e-6, "d": 100e-6},
+    "startup_ambient": {"a": 1e-6},
+}
+RAMP_END = CASES["startup"]
 
 
 def settle_time(time, outputs, finals, ramp_end, tolerance=TOLERANCE):
@@ -41,15 +45,20 @@ def settle_time(time, outputs, finals, ramp_end, tolerance=TOLERANCE):
     return max(0.0, time[last + 1] - ramp_end)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1 or (argv and argv[0] not in CASES):
+        print(f"settle: usage: python3 -m meas.settle [{'|'.join(CASES)}]", file=sys.stderr)
+        return 2
+    bench = argv[0] if argv else "startup"
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        finals = read_table(os.path.join(folder, "startup_op.txt"), ["final_p", "final_n"], min_rows=1)
+        finals = read_table(os.path.join(folder, f"{bench}_op.txt"), ["final_p", "final_n"], min_rows=1)
         final_p, final_n = finals["final_p"][0], finals["final_n"][0]
         times = {}
-        for case, ramp_end in RAMP_END.items():
+        for case, ramp_end in CASES[bench].items():
             names = [f"outp_{case}", f"outn_{case}"]
-            table = read_table(os.path.join(folder, f"startup_{case}.txt"), ["time"] + names)
+            table = read_table(os.path.join(folder, f"{bench}_{case}.txt"), ["time"] + names)
             times[case] = settle_time(table["time"], [table[name] for name in names],
                                       [final_p, final_n], ramp_end)
     except (WaveformError, ValueError) as error:

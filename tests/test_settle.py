@@ -62,7 +62,7 @@ def test_worst_case_reported(tmp_path, monkeypatch, capsys, slow_case):
         waves[f"outn_{case}"] = exponential(0.7, 0.0, tau, ramp_end)
     write_case_files(tmp_path, waves)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert settle.main() == 0
+    assert settle.main([]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(figures["settle_us"]) == pytest.approx(2 * np.log(160), abs=0.03)
     assert float(figures["settle_us"]) == float(figures[f"settle_{slow_case}_us"])
@@ -73,7 +73,7 @@ def test_main_fails_without_operating_point(tmp_path, monkeypatch):
     write_case_files(tmp_path, waves)
     (tmp_path / "startup_op.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert settle.main() == 1
+    assert settle.main([]) == 1
 
 
 def test_main_fails_without_a_case(tmp_path, monkeypatch):
@@ -81,4 +81,29 @@ def test_main_fails_without_a_case(tmp_path, monkeypatch):
     write_case_files(tmp_path, waves)
     (tmp_path / "startup_c.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert settle.main() == 1
+    assert settle.main([]) == 1
+
+
+def test_ambient_bench_reads_its_own_files(tmp_path, monkeypatch, capsys):
+    # a 5 us time constant from 0.8 V down to 0.6 V and 0.7 V: 5 mV after 5 us * ln(40)
+    outp = exponential(0.6, 0.8, 5e-6, 1e-6)
+    outn = exponential(0.7, 0.8, 5e-6, 1e-6)
+    rows = "\n".join(f"{t:.6e} {p:.6e} {n:.6e}" for t, p, n in zip(TIME, outp, outn))
+    (tmp_path / "startup_ambient_a.txt").write_text(" time outp_a outn_a\n" + rows + "\n")
+    (tmp_path / "startup_ambient_op.txt").write_text(" final_p final_n\n0.6 0.7\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["startup_ambient"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["settle_us"]) == pytest.approx(5 * np.log(40), abs=0.03)
+    assert set(figures) == {"settle_a_us", "settle_us"}
+
+
+def test_ambient_bench_fails_on_startup_files(tmp_path, monkeypatch):
+    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.RAMP_END for side in "pn"}
+    write_case_files(tmp_path, waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["startup_ambient"]) == 1
+
+
+def test_unknown_bench_refused():
+    assert settle.main(["nobench"]) == 2

@@ -320,7 +320,7 @@ xfs tf vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 p
 * no fade while the filtered error is large (an ambient step, a wake): the
 * acquisition then slews at full strength until the error is back inside
 * the window, and a lasting error restarts it at done
-xfe errb err vdd vss dcloop_inv
+xfe err errb vdd vss dcloop_inv
 xfu tf errb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * done once tm is about one threshold above vss, after the fade at every
 * corner: a ratioed inverter, then a Schmitt trigger

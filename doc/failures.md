@@ -165,8 +165,10 @@ extracted, tt unless said, and `signoff sim` of the bench named):
 | dcloop, injector | Start-up with the late reference 12.1 us at slow (cases c and d; 5.9 to 9.2 us at tt, 8.8 at slow_hot, 6.3 at fast; signoff sim of startup) | the injector's control path (two OTAs, the I_0 units at ~40 nA, the active diodes) settles 3 to 6 us after the bias, slowest at slow; released early, the loop chases it and undoes it; held longer, it is released with the fine diode's gate still 34 mV off the pedestal's | attempt 1: no hold, the loop chased the control path: 12 us at tt, 39 us on the 1 us ramp. Attempt 2 (kept): the preset held ~2 us past the bias (5 us at slow, where the vbn copy is weaker) with the fine output fed from the pedestal's diode: tt 5.9 us, slow 12.1 us. Attempt 3: the hold shortened to ~1.4 us with a 1 uA copy: slow 11.3 us, tt 9.7 us. Open in signoff/pending; the fix belongs in the injector's start-up |
 | dcloop | Residual offset 2.19 mV (tt) and acquire offset 2.04 mV (fast), mean and 3 sigma of 30 samples, against 2 mV (run E of the clean-clone CI of the previous commit) | the null at s1 is the V_T mismatch of the transconductor's lvt loads (40/4) and outputs (2.4/20) and of the common-mode sinks (2.4/20), all in weak inversion: 0.72 mV sigma at outp - outn (tt), of which the la's input pair holds ~0.45 mV | attempt 1: loads, outputs and sinks at four times the area (80/8; 4.8/40 as two 20 um pieces): 1.67 mV (tt), 1.84 mV (fast), sigma 0.54 mV; but the sinks' ~3 pF more on cn slowed the common-mode servo, and a 1 uA frame's acquisition overshot and lost det (frame_start_1u beyond the 5.46 us record, tt). Attempt 2: loads and outputs at four times the area, sinks as before: residual offset 1.74 (tt), 1.94 (fast), 1.80 mV (slow_hot), acquire offset 1.79 mV (fast), frame_start_1u 2.04 us (tt); but the acquire margin in the dark fell to 44.4 deg (tt; the outputs' 40 um channel adds its delay at the crossing, and a one-level dev deck gave 52, 51, 41 deg with the old cell, the loads alone and the outputs alone at four times), and start-up grew to 11.2 us (tt) and 13.6 us (slow) as the acquisition rang. Attempt 3: the loads alone at four times: residual offset 2.38 mV (fast). Kept: attempt 2 with the acquire tail at 9 tenths of the unit in place of 12: acquire margin 51.1 deg (tt), start-up 9.54 us (tt) and 12.22 us (slow), frame_start_1u 2.12 us (tt) and 2.72 us (slow) (signoff sim of the bench named, run E's configuration) |
 | benches | dcloop_pm gave no value at slow: "loop gain 0.0076 at 1 Hz is not above one" (track, 30 uA; CI of the previous commit) | from a cold start at 30 or 100 uA, Newton, gmin and source stepping fail at slow, and ngspice's 10 us transient fallback stopped with C_int still slewing, the track copy's s1 at a rail and its timer mid-way; the state found depended on the analyses run before | attempt 1: each level reached by a DC sweep of the light from the last: each sweep starts with a cold operating point of its own, so nothing changed. Attempt 2: a 60 us transient op (optran) from power-up: the acquire copy settled at every level, the track copy not at 100 uA (its own timer re-entered acquisition, C_int slewed at ~4 mV/us, outp - outn +0.39 V after 60 us). Attempt 3: acquisition forced, then released through an RC in the bench: the release kicked C_int, and the track copy at 100 uA was still unsettled at slow. Kept: each copy on a supply, reference and light of its own, solved alone with the other switched off; the track copy by Newton and gmin stepping, the acquire copy by a 60 us transient op with its acquisition held: 52.5 deg at slow (least of the eight points; signoff sim of dcloop_loop at slow, run E's configuration), 50.6 (tt), 54.2 (fast), 57.0 deg (slow_hot). The bench takes about 6.5 min at slow on one core |
-| dcloop | Power-up with 100 uA of ambient light at slow: after 60 us the loop still slewed, outp - outn at +0.39 V (dcloop_loop's track copy, transient op, slow) | the bench, not the loop: its forced acquisition and RC release kicked C_int, and the slew that followed was of that kick | a natural 40 us transient at slow (a dev deck: 100 uA of idle light from power-up, then a 10 uA frame) ended its acquisition cleanly; the bench now solves each copy alone (row above). Power-up under ambient light is not a row: start-up and wake are specified in the dark, the ambient step at tt |
+| dcloop | Power-up with 100 uA of ambient light at slow: after 60 us the loop still slewed, outp - outn at +0.39 V (dcloop_loop's track copy, transient op, slow) | the bench, not the loop: its forced acquisition and RC release kicked C_int, and the slew that followed was of that kick | a natural 40 us transient at slow (a dev deck: 100 uA of idle light from power-up, then a 10 uA frame) ended its acquisition cleanly; the bench now solves each copy alone (row above); power-up under 100 uA of ambient light became a row of its own later (startup_ambient, next table) |
 | la | frame_end missed at slow_hot: 36 late rxd edges, the last 4.2 us after the last bit (run E of the clean-clone CI of 2026-12-24, loop with its transconductor at four times the area) | the frame ends inside its acquisition; the loop brings s1 back to balance only as acquisition ends (~3.4 us after the last bit at slow_hot), stage 3 then swings across its range, and the detector's coupling (0.5 us) still carried that swing when the reset let go at acq's fall and the noise raised the decision: det rose again for ~0.4 us | the reset held ~1.5 us past acq's fall (ah: a 1 pF node charged while acq is high and run down by ~0.6 uA after it); the record's tail of the dark lengthened from 5.1 to 8.1 us so that it covers the reset's release: 0 late edges at all four corners, the last edge 8.0 to 9.0 ns after the last bit (signoff sim of frame_end, run E's configuration) |
 | dcloop | 10 uA of data on 300 uA of ambient light, three times the specified 100 uA, not received at tt: eye 11.8 mV, rxd high on every bit, 128 bit errors (signoff sim of eye_ambient and rxd at tt, 2026-12-24); the first loop had received it | in the operating point the loop's control voltage vc sits at vdd from about 250 uA (1.745 V at 200 uA, 1.799 V at 250 uA, 1.8 V at 300 uA), so above that the loop leaves the rest of the light in the TIA: outp - outn 2.8 mV at 200 uA, 41 mV at 250 uA (still received, eye 170 mV), 476 mV at 300 uA | open, no attempt on the circuit yet: rows eye_ambient_300 and rxd_errors_ambient_300 stand in signoff/pending; next: a lower resistor in the control current's voltage-to-current stage, with the loop's gain and margin rechecked at every ambient level and corner |
+| dcloop | With en held low from power-up the receiver drew 111.6 uA at tt and 175.5 uA at fast, dark and at 100 uA alike, against 0.028 and 5.79 uA with en falling after operation (supply_off with two receivers added, run E's configuration); power-up under 100 uA of ambient light did not settle within the 110 us record at slow and slow_hot, 77.3 us at tt, 38.6 us at fast (startup_ambient, run S's configuration; `signoff sim`, 2026-12-25) | the error inverter xfe was placed backwards: its input was errb, which nothing drove, and its output fought the window comparator's NAND on err, so err sat between the levels with a crowbar current through both gates, and the fade hold and the re-entry gate worked from it. The power-down bench started from an operating point with en high, which left errb near 0 V where the two gates agree, and the start-up and wake benches were dark | xfe takes err and drives errb: 0.026 uA at tt and 5.80 uA at fast with en low from power-up; power-up under 100 uA settles in 26.6 (fast) to 63.8 us (slow_hot); supply current with en high 2.66 mA at tt, 0.15 mA less (the crowbar current). Rows idd_off_powerup (four) and startup_ambient added |
+| dcloop | Ambient step from 0 to 100 uA at slow and slow_hot: rxd not right on every bit by the end of the record, 27 us after the step (the ambient_step bench at those corners, run S's configuration, `signoff sim`, 2026-12-25, with the error inverter as it was and as mended alike; 18.5 us at tt and 13.9 us at fast) | not analysed yet; the record is the bench of the tt row, and power-up under the same light takes 41 to 64 us at slow and slow_hot (startup_ambient) | open: the record must be lengthened to judge the 100 us aimed at for the ambient step at those corners (make records-receiver) |
 
 | benches | The CI took 45.1 min (commit b7c5644, exit 0) once the post-amplifier, buffers, header and bias were extracted in run E: run E 2273 s of rows and 406 s of faults, against 1501 and 248 s before | the extracted blocks are finger by finger (the header alone 100 devices, the post-amplifier 58), so each receiver simulation in run E has many more devices | open: not yet tried; next: merge parallel fingers in the extracted netlists is not signoff's to change, so rebalance cores toward run E and shorten its longest records |

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac noise offset openloop openloop_noib loop supply headroom prbs overload startup \
   supply_off psrr rxd chain_noise fhp dcloop_loop eye_ambient frame_start frame_end acquire_offset model
-CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake sigdet ramp ambient_step
+CORE_BENCHES := headroom_tia offset_noloop rxd_dark wake sigdet ramp ambient_step startup_ambient
 
 .PHONY: all build model layout layout-png test pytest signoff tt char injector crossings mismatch curves curves-model clean \
   records records-sensitivity records-ambient records-prbs15 records-receiver records-la-reset \

@@ -16,6 +16,9 @@ run L (``signoff run signoff/tia_pair.toml``) for the layout itself.
 Findings L1 onward come from drawing the TIA pair, and N1 to N5 from the
 review of the receiver (offset loop, limiting amplifier, power-down); P1 to
 P4 from the review of frames that start after idle and end into it.
+Runs E2 and S2 are ``signoff sim`` of a row's bench alone in run E's and
+run S's configurations (2026-12-25), once the offset loop's error inverter
+was mended; N6 records that fault.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +84,8 @@ P4 from the review of frames that start after idle and end into it.
      - minor
      - print -mean(I(VDD))
      - idd row
-     - met: idd 2.81 mA at tt for the whole receiver (runs E and S,
-       CI of 2026-12-24, commit 24ced5a)
+     - met: idd 2.66 mA at tt for the whole receiver (runs E2 and S2,
+       2026-12-25)
    * - R7
      - The start-up row passed a circuit stuck at a rail: settling measured
        against the run's own end, and an ideal reference sink pulls iref
@@ -91,8 +94,9 @@ P4 from the review of frames that start after idle and end into it.
      - final values from .op; ramps of 1 and 100 us; reference with the
        supply and 5 us late; reference through an nfet mirror
      - startup row; tests/test_settle.py
-     - open at slow: 12.24 us with the reference 5 us late (signoff/pending;
-       6.3 to 9.5 us at the other corners), runs E and S, CI of 2026-12-24, commit 24ced5a; a stuck
+     - open at slow: 12.26 us in the dark with the reference 5 us late
+       (signoff/pending; 6.3 to 9.6 us at the other corners), runs E2 and
+       S2, 2026-12-25; a stuck
        output reports a time past the run (test)
    * - R8
      - Post-amplifier pair and tail saturation at slow was claimed but
@@ -198,8 +202,8 @@ P4 from the review of frames that start after idle and end into it.
      - met for f_HP (8.2 to 11.9 kHz, the worse of the dark and 100 uA) and
        for the loop's margin (least 50.6 deg over track and acquire at 0, 5,
        30 and 100 uA, every corner, after the loop of section 9.6), run E;
-       open for start-up at slow: 12.24 us against 10 (signoff/pending), runs
-       E and S; CI of 2026-12-24, commit 24ced5a
+       open for start-up at slow: 12.26 us against 10 (signoff/pending), runs
+       E2 and S2, 2026-12-25
    * - N2
      - A bias-derived acquire timer ends acquisition in the middle of a
        slow supply ramp, and the track loop then lags the pedestal
@@ -209,11 +213,11 @@ P4 from the review of frames that start after idle and end into it.
        error is large
      - startup row (1 us and 100 us ramps, late reference); ramp_1ms record;
        ambient_step row
-     - start-up met at tt, slow_hot and fast (6.3 to 9.5 us) and open at
-       slow (12.24 us, signoff/pending), runs E and S, with the timer held
-       by the supply and bias detectors; rxd right on every bit 0 us after a
-       1 ms ramp (tt); ambient step recovered in 17.8 us (tt), run S;
-       CI of 2026-12-24, commit 24ced5a
+     - start-up met at tt, slow_hot and fast (6.3 to 9.6 us) and open at
+       slow (12.26 us, signoff/pending), runs E2 and S2, with the timer held
+       by the supply and bias detectors; ambient step recovered in 18.5 us
+       (tt), and rxd right on every bit 0 us after a 1 ms ramp (tt), run
+       S2, 2026-12-25
    * - N3
      - With en high and no light, the stages after the loop's sense point
        drive their offsets and the input noise to a rail, and rxd chatters
@@ -233,9 +237,10 @@ P4 from the review of frames that start after idle and end into it.
        while en is low
      - idd_off rows, dark and at 100 uA, at tt and fast; core_headroom row
        with the header in place
-     - met: 0.026 uA at tt and 5.69 uA at fast with en low, dark and at
-       100 uA (run E); core headroom 107 mV with the header (run S);
-       CI of 2026-12-24, commit 24ced5a
+     - met: at most 0.028 uA at tt and 5.83 uA at fast with en low, dark
+       and at 100 uA, en falling and en low from power-up (run E2,
+       2026-12-25); core headroom 107 mV with the header (run S, CI of
+       2026-12-24, commit 24ced5a)
    * - N5
      - The 0.5 uA sensitivity is overspent at fast: a +-5 mV residual offset
        is 0.19 uA, and a wide injector in weak inversion adds 4.7 nA
@@ -269,9 +274,10 @@ P4 from the review of frames that start after idle and end into it.
      - acquire_offset row (30 samples at fast); residual_offset row;
        frame_start rows; startup row
      - met: offset held in acquisition -1.49 to +1.47 mV (30 samples at
-       fast); residual offset -1.57 to +1.51 mV (tt); frame start 1.52 to
-       2.86 us at 1 and 10 uA after the dark and 10 uA after 100 uA of
-       idle, every corner; run E, CI of 2026-12-24, commit 24ced5a. Start-up at slow stays open
+       fast); residual offset -1.57 to +1.51 mV (tt); run E, CI of
+       2026-12-24, commit 24ced5a; frame start 1.44 to 2.86 us at 1 and
+       10 uA after the dark and 10 uA after 100 uA of idle, every corner,
+       run E2, 2026-12-25. Start-up at slow stays open
        (N1)
    * - P2
      - A frame that ends inside its acquisition holds det high while the

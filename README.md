@@ -108,7 +108,12 @@ runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24), before
 the post-amplifier, buffers, header and bias were extracted in run E; the
 CI of commit b7c5644, with them extracted, met every row again with only the
 pending rows open (exit 0, 45.1 min), and its run E figures have not yet
-been copied into these tables. All on transistors except the model rows (the Verilog-A model against the
+been copied into these tables. The rows whose benches run through the
+offset loop's acquisition logic (supply current, start-up, power-down,
+wake, frame start, ambient step) were rerun on their own once the loop's
+error inverter was mended, with `signoff sim` of the row's bench at its
+corners in run E's or run S's configuration (2026-12-25); their figures are
+from those runs, E2 and S2. All on transistors except the model rows (the Verilog-A model against the
 transistors, run E). signoff's own tables call a run with any schematic
 cell in it "met on the schematic"; the run named beside each figure says
 what was simulated.
@@ -117,6 +122,7 @@ what was simulated.
 |---|---|---|
 | E | `signoff run signoff/regainlift.toml` | tia_pair, postamp, buffer, header and bias extracted from their layouts, capacitance only; la, dcloop and injector on their schematics |
 | S | `signoff run signoff/regainlift.toml -D core=schematic` | every block on its schematic |
+| E2, S2 | `signoff sim signoff/regainlift.toml BENCH --corner ...`, with `-D core=schematic` for S2 | as runs E and S, the named row's bench alone |
 | L | `signoff run signoff/BLOCK.toml` for tia_pair, postamp, buffer, header and bias | the block drawn: DRC, LVS, extraction and its own row (table below) |
 
 The specification's rows (locked limits), on the whole receiver:
@@ -130,11 +136,11 @@ The specification's rows (locked limits), on the whole receiver:
 | open-loop gain A0 | >= 10 | 17.0 | 17.1 | slow |
 | phase margin, 1 and 3 pF, main loop | >= 50 deg | 62.4 | 66.4 | slow, 1 pF |
 | phase margin, dummy loop | >= 50 deg | 75.5 | 77.1 | tt |
-| supply current of the whole receiver | <= 5 mA | 2.81 | 2.81 | tt |
+| supply current of the whole receiver | <= 5 mA | 2.66 (E2) | 2.66 (S2) | tt |
 | post-amplifier pair and tail headroom | >= 0 mV | 211 | 212 | slow |
-| eye, PRBS7 at 50 Mb/s, 10 uA, tt | >= 80 mV | 312 | 312 | tt |
-| eye, PRBS7 at 50 Mb/s, 10 uA | >= 80 mV | 248 | 248 | fast |
-| start-up settling, both ramps and the late reference | <= 10 us | **12.24, unmet** | **12.24, unmet** | slow (6.3 to 9.5 at the others) |
+| eye, PRBS7 at 50 Mb/s, 10 uA, tt, settled loop | >= 80 mV | 312 | 312 | tt |
+| eye, PRBS7 at 50 Mb/s, 10 uA, settled loop | >= 80 mV | 248 | 248 | fast |
+| start-up settling in the dark, both ramps and the late reference | <= 10 us | **12.26, unmet** (E2) | **12.24, unmet** (S2) | slow (6.3 to 9.6 at the others) |
 | model bandwidth less the transistors' | within +-10 % | -6.31 | -6.54 | slow |
 
 The project's rows:
@@ -150,31 +156,35 @@ The project's rows:
 | offset loop phase margin, track and acquire, 0, 5, 30 and 100 uA | >= 45 deg | 50.6 | tt | E |
 | residual offset outp - outn, mean +- 3 sigma of 30 samples | within +-2 mV | -1.57 | tt | E |
 | offset with the loop held in acquisition, 30 samples | within +-2 mV | -1.49 | fast | E |
-| frame start: first bit to error-free rxd, 1 and 10 uA after the dark, 10 uA after 100 uA of idle | <= 5 us | 2.86 | slow, 10 uA | E |
+| frame start: first bit to error-free rxd, 1 and 10 uA after the dark, 10 uA after 100 uA of idle | <= 5 us | 2.86 | slow, 10 uA | E2 |
 | rxd edges later than one bit after a 300-bit 1 uA frame into the dark | 0 | 0 | every corner | E |
 | rxd bit errors, two PRBS7 periods, 1, 10 and 100 uA, and 10 uA on 100 uA | 0 | 0 | every corner | E |
-| rxd edge error, peak to peak, 10 uA | <= 0.2 UI | 0.027 | slow | E |
+| rxd edge error, peak to peak, 10 uA, settled loop | <= 0.2 UI | 0.027 | slow | E |
 | rxd edges in 5 us of the dark with input noise | 0 | 0 | every corner, and 30 samples at fast | S |
 | signal detector assert level | 0.1 to 0.4 uA peak | 0.135 to 0.325 | slow, fast | S |
 | input noise over the chain's own band | <= 30 nA rms | 29.1 | fast | E |
 | sensitivity, BER 1e-12 | <= 0.5 uA | 0.408 (0.460 over 30 samples at fast) | fast | E |
-| supply current with en low, dark and 100 uA | <= 1 uA tt, <= 10 uA fast | 0.026, 5.69 | tt, fast | E |
-| wake, en rising to error-free rxd | <= 20 us | 16.9 | fast | S |
-| ambient step 0 to 100 uA in 1 us, rxd error-free again | <= 100 us (tt) | 17.8 | tt | S |
-| records: supply current (aim 3 mA) | | 2.81 mA | tt | E |
+| supply current with en low, dark and 100 uA, en falling and en low from power-up | <= 1 uA tt, <= 10 uA fast | 0.028, 5.83 | tt, fast | E2 |
+| wake, en rising to error-free rxd | <= 20 us | 16.8 | fast | S2 |
+| ambient step 0 to 100 uA in 1 us, rxd error-free again | <= 100 us (tt) | 18.5 | tt | S2 |
+| start-up under 100 uA of ambient light, 1 us ramp, outputs within 5 mV | <= 100 us | 63.8 | slow_hot | S2 |
+| records: supply current (aim 3 mA) | | 2.66 mA | tt | E2 |
 | records: TIA offset without the loop | | -9.1 mV | tt | S |
 | records: supply rejection at 1 and 10 MHz | aim 20 dB | 40.8, 20.9 dB | slow, slow_hot | E |
 | records: acquire crossing at 100 uA over the dark's | aim 3 | 0.89 to 1.01 | | E |
-| records: rxd after a 1 ms supply ramp | aim 20 us | 0 us | tt | S |
+| records: rxd after a 1 ms supply ramp | aim 20 us | 0 us | tt | S2 |
 | records: 1 uA frame start under 50 mV of vdd ripple, 1 and 10 MHz (`make records-frames`) | aim 5 us | 2.86 us | slow, 10 MHz | as E |
 | records: rxd after a 1 mA, 1 us burst on 10 uA, burst's end to error-free | aim 5 us | 0 us | tt | E |
 | eye, 10 uA on 300 uA of DC (three times the specified light) | >= 80 mV | **11.8, unmet** | tt | E |
 | rxd bit errors, 10 uA on 300 uA of DC | 0 | **128, unmet** | tt | E |
 
 A frame from idle needs a preamble: rxd is right on every bit from at
-most 2.86 us after the frame's first bit (the frame_start rows, run E), so
+most 2.86 us after the frame's first bit (the frame_start rows, run E2), so
 give each frame at least 3.5 us of preamble (doc/datasheet.md, Integration
-notes).
+notes). The bits are right from then on, but the edge error stays above
+0.2 UI until the acquisition that the frame starts has ended, about
+1.2 + 12 us after its first bit: the edge-error and eye rows are the
+settled loop's.
 
 The planted faults are caught: the loop's transconductor inputs swapped
 (eye on 100 uA of DC missed at all four corners), the signal detector's
@@ -183,7 +193,8 @@ within 5 us) and the post-amplifier's outputs swapped (eye at tt negative)
 in run E, the I_b width in run S, and the drawn pair's LVS fault in run L.
 
 What is not met stands in `signoff/pending`, which `.ci/run` prints:
-start-up with the reference 5 us late at slow, 12.24 us against 10 us,
+start-up in the dark with the reference 5 us late at slow, 12.26 us
+against 10 us,
 after three recorded attempts; and 10 uA of data on 300 uA of ambient
 light at tt, three times the specified 100 uA, which is not received (the
 loop's control range ends between 250 and 300 uA; no attempt on the

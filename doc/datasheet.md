@@ -136,11 +136,13 @@ given:
 
 ## Results at the four corners
 
-Every figure in this section was simulated with ngspice by the sign-off
-runs of `.ci/run` on a clean clone of commit 24ced5a (2026-12-24) and read
-from the spec/values.csv that each run leaves; a clean-clone CI of commit
-1ec542e gave the same figures, and the rows added since (10 uA on 300 uA of
-DC, the burst record):
+Every figure in this section was simulated with ngspice and read from the
+spec/values.csv that each run leaves. Runs E and S are the sign-off runs of
+`.ci/run` on a clean clone of commit 24ced5a (2026-12-24); a clean-clone CI
+of commit 1ec542e gave the same figures and those of the rows added since
+(10 uA on 300 uA of DC, the burst record). The rows whose benches run through the
+offset loop's acquisition logic were rerun once its error inverter was
+mended (runs E2 and S2):
 
 | run | command | simulated |
 |---|---|---|
@@ -148,6 +150,7 @@ DC, the burst record):
 | S | `signoff run signoff/regainlift.toml -D core=schematic` | every block on its schematic |
 | la | `make records-la-reset`, outside CI | the la and the bias bank alone on their schematics, ideal inputs; the end-of-frame reset rows only (2026-12-23, before the reset's hold past acquisition, which does not move these two figures) |
 | F | `make records-frames`, outside CI | as run E; 1 uA frames from the dark under 50 mV of vdd ripple (2026-12-24) |
+| E2, S2 | `signoff sim signoff/regainlift.toml BENCH --corner ...`, with `-D core=schematic` for S2 (2026-12-25) | as runs E and S, the row's bench alone, once the offset loop's error inverter was mended; the rows whose benches run through the loop's acquisition logic |
 
 Each run prints the rows it holds; where the specification sets a row at
 one corner only, the other corners are blank. Mismatch rows give the mean
@@ -166,13 +169,14 @@ devices' order in the netlist, so a change to any block redraws them.
 | open-loop gain A0 of the main TIA core | >= 10 at slow | | 17.04 | | | V/V | E |
 | phase margin of the main loop, 1 pF and 3 pF | >= 50 | 64.9, 82.5 | 62.4, 81.1 | 64.5, 82.1 | 69.9, 85.4 | deg | E |
 | phase margin of the dummy loop, 1 pF | >= 50 | 75.5 | 75.5 | 77.1 | 77.6 | deg | E |
-| supply current of the whole receiver, en high | <= 5 (aim 3) at tt | 2.81 | | | | mA | E, S |
-| inner eye, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF | >= 80 | 312.0 | 352.9 | 361.9 | 248.0 | mV | E |
+| supply current of the whole receiver, en high | <= 5 (aim 3) at tt | 2.66 | | | | mA | E2, S2 |
+| inner eye, PRBS7 at 50 Mb/s, 0/10 uA, 2 pF, settled loop | >= 80 | 312.0 | 352.9 | 361.9 | 248.0 | mV | E |
 | inner eye after a 1 mA, 1 us burst | >= 80 | 314.9 | 355.7 | 363.1 | 248.2 | mV | E |
 | inner eye, 10 uA on 100 uA of DC | >= 80 | 258.8 | 286.4 | 307.6 | 232.2 | mV | E |
 | inner eye, 10 uA on 300 uA of DC (tt) | >= 80 | **11.8, unmet** | | | | mV | E |
-| start-up, both ramps and the late reference | <= 10 | 9.51 | **12.24, unmet** | 8.76 | 6.30 | us | E |
-| start-up, pair on its schematic | <= 10 | 9.54 | **12.24, unmet** | 8.70 | 6.29 | us | S |
+| start-up in the dark, both ramps and the late reference | <= 10 | 9.57 | **12.26, unmet** | 8.44 | 6.30 | us | E2 |
+| start-up in the dark, pair on its schematic | <= 10 | 9.56 | **12.24, unmet** | 8.59 | 6.30 | us | S2 |
+| start-up under 100 uA of ambient light, 1 us ramp, reference with the supply | <= 100 | 47.0 | 41.2 | 63.8 | 26.6 | us | S2 |
 | post-amplifier pair and tail, least V_DS - V_DSsat | >= 0 at slow | | 211 | | | mV | E |
 | TIA core, least V_DS - V_DSsat, header in place | >= 50 | 149 | 124 | 107 | 112 | mV | S |
 | follower sources and reference mirror | >= 50 | 724 | 456 | 504 | 999 | mV | E |
@@ -181,25 +185,26 @@ devices' order in the netlist, so a change to any block redraws them.
 | acquire crossing at 100 uA over the dark's (record) | aim 3 | 1.003 | 1.011 | 0.895 | 1.000 | | E |
 | residual offset outp - outn, 30 samples | within +-2 | -1.57, +1.51 | | | | mV | E |
 | offset outp - outn with the loop held in acquisition, 30 samples | within +-2 at fast | | | | -1.49, +1.47 | mV | E |
-| frame start, 1 uA after the dark | <= 5 | 2.12 | 2.74 | 2.58 | 1.78 | us | E |
-| frame start, 10 uA after the dark | <= 5 | 2.20 | 2.86 | 2.62 | 1.98 | us | E |
-| frame start, 10 uA after 100 uA of ambient idle | <= 5 | 1.94 | 2.66 | 2.42 | 1.52 | us | E |
+| frame start, 1 uA after the dark | <= 5 | 2.20 | 2.74 | 2.58 | 1.78 | us | E2 |
+| frame start, 10 uA after the dark | <= 5 | 2.28 | 2.86 | 2.64 | 1.98 | us | E2 |
+| frame start, 10 uA after 100 uA of ambient idle | <= 5 | 1.94 | 2.72 | 2.42 | 1.44 | us | E2 |
 | frame start, 1 uA after the dark, 50 mV of vdd ripple at 1 and 10 MHz (record) | aim 5 | 1.98, 2.04 | 2.62, 2.86 | 2.66, 2.66 | 1.68, 1.78 | us | F |
 | rxd edges later than one bit after a 300-bit 1 uA frame, 8.1 us of dark | 0 | 0 | 0 | 0 | 0 | edges | E |
 | rxd bit errors at 1, 10 and 100 uA, and 10 uA on 100 uA | 0 | 0 | 0 | 0 | 0 | bits | E |
 | rxd bit errors, 10 uA on 300 uA of DC (tt) | 0 | **128, unmet** | | | | bits | E |
 | rxd after a 1 mA, 1 us burst on 10 uA: burst's end to error-free (record) | aim 5 | 0 | | | | us | E |
-| rxd edge error, peak to peak, 10 uA | <= 0.2 | 0.013 | 0.027 | 0.018 | 0.014 | UI | E |
+| rxd edge error, peak to peak, 10 uA, settled loop | <= 0.2 | 0.013 | 0.027 | 0.018 | 0.014 | UI | E |
 | rxd edges in 5 us of the dark (and 30 samples at fast) | 0 | 0 | 0 | 0 | 0 (0) | edges | S |
 | signal detector assert level | 0.1 to 0.4 | 0.200 | 0.135 | 0.204 | 0.325 | uA peak | S |
 | end-of-frame reset: decision low to detector reset (least to greatest of 10 samples at slow and fast; record) | 0.3 to 0.5 | 0.397 | 0.436 (0.433 to 0.458) | 0.408 | 0.377 (0.374 to 0.395) | us | la |
 | shortest run of zeros that resets the detector (10 samples at slow and fast; record) | | 20 | 22 (22 to 23) | 21 | 19 (19 to 20) | bits | la |
 | input noise over the chain's band | <= 30 | 25.2 | 21.2 | 23.6 | 29.1 | nA rms | E |
 | sensitivity, BER 1e-12 (greatest of 30 samples at fast) | <= 0.5 | 0.353 | 0.297 | 0.330 | 0.408 (0.460) | uA | E |
-| supply current with en low, dark and at 100 uA | <= 1 at tt, <= 10 at fast | 0.026, 0.026 | | | 5.66, 5.69 | uA | E |
-| wake, en rising to error-free rxd | <= 20 | 14.98 | 15.36 | 14.86 | 16.86 | us | S |
-| ambient step 0 to 100 uA in 1 us, to error-free rxd | <= 100 at tt | 17.82 | | | | us | S |
-| rxd after a 1 ms supply ramp (record) | aim 20 | 0 | | | | us | S |
+| supply current with en falling to low, dark and at 100 uA | <= 1 at tt, <= 10 at fast | 0.028, 0.028 | | | 5.79, 5.82 | uA | E2 |
+| supply current with en low from power-up, dark and at 100 uA | <= 1 at tt, <= 10 at fast | 0.026, 0.027 | | | 5.80, 5.83 | uA | E2 |
+| wake, en rising to error-free rxd | <= 20 | 14.98 | 15.36 | 14.78 | 16.84 | us | S2 |
+| ambient step 0 to 100 uA in 1 us, to error-free rxd | <= 100 at tt | 18.52 | | | | us | S2 |
+| rxd after a 1 ms supply ramp (record) | aim 20 | 0 | | | | us | S2 |
 | supply rejection, 1 MHz and 10 MHz (record) | aim 20 | 45.9, 26.3 | 40.8, 21.4 | 41.3, 20.9 | 52.1, 34.0 | dB | E |
 | model bandwidth less the transistors' | within +-10 | -6.26 | -6.31 | -3.10 | -5.04 | % | E |
 | inner eye of the model, noiseless | >= 80 | 300.9 | 306.4 | 334.1 | 252.3 | mV | E |
@@ -210,8 +215,8 @@ after a fixed delay, from the settled loop, over two PRBS7 periods after
 25 bits that let the signal detector assert. The supply rejection is vdd
 ripple over the ripple it leaves on outp - outn, dark. The stretch targets
 of the front end are met: bandwidth at tt 111.8 MHz (>= 45 MHz) and noise
-at tt 16.35 nA rms (<= 24 nA rms). Start-up at slow misses its 10 us with
-the reference 5 us late, and stands in signoff/pending with its attempts
+at tt 16.35 nA rms (<= 24 nA rms). Start-up in the dark at slow misses its
+10 us with the reference 5 us late, and stands in signoff/pending with its attempts
 (doc/failures.md).
 
 ## Curves
@@ -257,8 +262,9 @@ build/curves/prbs -j 2`).
 The Verilog-A model's Z_T against the transistors' at each corner, 2 pF,
 both from the model bench's own ac runs, with the model's parameters fitted
 to the extracted blocks at the same corner (run M, by `make curves-model`,
-which then runs `python3 doc/curves.py model build/curves/model doc`). The
-model's bandwidth is 1.5 to 2.1 % below the transistors'.
+which then runs `python3 doc/curves.py model build/curves/model doc`). On the front
+end alone in that run, the model's bandwidth was 1.5 to 2.1 % below the
+transistors'; on the receiver the model_bw row above (run E) holds it.
 
 ## Layout
 
@@ -303,8 +309,11 @@ to 100 uA over the corners (run E), and a 7-bit run of PRBS7 droops at most
 about 2 dB near 33 kHz (tt), where the loop's crossing meets the
 injector's two-pole low-pass (an ac run of the loop before its
 transconductor's last resizing, not rerun since). After a step of ambient light from 0 to
-100 uA in 1 us during data, rxd is right again 17.8 us after the step
-began (tt, run S): the loop slews the voltage across C_int at ~20 mV/us. The
+100 uA in 1 us during data, rxd is right again 18.5 us after the step
+began at tt and 13.9 us at fast (run S2); at slow and slow_hot it is not
+yet right at the end of the bench's record, 27 us after the step (an open
+record, doc/failures.md). The loop slews the voltage across C_int at
+~20 mV/us. The
 injector alone reaches 105 uA with room to spare at every corner and
 about 120 to 160 uA before vg runs out of swing (make injector). On the
 receiver at tt, 10 uA of data is received on 200 uA and 250 uA of ambient
@@ -322,9 +331,12 @@ signal detector has seen the frame for about 1.2 us it starts an
 acquisition that centres the threshold on the frame's mean. From the first
 bit, rxd is right on every bit after at most 2.86 us (frame_start rows,
 1 and 10 uA after the dark and 10 uA after 100 uA of ambient idle, every
-corner, run E; 1.68 to 2.86 us for 1 uA frames under 50 mV of vdd ripple at
+corner, run E2; 1.68 to 2.86 us for 1 uA frames under 50 mV of vdd ripple at
 1 and 10 MHz, run F), so a frame needs a preamble of at least 2.86 us,
-3.5 us with a margin. A lone 1 mA burst of 1 us is too short to start an acquisition,
+3.5 us with a margin. The bits are right from the preamble on, but the
+edge error misses 0.2 UI until the acquisition that the frame started has
+ended, about 1.2 + 12 us after the first bit: the edge-error and eye rows
+above are the settled loop's. A lone 1 mA burst of 1 us is too short to start an acquisition,
 and the eye from its second bit holds (eye after a burst row).
 
 **rxd.** rxd is high while light is received, after a delay of about
@@ -352,14 +364,17 @@ from the la and the bias bank alone on ideal inputs (`make
 records-la-reset`).
 
 **Power-down.** en low opens the header, cuts the reference path, takes
-every bias to its rail and holds rxd low: 0.026 uA at tt and 5.7 uA at fast, dark and at 100 uA of
-light (run E). From en rising with 10 uA of PRBS7 already on pd, rxd is
-right on every bit after 16.9 us (fast) at the latest (run S): the loop
+every bias to its rail and holds rxd low: at most 0.028 uA at tt and
+5.83 uA at fast, dark and at 100 uA of light, with en falling after
+operation and with en held low from power-up alike (run E2). From en rising
+with 10 uA of PRBS7 already on pd, rxd is right on every bit after 16.8 us
+(fast) at the latest (run S2): the loop
 acquires for about 12 us after en rises, and the detector's reset holds
 rxd low until 1.5 us after that. en is a CMOS input at vdd levels, buffered inside each block; do
 not leave it floating.
 
-**Supply.** One supply, 1.62 to 1.98 V, 2.81 mA at tt with en high. Supply
+**Supply.** One supply, 1.62 to 1.98 V, 2.66 mA at tt with en high (run
+E2). Supply
 rejection, vdd ripple over the ripple it leaves on outp - outn, dark:
 40.8 dB at 1 MHz and 20.9 dB at 10 MHz (worst corner; record, run E).
 Give the block a quiet analog supply with its own decoupling, which the IP
@@ -370,14 +385,18 @@ reference current brings it up. The loop holds the plates of its
 integrator at the bias, with the injector's fine output fed as the
 pedestal's twin, while the supply is below about 1.5 V (bandgap-referenced
 detector), the bias is not up, and for ~2 us after it is (5 us at slow),
-then acquires for about 12 us. From the end of a 1 us or 100 us supply
-ramp, with the reference rising with the supply or arriving 5 us after the
-ramp, both outputs are within 5 mV of their final values after 6.3 (fast) to 9.5 us (tt), and 12.2 us at slow (runs E
-and S).
+then acquires for about 12 us. In the dark, from the end of a 1 us or
+100 us supply ramp, with the reference rising with the supply or arriving
+5 us after the ramp, both outputs are within 5 mV of their final values
+after 6.3 (fast) to 9.6 us (tt), and 12.3 us at slow (runs E2 and S2).
+With 100 uA of ambient light already on the diode, the loop must first
+null it: after a 1 us ramp with the reference rising with the supply, the
+outputs are within 5 mV of their final values after 26.6 (fast) to
+63.8 us (slow_hot) (startup_ambient row, run S2).
 The late reference at slow misses the 10 us of the specification: the
 injector's control path settles 3 to 6 us after the bias there (signoff/
 pending). After a 1 ms supply ramp, rxd is right on every bit 0 us
-after the ramp's end (tt, run S).
+after the ramp's end (tt, run S2).
 
 **Offset.** The loop nulls the la's first stage, so what is left at
 outp - outn is the la input pair's offset and the loop's own: -1.57 to +1.51 mV at tt
@@ -403,5 +422,5 @@ lamp flicker, a 25 % duty code).
 pd, outp, outn; `make model` compiles it with OpenVAF) is for system
 simulation of the analog path. It leaves out the offset loop, the la, rxd
 and power-down (doc/model.md). Its parameters hold one corner's operating
-point, fitted by the model bench to the receiver's blocks; its bandwidth is
-within 1.1 % of the transistors'.
+point, fitted by the model bench to the receiver's blocks; its bandwidth
+is 3.1 to 6.3 % below the transistors' (model_bw row, run E).

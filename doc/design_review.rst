@@ -253,13 +253,13 @@ was mended; N6 records that fault.
        noise 29.1 nA (fast), sensitivity 0.408 uA (0.460 uA at most over
        30 samples at fast), run E, CI of 2026-12-24, commit 24ced5a
    * - N6
-     - en held low from power-up drew 112 uA (tt): the error inverter drove
-       err from an undriven errb
+     - en low from power-up drew 112 uA (tt): the error inverter drove err
+       from an undriven errb
      - major
-     - inverter turned round, err in, errb out
+     - inverter turned round
      - idd_off_powerup rows; startup_ambient row
      - met: 0.026 uA (tt), 5.80 uA (fast); 26.6 to 63.8 us under 100 uA
-       (signoff sim, 2026-12-25)
+       (run E2, S2)
    * - P1
      - Acquisition settles at the acquire transconductor's own null, and
        every frame is received in that state (1 uA frame after the dark,

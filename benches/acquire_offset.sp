@@ -11,6 +11,11 @@ vmode xdut.xopen.xnodes.acq 0 {vdd}
 .control
 set num_threads=1
 save outp outn
+* Newton fails in about half the samples at fast, and ngspice then falls
+* back on a transient op: 60 us of it from power-up, with the acquisition
+* held, so that C_int settles (its default 10 us ended with one sample 15 mV
+* off the null)
+optran 1 1 1 50n 60u 0
 op
 let vout_mv = (v(outp) - v(outn)) * 1e3
 echo "vout_mv = $&vout_mv"

@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save rxd amplitude xdut.xopen.xnodes.det
-tran 0.2n 19.5u 0 1n
+tran 0.2n 23.6u 0 1n
 linearize
 let det = v(xdut.xopen.xnodes.det)
 wrdata sigdet.txt rxd amplitude det

@@ -273,8 +273,8 @@ was mended; N6 records that fault.
        the common mode)
      - acquire_offset row (30 samples at fast); residual_offset row;
        frame_start rows; startup row
-     - met: offset held in acquisition -1.49 to +1.47 mV (30 samples at
-       fast); residual offset -1.57 to +1.51 mV (tt); run E, CI of
+     - met: offset held in acquisition -1.72 to +1.59 mV (30 samples at
+       fast, run E2); residual offset -1.57 to +1.51 mV (tt), run E, CI of
        2026-12-24, commit 24ced5a; frame start 1.44 to 2.86 us at 1 and
        10 uA after the dark and 10 uA after 100 uA of idle, every corner,
        run E2, 2026-12-25. Start-up at slow stays open

@@ -18,10 +18,14 @@ T0_NS = prbs.LEAD_NS
 
 # sigdet bench: PRBS at an amplitude that ramps up and back down, then a
 # step from nothing to full amplitude for the attack time
+# The step comes after the acquisition that the detector's assertion on the
+# ramp starts (1.2 + ~12 us) and the la's reset hold 1.5 us past it have
+# ended at every corner, so that it is a frame from idle: 1 us of rest put
+# it inside that hold at fast, where the detector asserts last.
 RAMP_START_NS = 1000.0
 RAMP_NS = 8000.0
 HOLD_NS = 500.0
-REST_NS = 1000.0
+REST_NS = 5000.0
 STEP_HOLD_NS = 1000.0
 
 # dark bench: white noise current, one sample a step

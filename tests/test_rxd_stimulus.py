@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import signal
@@ -99,3 +101,10 @@ def test_dark_noise_include_is_a_table():
                                      table=True)
     assert "bnoise noise 0 v = pwl(time," in text
     assert " pwl(\n" not in text
+
+
+def test_sigdet_bench_outlasts_the_envelope():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "sigdet.sp").read_text()
+    stops = [line.split()[2] for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(stops) == 1 and stops[0].endswith("u")
+    assert float(stops[0][:-1]) * 1e-6 >= rxd_stimulus.envelope_times()["end"]

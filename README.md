@@ -110,7 +110,8 @@ CI of commit b7c5644, with them extracted, met every row again with only the
 pending rows open (exit 0, 45.1 min), and its run E figures have not yet
 been copied into these tables. The rows whose benches run through the
 offset loop's acquisition logic (supply current, start-up, power-down,
-wake, frame start, ambient step) were rerun on their own once the loop's
+wake, frame start, ambient step, the offset held in acquisition, the
+signal detector) were rerun on their own once the loop's
 error inverter was mended, with `signoff sim` of the row's bench at its
 corners in run E's or run S's configuration (2026-12-25); their figures are
 from those runs, E2 and S2. All on transistors except the model rows (the Verilog-A model against the
@@ -155,13 +156,13 @@ The project's rows:
 | f_HP, low -3 dB corner of Z_T, dark and 100 uA | <= 50 kHz | 11.9 | tt | E |
 | offset loop phase margin, track and acquire, 0, 5, 30 and 100 uA | >= 45 deg | 50.6 | tt | E |
 | residual offset outp - outn, mean +- 3 sigma of 30 samples | within +-2 mV | -1.57 | tt | E |
-| offset with the loop held in acquisition, 30 samples | within +-2 mV | -1.49 | fast | E |
+| offset with the loop held in acquisition, 30 samples | within +-2 mV | -1.72 | fast | E2 |
 | frame start: first bit to error-free rxd, 1 and 10 uA after the dark, 10 uA after 100 uA of idle | <= 5 us | 2.86 | slow, 10 uA | E2 |
 | rxd edges later than one bit after a 300-bit 1 uA frame into the dark | 0 | 0 | every corner | E |
 | rxd bit errors, two PRBS7 periods, 1, 10 and 100 uA, and 10 uA on 100 uA | 0 | 0 | every corner | E |
 | rxd edge error, peak to peak, 10 uA, settled loop | <= 0.2 UI | 0.027 | slow | E |
 | rxd edges in 5 us of the dark with input noise | 0 | 0 | every corner, and 30 samples at fast | S |
-| signal detector assert level | 0.1 to 0.4 uA peak | 0.135 to 0.325 | slow, fast | S |
+| signal detector assert level | 0.1 to 0.4 uA peak | 0.135 to 0.325 | slow, fast | S2 |
 | input noise over the chain's own band | <= 30 nA rms | 29.1 | fast | E |
 | sensitivity, BER 1e-12 | <= 0.5 uA | 0.408 (0.460 over 30 samples at fast) | fast | E |
 | supply current with en low, dark and 100 uA, en falling and en low from power-up | <= 1 uA tt, <= 10 uA fast | 0.028, 5.83 | tt, fast | E2 |
@@ -206,7 +207,10 @@ covers each, are in doc/design_review.rst.
 
 With the drawn blocks extracted in run E, `.ci/run` on a clean clone of
 commit b7c5644 took 45.1 min (run E 2273 s of rows and 406 s of faults):
-over the 30 minutes, unmet. Before that, `.ci/run` on a clean clone of
+over the 30 minutes, unmet. A clean-clone CI of commit 4c07080, with the
+startup_ambient bench and two more receivers in supply_off, took 51.8 min
+(run E 2619 s of rows and 458 s of faults) and failed on the sigdet and
+acquire_offset benches, which were then mended (doc/failures.md). Before that, `.ci/run` on a clean clone of
 commit 1ec542e (2026-12-24, eight cores) took 29.6 min (207 core-minutes of user time): run E 1749 s on five cores,
 run S 1693 s on three, side by side, while three layout jobs shared the
 machine. That is within 30 minutes, but not within the 20 minutes set for

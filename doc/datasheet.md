@@ -184,7 +184,7 @@ devices' order in the netlist, so a change to any block redraws them.
 | offset loop phase margin, least of track and acquire at 0, 5, 30 and 100 uA | >= 45 | 50.6 | 52.5 | 57.0 | 54.2 | deg | E |
 | acquire crossing at 100 uA over the dark's (record) | aim 3 | 1.003 | 1.011 | 0.895 | 1.000 | | E |
 | residual offset outp - outn, 30 samples | within +-2 | -1.57, +1.51 | | | | mV | E |
-| offset outp - outn with the loop held in acquisition, 30 samples | within +-2 at fast | | | | -1.49, +1.47 | mV | E |
+| offset outp - outn with the loop held in acquisition, 30 samples | within +-2 at fast | | | | -1.72, +1.59 | mV | E2 |
 | frame start, 1 uA after the dark | <= 5 | 2.20 | 2.74 | 2.58 | 1.78 | us | E2 |
 | frame start, 10 uA after the dark | <= 5 | 2.28 | 2.86 | 2.64 | 1.98 | us | E2 |
 | frame start, 10 uA after 100 uA of ambient idle | <= 5 | 1.94 | 2.72 | 2.42 | 1.44 | us | E2 |
@@ -195,7 +195,7 @@ devices' order in the netlist, so a change to any block redraws them.
 | rxd after a 1 mA, 1 us burst on 10 uA: burst's end to error-free (record) | aim 5 | 0 | | | | us | E |
 | rxd edge error, peak to peak, 10 uA, settled loop | <= 0.2 | 0.013 | 0.027 | 0.018 | 0.014 | UI | E |
 | rxd edges in 5 us of the dark (and 30 samples at fast) | 0 | 0 | 0 | 0 | 0 (0) | edges | S |
-| signal detector assert level | 0.1 to 0.4 | 0.200 | 0.135 | 0.204 | 0.325 | uA peak | S |
+| signal detector assert level | 0.1 to 0.4 | 0.200 | 0.135 | 0.204 | 0.325 | uA peak | S2 |
 | end-of-frame reset: decision low to detector reset (least to greatest of 10 samples at slow and fast; record) | 0.3 to 0.5 | 0.397 | 0.436 (0.433 to 0.458) | 0.408 | 0.377 (0.374 to 0.395) | us | la |
 | shortest run of zeros that resets the detector (10 samples at slow and fast; record) | | 20 | 22 (22 to 23) | 21 | 19 (19 to 20) | bits | la |
 | input noise over the chain's band | <= 30 | 25.2 | 21.2 | 23.6 | 29.1 | nA rms | E |
@@ -344,7 +344,8 @@ and the eye from its second bit holds (eye after a burst row).
 peak at pd (run S), and it releases at about half that level. Between bursts, in
 the dark, rxd stays low: no edge in 5 us of the dark with input noise, at
 every corner and over 30 mismatch samples at fast. The first bits of a
-burst, before the detector asserts (about 90 ns at 0.5 uA), are lost.
+burst, before the detector asserts (48 to 82 ns after a step to 0.6 uA
+from idle, run S2), are lost.
 
 A frame ends with the decision low. Once it has stayed low for 0.38 us
 (fast) to 0.44 us (slow), 0.37 to 0.46 us over mismatch, the signal
@@ -400,8 +401,8 @@ after the ramp's end (tt, run S2).
 
 **Offset.** The loop nulls the la's first stage, so what is left at
 outp - outn is the la input pair's offset and the loop's own: -1.57 to +1.51 mV at tt
-(mean and 3 sigma of 30 samples, run E), and -1.49 to +1.47 mV at fast
-with the loop held in acquisition. Without the loop, the TIA
+(mean and 3 sigma of 30 samples, run E), and -1.72 to +1.59 mV at fast
+with the loop held in acquisition (run E2). Without the loop, the TIA
 pair's offset alone would be -9.1 to +9.0 mV (run S, tt) (record), and the untrimmed output
 offset had a sigma of about 10 mV.
 

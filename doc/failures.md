@@ -169,6 +169,8 @@ extracted, tt unless said, and `signoff sim` of the bench named):
 | la | frame_end missed at slow_hot: 36 late rxd edges, the last 4.2 us after the last bit (run E of the clean-clone CI of 2026-12-24, loop with its transconductor at four times the area) | the frame ends inside its acquisition; the loop brings s1 back to balance only as acquisition ends (~3.4 us after the last bit at slow_hot), stage 3 then swings across its range, and the detector's coupling (0.5 us) still carried that swing when the reset let go at acq's fall and the noise raised the decision: det rose again for ~0.4 us | the reset held ~1.5 us past acq's fall (ah: a 1 pF node charged while acq is high and run down by ~0.6 uA after it); the record's tail of the dark lengthened from 5.1 to 8.1 us so that it covers the reset's release: 0 late edges at all four corners, the last edge 8.0 to 9.0 ns after the last bit (signoff sim of frame_end, run E's configuration) |
 | dcloop | 10 uA of data on 300 uA of ambient light, three times the specified 100 uA, not received at tt: eye 11.8 mV, rxd high on every bit, 128 bit errors (signoff sim of eye_ambient and rxd at tt, 2026-12-24); the first loop had received it | in the operating point the loop's control voltage vc sits at vdd from about 250 uA (1.745 V at 200 uA, 1.799 V at 250 uA, 1.8 V at 300 uA), so above that the loop leaves the rest of the light in the TIA: outp - outn 2.8 mV at 200 uA, 41 mV at 250 uA (still received, eye 170 mV), 476 mV at 300 uA | open, no attempt on the circuit yet: rows eye_ambient_300 and rxd_errors_ambient_300 stand in signoff/pending; next: a lower resistor in the control current's voltage-to-current stage, with the loop's gain and margin rechecked at every ambient level and corner |
 | dcloop | With en held low from power-up the receiver drew 111.6 uA at tt and 175.5 uA at fast, dark and at 100 uA alike, against 0.028 and 5.79 uA with en falling after operation (supply_off with two receivers added, run E's configuration); power-up under 100 uA of ambient light did not settle within the 110 us record at slow and slow_hot, 77.3 us at tt, 38.6 us at fast (startup_ambient, run S's configuration; `signoff sim`, 2026-12-25) | the error inverter xfe was placed backwards: its input was errb, which nothing drove, and its output fought the window comparator's NAND on err, so err sat between the levels with a crowbar current through both gates, and the fade hold and the re-entry gate worked from it. The power-down bench started from an operating point with en high, which left errb near 0 V where the two gates agree, and the start-up and wake benches were dark | xfe takes err and drives errb: 0.026 uA at tt and 5.80 uA at fast with en low from power-up; power-up under 100 uA settles in 26.6 (fast) to 63.8 us (slow_hot); supply current with en high 2.66 mA at tt, 0.15 mA less (the crowbar current). Rows idd_off_powerup (four) and startup_ambient added |
+| benches | Once the error inverter was mended, the sigdet bench gave no value at fast: the detector never asserted after the step (run S of the clean-clone CI of commit 4c07080) | with the fade working, the loop held its null in the rest before the step, the decision stayed low, and the la's end-of-frame reset tripped and held until 1.5 us past the acquisition that the ramp's assertion had started (acq fell at 18.1 us, the step came at 18.5 us and the record ended at 19.5 us). Before, the acquisition never faded, the decision toggled in the rest and kept the reset from tripping | the rest before the step from 1 to 5 us, so that the step is a frame from idle at every corner, and the record to 23.6 us: assert levels unchanged (0.135 to 0.325 uA), attack 48 to 82 ns (signoff sim of sigdet, run S's configuration, 2026-12-25) |
+| benches | Then acquire_offset read 8.23 mV (mean and 3 sigma, 30 samples at fast) against 2 mV, one sample at 13.9 mV (run E of the same CI) | Newton failed in 15 of the 30 samples, and ngspice's transient op, 10 us by default, ended with that sample's C_int still short of the null; the error window's logic is now driven, and it changes Newton's path. A nodeset on err and errb (attempt 1) left 15 samples on the fallback and two at 65 and 77 mV | a 60 us transient op from power-up (optran), as the loop-gain bench already uses: -1.72 to +1.59 mV (signoff sim of acquire_offset at fast, 30 samples, run E's configuration, 2026-12-25) |
 | dcloop | Ambient step from 0 to 100 uA at slow and slow_hot: rxd not right on every bit by the end of the record, 27 us after the step (the ambient_step bench at those corners, run S's configuration, `signoff sim`, 2026-12-25, with the error inverter as it was and as mended alike; 18.5 us at tt and 13.9 us at fast) | not analysed yet; the record is the bench of the tt row, and power-up under the same light takes 41 to 64 us at slow and slow_hot (startup_ambient) | open: the record must be lengthened to judge the 100 us aimed at for the ambient step at those corners (make records-receiver) |
 
-| benches | The CI took 45.1 min (commit b7c5644, exit 0) once the post-amplifier, buffers, header and bias were extracted in run E: run E 2273 s of rows and 406 s of faults, against 1501 and 248 s before | the extracted blocks are finger by finger (the header alone 100 devices, the post-amplifier 58), so each receiver simulation in run E has many more devices | open: not yet tried; next: merge parallel fingers in the extracted netlists is not signoff's to change, so rebalance cores toward run E and shorten its longest records |
+| benches | The CI took 45.1 min (commit b7c5644, exit 0) once the post-amplifier, buffers, header and bias were extracted in run E: run E 2273 s of rows and 406 s of faults, against 1501 and 248 s before | the extracted blocks are finger by finger (the header alone 100 devices, the post-amplifier 58), so each receiver simulation in run E has many more devices | open: not yet tried; next: merge parallel fingers in the extracted netlists is not signoff's to change, so rebalance cores toward run E and shorten its longest records. The clean-clone CI of commit 4c07080 took 51.8 min (run E 2619 s of rows, 458 s of faults) with startup_ambient and two more supply_off receivers added |

@@ -1,4 +1,5 @@
 * sigdet: PRBS7 whose amplitude ramps up and down, then steps on; rxd record for the detector levels
+* The operating point is the loop settled in the dark, the port's idle.
 .param cd=2p ipk=0.6u
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/reference.inc

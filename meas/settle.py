@@ -20,7 +20,6 @@ CASES = {
     "startup": {"a": 1e-6, "b": 100e-6, "c": 1e-6, "d": 100e-6},
     "startup_ambient": {"a": 1e-6},
 }
-RAMP_END = CASES["startup"]
 
 
 def settle_time(time, outputs, finals, ramp_end, tolerance=TOLERANCE):

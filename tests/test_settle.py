@@ -45,7 +45,7 @@ def test_ramp_past_record_refused():
 
 
 def write_case_files(folder, waves):
-    for case in settle.RAMP_END:
+    for case in settle.CASES["startup"]:
         names = [f"outp_{case}", f"outn_{case}"]
         columns = [TIME] + [waves[name] for name in names]
         rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in zip(*columns))
@@ -56,7 +56,7 @@ def write_case_files(folder, waves):
 @pytest.mark.parametrize("slow_case", ["a", "d"])
 def test_worst_case_reported(tmp_path, monkeypatch, capsys, slow_case):
     waves = {}
-    for case, ramp_end in settle.RAMP_END.items():
+    for case, ramp_end in settle.CASES["startup"].items():
         tau = 2e-6 if case == slow_case else 0.2e-6
         waves[f"outp_{case}"] = exponential(0.8, 0.0, tau, ramp_end)
         waves[f"outn_{case}"] = exponential(0.7, 0.0, tau, ramp_end)
@@ -69,7 +69,7 @@ def test_worst_case_reported(tmp_path, monkeypatch, capsys, slow_case):
 
 
 def test_main_fails_without_operating_point(tmp_path, monkeypatch):
-    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.RAMP_END for side in "pn"}
+    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.CASES["startup"] for side in "pn"}
     write_case_files(tmp_path, waves)
     (tmp_path / "startup_op.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -77,7 +77,7 @@ def test_main_fails_without_operating_point(tmp_path, monkeypatch):
 
 
 def test_main_fails_without_a_case(tmp_path, monkeypatch):
-    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.RAMP_END for side in "pn"}
+    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.CASES["startup"] for side in "pn"}
     write_case_files(tmp_path, waves)
     (tmp_path / "startup_c.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -99,7 +99,7 @@ def test_ambient_bench_reads_its_own_files(tmp_path, monkeypatch, capsys):
 
 
 def test_ambient_bench_fails_on_startup_files(tmp_path, monkeypatch):
-    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.RAMP_END for side in "pn"}
+    waves = {f"out{side}_{case}": np.zeros(TIME.size) for case in settle.CASES["startup"] for side in "pn"}
     write_case_files(tmp_path, waves)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main(["startup_ambient"]) == 1

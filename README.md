@@ -200,7 +200,11 @@ after three recorded attempts; and 10 uA of data on 300 uA of ambient
 light at tt, three times the specified 100 uA, which is not received (the
 loop's control range ends between 250 and 300 uA; no attempt on the
 circuit yet). Runs E and S therefore end in
-`SIGNOFF OPEN`, run L in `SIGNOFF PASS`.
+`SIGNOFF OPEN`, run L in `SIGNOFF PASS`. The same list holds the parts
+not yet built, under keys without a colon: the layouts of the la, the
+loop and its injector, the drawn top level with its LEF abstract, the
+model of the loop and the la with its long records, and the ambient step
+at slow and slow_hot, not yet judged within its record.
 Every failure met on the way, with the attempts at each missed row, is in
 doc/failures.md; the design review's findings, with the test or run that
 covers each, are in doc/design_review.rst.
